@@ -1,0 +1,42 @@
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+RECORD := design/lna_core.sizing.toml
+SIZES_TCL := design/lna_core.sizes.tcl
+PARAMS := models/lna_core.params.lib
+
+.PHONY: all size sizes netlist layout test clean
+
+all: netlist layout
+
+# SIZING
+size:
+	@echo "The sizer is not built yet; this is the hand-written sizing record in use."
+	@PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $(RECORD)
+
+sizes: $(SIZES_TCL) $(PARAMS)
+
+$(SIZES_TCL) $(PARAMS) &: $(RECORD) src/dhatura_sizer/record.py
+	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $(RECORD) --tcl $(SIZES_TCL) --spice $(PARAMS)
+
+# SCHEMATIC
+netlist: sizes
+	@echo "netlist export is not written yet" && false
+
+# LAYOUT
+layout: sizes
+	@echo "layout build is not written yet" && false
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q
+	$(MAKE) netlist layout
+	signoff run signoff/lna.toml; status=$$?; \
+	echo "Open rows of signoff/pending:"; grep -Ev '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

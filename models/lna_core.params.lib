@@ -1,0 +1,7 @@
+* Generated from design/lna_core.sizing.toml by 'make sizes' (python3 -m dhatura_sizer.record); do not edit.
+.param f0=5.4e9
+.param spiral_q=11
+.param lg=4n ls=0.4n
+.param l1=3n l2=3n l3=5.5n
+.param pad_c=50f pad_r=30
+.param lead_vdd=1n lead_vss=0.05n
