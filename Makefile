@@ -24,7 +24,16 @@ $(SIZES_TCL) $(PARAMS) &: $(RECORD) src/dhatura_sizer/record.py
 
 # SCHEMATIC
 netlist: sizes
-	@echo "netlist export is not written yet" && false
+	mkdir -p $$HOME/.xschem build/netlist netlist
+	rm -f build/netlist/lna_core.spice
+	xschem -n -s -q -x -r --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; if {[catch {source $(SIZES_TCL)} message]} {puts stderr "$(SIZES_TCL): $$message"; exit 1}' \
+	  -o build/netlist -N lna_core.spice xschem/lna_core.sch
+	test -s build/netlist/lna_core.spice
+	@# A size that Tcl cannot evaluate is written as '?' and xschem still exits 0.
+	! grep -nE '[?]|tcleval|sizes[(]' build/netlist/lna_core.spice
+	{ echo "** Generated from xschem/lna_core.sch by 'make netlist' (xschem); do not edit."; \
+	  sed '/^\*\* sch_path:/d' build/netlist/lna_core.spice; } > netlist/lna_core.spice
 
 # LAYOUT
 layout: sizes
