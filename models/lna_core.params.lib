@@ -4,4 +4,6 @@
 .param lg=4n ls=0.4n
 .param l1=3n l2=3n l3=5.5n
 .param pad_c=50f pad_r=30
-.param lead_vdd=1n lead_vss=0.05n
+.param lead_vdd=1n lead_vss=1n
+.param rref1_w=1u rref1_l=10u
+.param rref2_w=1u rref2_l=10u

@@ -146,6 +146,9 @@ def spice_params(record, source):
         f".param pad_c={pad['capacitance_ff']:g}f pad_r={pad['resistance_ohm']:g}",
         f".param lead_vdd={lead['vdd_nh']:g}n lead_vss={lead['vss_nh']:g}n",
     ]
+    for name in ("Rref1", "Rref2"):
+        res = record["res"][name]
+        lines.append(f".param {name.lower()}_w={_um(res['width_um'])} {name.lower()}_l={_um(res['length_um'])}")
     return "\n".join(lines) + "\n"
 
 
