@@ -1,9 +1,9 @@
 * Generated from design/lna_core.sizing.toml by 'make sizes' (python3 -m dhatura_sizer.record); do not edit.
 .param f0=5.4e9
 .param spiral_q=11
-.param lg=4n ls=0.4n
-.param l1=3n l2=3n l3=5.5n
+.param lg=4.45n ls=0.41n
+.param l1=3.05n l2=3.4n l3=5.71n
 .param pad_c=50f pad_r=30
 .param lead_vdd=1n lead_vss=1n
-.param rref1_w=1u rref1_l=10u
-.param rref2_w=1u rref2_l=10u
+.param rref1_w=1u rref1_l=13.34u
+.param rref2_w=1u rref2_l=19.4u
