@@ -8,7 +8,7 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout test clean
+.PHONY: all size sizes netlist layout install test clean
 
 all: netlist layout
 
@@ -40,7 +40,10 @@ layout: sizes
 	@echo "layout build is not written yet" && false
 
 # TESTS AND SIGN-OFF
-test:
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) netlist layout
 	signoff run signoff/lna.toml; status=$$?; \

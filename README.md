@@ -1,0 +1,63 @@
+# dhatura-sizer
+
+dhatura-sizer sizes a 1.2 V two-stage LNA for 5.4 GHz on IHP SG13G2 and carries the sizing through an
+xschem schematic, ngspice testbenches and a Magic and KLayout layout to a sign-off after extraction.
+The circuit follows "Analytical Expression Based Design of a Low-Voltage FD-SOI CMOS Low-Noise
+Amplifier" (IEICE Trans. Fundamentals, 2007), moved to sg13_lv_nmos, cap_cmim and rppd.
+
+## The block
+
+`lna_core` holds the transistors, resistors and MIM capacitors of the LNA. A common-source stage (M1)
+with inductive degeneration drives an internal tank (L1, C1), and Cc couples it into the source of a
+common-gate stage (M2) held at DC ground by a second tank (L2, C2). M2 drives the load tank (L3, C3),
+and a tapped-capacitor match (C3, Cm) brings the output down to 50 ohm. Cin blocks DC at the input.
+Both gates are fed from rppd-referenced sg13_lv_nmos mirrors (M3, M4), M2's gate is bypassed by Cb2,
+and Cdec decouples VDD inside the block. The five spirals and both pads sit outside the block, in the
+testbenches, as stated models.
+
+| port | direction | connects to |
+|---|---|---|
+| RFIN | in | Lg from the input pad |
+| S1 | inout | M1 source, to Ls |
+| D1 | inout | M1 drain, to L1 |
+| S2 | inout | M2 source, to L2 |
+| D2 | inout | M2 drain, to L3 |
+| RFOUT | out | output pad |
+| VDD | supply | 1.2 V |
+| VSS | supply | ground and substrate |
+
+Every size and bias is held in `design/lna_core.sizing.toml`. The schematic, the layout and the
+testbenches read their values from it through generated files (`make sizes`). The first cut of this
+record is written by hand; doc/lna_core.md gives its calculation and the figures of its runs.
+
+## Set-up on a fresh machine
+
+    make size    # prints the sizing record in use (the sizer itself is not built yet)
+    make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
+
+`.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
+`make test`.
+
+## Tools
+
+The flow needs the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI
+models, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), and `signoff`, the
+project's sign-off command. `signoff run signoff/lna.toml` runs DRC, LVS, extraction and every bench
+at the four corners of the specification, and only its last line SIGNOFF PASS means signed off. A
+last line of SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of rows
+not met or not built yet, which CI prints.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| `src/dhatura_sizer/` | the Python package (record, ngspice runner) |
+| `design/` | the sizing record and the Tcl sizes generated from it |
+| `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
+| `netlist/` | the netlist exported from xschem by `make netlist` |
+| `models/` | spiral, pad and bond-wire models and the generated bench parameters |
+| `benches/` | ngspice testbenches |
+| `layout/` | Magic device script and KLayout placement |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the review table |
+| `tests/` | pytest |
