@@ -37,7 +37,15 @@ netlist: sizes
 
 # LAYOUT
 layout: sizes
-	@echo "layout build is not written yet" && false
+	rm -rf build/layout/lna_core build/gds/lna_core.gds
+	mkdir -p build/layout/lna_core build/gds
+	@# Magic exits 0 after an uncaught Tcl error; devices.tcl catches its own and exits 1.
+	SIZES=$(SIZES_TCL) DEVICE_DIR=build/layout/lna_core \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/lna_core/devices.tcl < /dev/null
+	SIZES=$(SIZES_TCL) DEVICE_DIR=build/layout/lna_core OUTPUT=build/gds/lna_core.gds \
+	  $(KLAYOUT_PYTHON) layout/lna_core/place.py
+	test -s build/gds/lna_core.gds
 
 # TESTS AND SIGN-OFF
 install:

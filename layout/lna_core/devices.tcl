@@ -1,0 +1,153 @@
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core/devices.tcl
+# SIZES and DEVICE_DIR in the environment override the paths below.
+
+# SETTINGS
+set sizes_file design/lna_core.sizes.tcl
+set device_dir build/layout/lna_core
+if {[info exists env(SIZES)]} {set sizes_file $env(SIZES)}
+if {[info exists env(DEVICE_DIR)]} {set device_dir $env(DEVICE_DIR)}
+
+set mos_names {M1 M2 M3 M4}
+set res_names {Rref1 Rref2 Rb1 Rb2}
+set cap_names {Cin C1 Cc C2 Cb2 C3 Cm Cdec}
+# most rows of units in each MIM array, to suit its place in the floorplan
+array set cap_rows {Cin 3 C1 1 Cc 2 C2 1 Cb2 4 C3 1 Cm 1 Cdec 4}
+
+# SIZE RECORD
+proc length_um {name key} {
+    global sizes
+    if {![info exists sizes($name,$key)]} {
+        error "no size $name,$key in the sizes file"
+    }
+    set value $sizes($name,$key)
+    if {![regexp {^([0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?)u$} $value -> number]} {
+        error "size $name,$key = '$value' is not a length in um"
+    }
+    if {$number <= 0} {
+        error "size $name,$key = '$value' is not positive"
+    }
+    return [expr {double($number)}]
+}
+
+proc count {name key} {
+    global sizes
+    if {![info exists sizes($name,$key)]} {
+        error "no size $name,$key in the sizes file"
+    }
+    set value $sizes($name,$key)
+    if {![string is integer -strict $value] || $value < 1} {
+        error "size $name,$key = '$value' is not a whole number of at least 1"
+    }
+    return $value
+}
+
+# The generators snap to 5 nm; a finger width off the 10 nm grid loses its contacts.
+proc on_grid {name key value step} {
+    set steps [expr {$value / $step}]
+    if {abs($steps - round($steps)) > 1e-6} {
+        error "size $name,$key = ${value}u is not on the ${step} um grid"
+    }
+}
+
+# DEVICE CELLS
+# The generator's check procedure clamps illegal values and only prints a warning,
+# so every requested parameter is compared with what it hands back.
+proc draw_device {name generator requested} {
+    set parameters [magic::gencell_defaults $generator sg13g2 $requested]
+    set parameters [sg13g2::${generator}_check $parameters]
+    dict for {key value} $requested {
+        set kept [dict get $parameters $key]
+        if {[string is double -strict $value] && [string is double -strict $kept]} {
+            set same [expr {abs($value - $kept) < 1e-9}]
+        } else {
+            set same [expr {$value eq $kept}]
+        }
+        if {!$same} {
+            error "$name: the $generator generator changed $key from $value to $kept"
+        }
+    }
+
+    load $name -silent
+    box values 0 0 0 0
+    sg13g2::${generator}_draw $parameters
+    property library sg13g2
+    property gencell $generator
+    property parameters $parameters
+    select top cell
+    puts "$name: $generator [box values]"
+}
+
+proc write_device {name} {
+    global device_dir
+    load $name -silent
+    gds write [file join $device_dir $name.gds]
+}
+
+# Columns and rows of a MIM array: the most rows up to limit that divide count.
+proc cap_grid {count limit} {
+    set rows 1
+    for {set candidate 1} {$candidate <= $limit} {incr candidate} {
+        if {$count % $candidate == 0} {set rows $candidate}
+    }
+    return [list [expr {$count / $rows}] $rows]
+}
+
+if {[catch {
+    if {![file readable $sizes_file]} {
+        error "cannot read $sizes_file"
+    }
+    source $sizes_file
+    file mkdir $device_dir
+
+    # TRANSISTORS
+    foreach name $mos_names {
+        set finger_width [length_um $name wf]
+        set length [length_um $name l]
+        set fingers [count $name ng]
+        on_grid $name wf $finger_width 0.01
+        on_grid $name l $length 0.005
+        set total [length_um $name w]
+        if {abs($total - $finger_width * $fingers) > 1e-6} {
+            error "size $name,w = ${total}u is not ng x wf"
+        }
+        # One gate strap on each side instead of a contact per finger (M1.b, M2.d).
+        set gates [expr {$fingers > 1}]
+        draw_device $name sg13_lv_nmos [dict create w $finger_width l $length nf $fingers m 1 \
+            guard 1 conn_gates $gates]
+    }
+
+    # RESISTORS
+    foreach name $res_names {
+        set width [length_um $name w]
+        set length [length_um $name l]
+        on_grid $name w $width 0.01
+        on_grid $name l $length 0.01
+        draw_device $name rppd [dict create w $width l $length m 1 nx 1 bar 0 guard 0]
+    }
+
+    # MIM CAPACITORS
+    # Units in a column share plates through the generator's own straps; place.py joins the columns.
+    # guard stays 0: with a ring the generator draws a cap_rfcmim.
+    foreach name $cap_names {
+        set width [length_um $name w]
+        set length [length_um $name l]
+        set units [count $name m]
+        on_grid $name w $width 0.01
+        on_grid $name l $length 0.01
+        lassign [cap_grid $units $cap_rows($name)] columns rows
+        draw_device $name cap_cmim [dict create w $width l $length nx $columns ny $rows \
+            upcontact 1 bconnect 1 tconnect 1 guard 0]
+    }
+
+    foreach name [concat $mos_names $res_names $cap_names] {
+        write_device $name
+        if {![file exists [file join $device_dir $name.gds]]} {
+            error "$name.gds was not written"
+        }
+    }
+} message]} {
+    puts stderr "devices.tcl: $message"
+    exit 1
+}
+quit -noprompt

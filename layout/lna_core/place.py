@@ -1,0 +1,717 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+SIZES = Path(os.environ.get("SIZES", "design/lna_core.sizes.tcl"))
+DEVICE_DIR = Path(os.environ.get("DEVICE_DIR", "build/layout/lna_core"))
+OUTPUT = Path(os.environ.get("OUTPUT", "build/gds/lna_core.gds"))
+TOP = "lna_core"
+PORTS = ["RFIN", "S1", "D1", "S2", "D2", "RFOUT", "VDD", "VSS"]
+
+MOS = ["M1", "M2", "M3", "M4"]
+RESISTORS = ["Rref1", "Rref2", "Rb1", "Rb2"]
+CAPACITORS = ["Cin", "C1", "Cc", "C2", "Cb2", "C3", "Cm", "Cdec"]
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+GRID = 5  # nm
+
+
+class LayoutError(Exception):
+    pass
+
+
+# KIT LAYERS
+def kit_layers(path):
+    text = path.read_text()
+    found = {}
+    for name, source in re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)[^<]*</source>", text):
+        layer, datatype = source.split("/")
+        found[name] = (int(layer), int(datatype))
+    return found
+
+
+class Cut:
+    def __init__(self, name, size, space, below, above):
+        self.name = name
+        self.size = size      # um
+        self.space = space    # um, the array spacing
+        self.below = below    # enclosure by the metal below, um
+        self.above = above    # enclosure by the metal above, um
+
+
+# Via2..Via4 take the 0.29 um array spacing in both directions, and every enclosure is
+# drawn as an endcap so that no via needs its orientation checked.
+CUTS = [
+    Cut("Via1", 0.19, 0.29, 0.05, 0.05),
+    Cut("Via2", 0.19, 0.29, 0.05, 0.05),
+    Cut("Via3", 0.19, 0.29, 0.05, 0.05),
+    Cut("Via4", 0.19, 0.29, 0.05, 0.05),
+    Cut("TopVia1", 0.42, 0.42, 0.10, 0.42),
+    Cut("TopVia2", 0.90, 1.06, 0.50, 0.50),
+]
+
+
+def nm(value):
+    return int(round(value * 1000 / GRID)) * GRID
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1)))
+
+
+def um(value):
+    return value / 1000.0
+
+
+# SIZES
+def read_sizes(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LayoutError(f"cannot read {path}: {error.strerror}") from None
+    sizes = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"set\s+sizes\((\w+),(\w+)\)\s+(\S+)", line)
+        if not match:
+            raise LayoutError(f"{path}:{number}: not a size: {line}")
+        sizes[match[1], match[2]] = match[3]
+    return sizes
+
+
+def length(sizes, name, key):
+    value = sizes.get((name, key))
+    match = re.fullmatch(r"(\d*\.?\d+(?:[eE][-+]?\d+)?)u", value or "")
+    if not match:
+        raise LayoutError(f"size {name},{key} = {value!r} is not a length in um")
+    return float(match[1])
+
+
+def count(sizes, name, key):
+    value = sizes.get((name, key))
+    if value is None or not re.fullmatch(r"\d+", value) or int(value) < 1:
+        raise LayoutError(f"size {name},{key} = {value!r} is not a whole number of at least 1")
+    return int(value)
+
+
+# DRAWING
+class Canvas:
+    def __init__(self, layout, cell, layers):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*layers[f"{name}.drawing"]) for name in METALS + [cut.name for cut in CUTS]}
+        self.text = {name: layout.layer(*layers[f"{name}.text"]) for name in METALS}
+
+    def rect(self, layer, shape):
+        self.cell.shapes(self.index[layer]).insert(shape)
+        return shape
+
+    def cuts(self, cut, area, side=None):
+        """An array of cut.name centred in area (db.Box, nm), spaced by cut.space. side (um) overrides
+        the enclosure across a strip that is narrower than it is long."""
+        size, pitch = nm(cut.size), nm(cut.size + cut.space)
+        margin = nm(max(cut.below, cut.above))
+        across = nm(side) if side is not None else margin
+        columns = (area.width() - 2 * (across if area.width() < area.height() else margin) - size) // pitch + 1
+        rows = (area.height() - 2 * (across if area.height() < area.width() else margin) - size) // pitch + 1
+        if columns < 1 or rows < 1:
+            raise LayoutError(f"no room for {cut.name} in {area} ({um(area.width())} x {um(area.height())} um)")
+        x0 = area.left + (area.width() - (columns - 1) * pitch - size) // 2 // GRID * GRID
+        y0 = area.bottom + (area.height() - (rows - 1) * pitch - size) // 2 // GRID * GRID
+        for column in range(columns):
+            for row in range(rows):
+                x, y = x0 + column * pitch, y0 + row * pitch
+                self.rect(cut.name, db.Box(x, y, x + size, y + size))
+
+    def stack(self, area, low, high):
+        """Metal on every layer from low to high over area, with the cuts between them."""
+        first, last = METALS.index(low), METALS.index(high)
+        for level in range(first, last + 1):
+            self.rect(METALS[level], area)
+        for level in range(first, last):
+            self.cuts(CUTS[level], area)
+        return area
+
+    def wire(self, layer, points, width):
+        """A Manhattan path through points (um), width um wide, with square ends."""
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise LayoutError(f"{layer} wire from {(x0, y0)} to {(x1, y1)} is not Manhattan")
+            self.rect(layer, box(min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.text[layer]).insert(db.Text(text, nm(x), nm(y)))
+
+
+# DEVICES
+class Device:
+    """A device cell placed in the top cell. Geometry is kept in the cell's own frame (nm)."""
+
+    def __init__(self, layout, layers, cell):
+        self.layout = layout
+        self.layers = layers
+        self.cell = cell
+        self.name = cell.name
+        self.trans = db.Trans()
+        self.texts = []
+        for index in layout.layer_indexes():
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    self.texts.append((shape.text.string, shape.text.x, shape.text.y))
+        # Magic's pin labels would name nets inside the block; the top cell's labels are the only ones kept.
+        for index in layout.layer_indexes():
+            texts = [shape for shape in cell.shapes(index).each() if shape.is_text()]
+            for shape in texts:
+                cell.shapes(index).erase(shape)
+
+    def region(self, layer):
+        return db.Region(self.cell.shapes(self.layout.layer(*self.layers[f"{layer}.drawing"]))).merged()
+
+    def local_bbox(self):
+        return self.cell.bbox()
+
+    def place(self, top, left_um, bottom_um, mirror=False):
+        """Place the cell with the lower-left corner of its bounding box at (left, bottom)."""
+        frame = self.local_bbox()
+        if mirror:
+            self.trans = db.Trans(db.Trans.M90, 0, 0)
+        else:
+            self.trans = db.Trans()
+        moved = self.trans * frame
+        self.trans = db.Trans(nm(left_um) - moved.left, nm(bottom_um) - moved.bottom) * self.trans
+        top.insert(db.CellInstArray(self.cell.cell_index(), self.trans))
+        return self
+
+    def g(self, shape):
+        """A local box in the top cell's frame."""
+        return self.trans * shape
+
+    @property
+    def bbox(self):
+        return self.g(self.local_bbox())
+
+    @property
+    def left(self):
+        return um(self.bbox.left)
+
+    @property
+    def right(self):
+        return um(self.bbox.right)
+
+    @property
+    def bottom(self):
+        return um(self.bbox.bottom)
+
+    @property
+    def top(self):
+        return um(self.bbox.top)
+
+    @property
+    def width(self):
+        return um(self.local_bbox().width())
+
+    @property
+    def height(self):
+        return um(self.local_bbox().height())
+
+
+class Transistor(Device):
+    """An sg13_lv_nmos from Magic: vertical fingers on Metal2, gate straps above and below, a p-tap ring."""
+
+    def __init__(self, layout, layers, cell, sizes):
+        super().__init__(layout, layers, cell)
+        metal1, metal2 = self.region("Metal1"), self.region("Metal2")
+        active = self.region("Activ")
+        tap = [text for text in self.texts if text[0] == "B"]
+        if not tap:
+            raise LayoutError(f"{self.name}: no guard ring label")
+        ring_point = db.Point(tap[0][1], tap[0][2])
+        ring = [polygon for polygon in metal1.each() if polygon.inside(ring_point) or polygon.bbox().contains(ring_point)]
+        if not ring:
+            raise LayoutError(f"{self.name}: no Metal1 under the guard ring label")
+        self.ring = ring[0].bbox()
+        inner = min((polygon.bbox() for polygon in active.each()), key=lambda shape: shape.area())
+        self.fingers = sorted(
+            (polygon.bbox() for polygon in metal2.each()
+             if polygon.bbox().bottom >= inner.bottom and polygon.bbox().top <= inner.top),
+            key=lambda shape: shape.left)
+        self.gates = [polygon.bbox() for polygon in metal2.each()
+                      if polygon.bbox().bottom > inner.top or polygon.bbox().top < inner.bottom]
+        fingers = count(sizes, self.name, "ng")
+        if len(self.fingers) != fingers + 1:
+            raise LayoutError(f"{self.name}: {len(self.fingers)} source/drain strips for {fingers} fingers")
+        if len(self.gates) < 2:
+            raise LayoutError(f"{self.name}: no gate straps found")
+        # Magic starts with a drain on the left and alternates.
+        self.drains = self.fingers[0::2]
+        self.sources = self.fingers[1::2]
+
+    def hook_up(self, canvas, bus_height, bus_top, gate_top, gate_width, gate_gap):
+        """Strap sources to a bus below and drains to a bus above, join the gate straps on the left
+        and tie the guard ring on the right. Returns the boxes (nm, top frame) to route to."""
+        ring = self.ring
+        gap = nm(0.6)
+
+        # SOURCE AND DRAIN STRIPS
+        buses = {}
+        for kind, strips, direction in (("S", self.sources, -1), ("D", self.drains, 1)):
+            left = min(strip.left for strip in strips)
+            right = max(strip.right for strip in strips)
+            centre = (left + right) // 2
+            half = max((right - left) // 2, nm(bus_height) // 2)
+            if direction < 0:
+                bus = db.Box(centre - half, ring.bottom - gap - nm(bus_height), centre + half, ring.bottom - gap)
+            else:
+                bus = db.Box(centre - half, ring.top + gap, centre + half, ring.top + gap + nm(bus_height))
+            # Past the end of the fingers only every other strip is left, so the strips widen there.
+            wide = min(nm(0.6), min((b.left - a.left for a, b in zip(strips, strips[1:])), default=nm(1.0)) - nm(0.42))
+            for strip in strips:
+                canvas.cuts(CUTS[1], self.g(strip), side=0.005)
+                middle = (strip.left + strip.right) // 2
+                if direction < 0:
+                    stripe = db.Box(strip.left, bus.top, strip.right, strip.top)
+                    tail = db.Box(middle - wide // 2, bus.top, middle + wide // 2, strip.bottom - nm(0.3))
+                else:
+                    stripe = db.Box(strip.left, strip.bottom, strip.right, bus.bottom)
+                    tail = db.Box(middle - wide // 2, strip.top + nm(0.3), middle + wide // 2, bus.bottom)
+                canvas.rect("Metal3", self.g(stripe))
+                if wide > strip.width() and tail.height() > 0:
+                    canvas.rect("Metal3", self.g(tail))
+            canvas.stack(self.g(bus), "Metal3", bus_top)
+            buses[kind] = self.g(bus)
+
+        # GATE
+        connector = db.Box(ring.left - nm(gate_gap) - nm(gate_width), min(gate.bottom for gate in self.gates),
+                           ring.left - nm(gate_gap), max(gate.top for gate in self.gates))
+        for gate in self.gates:
+            canvas.rect("Metal2", self.g(db.Box(connector.left, gate.bottom, gate.right, gate.top)))
+        canvas.rect("Metal2", self.g(connector))
+        middle = (connector.bottom + connector.top) // 2
+        half = nm(gate_width) // 2
+        gate = db.Box(connector.left, middle - half, connector.right, middle + half)
+        canvas.stack(self.g(gate), "Metal2", gate_top)
+        buses["G"] = self.g(gate)
+
+        # GUARD RING TIE
+        tie = db.Box(ring.right + nm(0.4), middle - nm(0.6), ring.right + nm(1.6), middle + nm(0.6))
+        canvas.rect("Metal1", self.g(db.Box(ring.right - nm(0.2), tie.bottom, tie.right, tie.top)))
+        canvas.stack(self.g(tie), "Metal1", "Metal4")
+        buses["B"] = self.g(tie)
+        return buses
+
+
+class Resistor(Device):
+    """An rppd from Magic, drawn vertically, with its two heads on Metal2."""
+
+    def __init__(self, layout, layers, cell, sizes):
+        super().__init__(layout, layers, cell)
+        poly = self.region("GatPoly").bbox()
+        grow = nm(0.18)
+        extblock = layout.layer(*layers["EXTBlock.drawing"])
+        cell.shapes(extblock).insert(poly.enlarged(grow, grow))
+        metal2 = self.region("Metal2")
+        heads = sorted((polygon.bbox() for polygon in metal2.each()), key=lambda shape: shape.bottom)
+        if len(heads) != 2:
+            raise LayoutError(f"{self.name}: {len(heads)} Metal2 heads")
+        self.heads = heads
+
+    def terminal(self, canvas, end, high):
+        """A pad over the lower ('bottom') or upper ('top') head, stacked up to high."""
+        head = self.heads[0] if end == "bottom" else self.heads[1]
+        centre = head.center()
+        pad = db.Box(centre.x - nm(0.45), centre.y - nm(0.45), centre.x + nm(0.45), centre.y + nm(0.45))
+        canvas.stack(self.g(pad), "Metal2", high)
+        return self.g(pad)
+
+
+class Capacitor(Device):
+    """A cap_cmim array from Magic: plates on TopMetal1 over MIM, and beside each column a TopMetal1
+    strip that brings the bottom plate (Metal5) up."""
+
+    def __init__(self, layout, layers, cell, sizes):
+        super().__init__(layout, layers, cell)
+        mim = self.region("MIM")
+        self.units = [polygon.bbox() for polygon in mim.each()]
+        units = count(sizes, self.name, "m")
+        if len(self.units) != units:
+            raise LayoutError(f"{self.name}: {len(self.units)} MIM units drawn for m = {units}")
+        topmetal1 = self.region("TopMetal1")
+        self.plate_region = topmetal1.interacting(mim)
+        self.plates = [polygon.bbox() for polygon in self.plate_region.each()]
+        self.strips = [polygon.bbox() for polygon in topmetal1.not_interacting(mim).each()]
+        self.metal5 = [polygon.bbox() for polygon in self.region("Metal5").each()]
+        if not self.strips:
+            raise LayoutError(f"{self.name}: no bottom-plate strip")
+
+    def units_global(self):
+        return sorted((self.g(unit) for unit in self.units), key=lambda shape: (shape.bottom, shape.left))
+
+    def plates_global(self):
+        return sorted((self.g(plate) for plate in self.plates), key=lambda shape: shape.left)
+
+    def strips_global(self):
+        return sorted((self.g(strip) for strip in self.strips), key=lambda shape: shape.left)
+
+    def first_unit(self, side):
+        """The unit of the bottom row at the west or east end."""
+        row = [unit for unit in self.units_global() if unit.bottom == self.units_global()[0].bottom]
+        return min(row, key=lambda unit: unit.left) if side == "west" else max(row, key=lambda unit: unit.right)
+
+    def join_columns(self, canvas):
+        """Metal5 across the gaps between the columns' bottom plates; the plates meet on TopMetal2 (join_plates)."""
+        for first in self.metal5:
+            for second in self.metal5:
+                if second.left > first.right and second.left - first.right < nm(3.0):
+                    bottom, top = max(first.bottom, second.bottom), min(first.top, second.top)
+                    if top > bottom:
+                        canvas.rect("Metal5", self.g(db.Box(first.right, bottom, second.left, top)))
+
+    def plate_pad(self, canvas, x_um, y_um):
+        """TopVia2 on a top plate at (x, y), with a TopMetal2 pad. The pad must lie on a plate."""
+        pad = box(x_um - PAD / 2, y_um - PAD / 2, x_um + PAD / 2, y_um + PAD / 2)
+        if (db.Region(self.trans.inverted() * pad) - self.plate_region).count():
+            raise LayoutError(f"{self.name}: the pad at ({x_um:.2f}, {y_um:.2f}) is not on a top plate")
+        canvas.rect("TopMetal2", pad)
+        canvas.cuts(CUTS[5], pad)
+        return pad
+
+    def corner_pad(self, canvas, side, y_um=None):
+        """A plate pad in the bottom row, near the west or east edge, at y (default: low in the unit)."""
+        unit = self.first_unit(side)
+        inset = 0.2 + PAD / 2 + 0.3
+        x = um(unit.left) + inset if side == "west" else um(unit.right) - inset
+        low, high = um(unit.bottom) + inset, um(unit.top) - inset
+        y = low if y_um is None else min(max(y_um, low), high)
+        return self.plate_pad(canvas, x, y)
+
+    def column_units(self, strip):
+        near = min(self.units_global(), key=lambda unit: min(abs(unit.left - strip.right), abs(unit.right - strip.left)))
+        return [unit for unit in self.units_global() if unit.left == near.left]
+
+    def strip_pad(self, canvas, side, y_um):
+        """TopVia2 on the west or east strip, widened away from its column, with a TopMetal2 pad."""
+        strip = self.strips_global()[0 if side == "west" else -1]
+        units = self.column_units(strip)
+        outward = 1 if strip.center().x > units[0].center().x else -1
+        y = min(max(nm(y_um), strip.bottom + nm(PAD / 2)), strip.top - nm(PAD / 2))
+        widened = nm(0.6)
+        if outward > 0:
+            metal = db.Box(strip.left, y - nm(PAD / 2), strip.right + widened, y + nm(PAD / 2))
+        else:
+            metal = db.Box(strip.left - widened, y - nm(PAD / 2), strip.right, y + nm(PAD / 2))
+        canvas.rect("TopMetal1", metal)
+        canvas.rect("TopMetal2", metal)
+        canvas.cuts(CUTS[5], metal)
+        return metal
+
+    def bottom_tap(self, canvas, side="east"):
+        """Via4 under the strip side of a column's bottom plates, joined on Metal4. Returns the Metal4 box."""
+        strip = self.strips_global()[0 if side == "west" else -1]
+        units = self.column_units(strip)
+        east = strip.center().x > units[0].center().x
+        if east:
+            x0, x1 = units[0].right + nm(0.6), strip.right
+        else:
+            x0, x1 = strip.left, units[0].left - nm(0.6)
+        areas = []
+        for plate in (self.g(shape) for shape in self.metal5):
+            if plate.left < x1 and plate.right > x0 and plate.top > strip.bottom and plate.bottom < strip.top:
+                area = db.Box(max(x0, plate.left + nm(0.05)), plate.bottom + nm(0.05),
+                              min(x1, plate.right - nm(0.05)), plate.top - nm(0.05))
+                canvas.rect("Metal4", area)
+                canvas.cuts(CUTS[3], area)
+                areas.append(area)
+        if not areas:
+            raise LayoutError(f"{self.name}: no Metal5 beside the {side} strip")
+        whole = areas[0]
+        for area in areas[1:]:
+            whole = whole + area
+        canvas.rect("Metal4", whole)
+        return whole
+
+
+def load_devices(layout, layers, sizes):
+    devices = {}
+    for name in MOS + RESISTORS + CAPACITORS:
+        path = DEVICE_DIR / f"{name}.gds"
+        if not path.exists():
+            raise LayoutError(f"missing device cell {path}; run devices.tcl first")
+        source = db.Layout()
+        source.read(str(path))
+        if not source.has_cell(name):
+            raise LayoutError(f"{path} holds no cell {name}")
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.cell(name))
+        kind = Transistor if name in MOS else Resistor if name in RESISTORS else Capacitor
+        devices[name] = kind(layout, layers, cell, sizes)
+    return devices
+
+
+def main():
+    sizes = read_sizes(SIZES)
+    layers = kit_layers(LAYER_PROPERTIES)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    canvas = Canvas(layout, top, layers)
+    devices = load_devices(layout, layers, sizes)
+    width, height = floorplan(canvas, top, devices)
+    outline = top.bbox()
+    if outline.left < 0 or outline.bottom < 0 or outline.right > nm(width) or outline.top > nm(height):
+        raise LayoutError(f"the drawing {outline} leaves the {width:.1f} x {height:.1f} um outline")
+    labelled = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each() if shape.is_text()}
+    if labelled != set(PORTS):
+        raise LayoutError(f"port labels {sorted(labelled)} differ from {PORTS}")
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.write_context_info = False
+    layout.write(str(OUTPUT), options)
+    print(f"place.py: wrote {OUTPUT}, {width:.1f} x {height:.1f} um")
+
+
+# FLOORPLAN
+EDGE = 2.0        # um, block edge to the first drawn shape
+RF_WIDTH = 3.0    # um, TopMetal2 of the RF nets; TM2.bR starts at 5 um
+PAD = 2.4         # um, side of a TopVia2 landing
+RF_BUS = 2.4      # um, height of the source and drain buses of M1 and M2
+BIAS_BUS = 0.6    # um, the same for M3 and M4
+GATE_GAP = 2.2    # um, guard ring to gate stack; keeps the gate's TopMetal2 2 um from the buses
+CLEAR = 4.0       # um, between unrelated caps and stacks
+
+
+def floorplan(canvas, top, devices):
+    """The RF path runs left to right along the bottom, the mirrors sit above M1 and M2 between the
+    caps, and Cdec and Cb2 fill a band on top. Returns the outline (um)."""
+    m1, m2, m3, m4 = (devices[name] for name in MOS)
+    rref1, rref2, rb1, rb2 = (devices[name] for name in RESISTORS)
+    cin, c1, cc, c2, cb2, c3, cm, cdec = (devices[name] for name in CAPACITORS)
+
+    rail = (1.0, 3.0)  # Metal4 VSS along the bottom edge
+    rail_y = sum(rail) / 2
+    base = rail[1] + 3.0
+    ring_half = max(um(device.ring.height()) for device in (m1, m2)) / 2
+    centre_y = base + 1.0 + RF_BUS + 0.6 + ring_half
+    source_y = centre_y - ring_half - 0.6 - RF_BUS / 2
+
+    # RFIN AND Cin
+    # Cin is mirrored so that its bottom-plate strip faces the left edge.
+    cin.place(top, EDGE + 3.0, base, mirror=True)
+    cin.join_columns(canvas)
+    rfin = cin.strip_pad(canvas, "west", centre_y)
+    rfin_y = um(rfin.center().y)
+    canvas.wire("TopMetal2", [(RF_WIDTH / 2, rfin_y), (um(rfin.center().x), rfin_y)], RF_WIDTH)
+    canvas.label("TopMetal2", "RFIN", 0.5, rfin_y)
+
+    # M1 AND G1
+    gate1_left = cin.right + 3.0
+    m1.place(top, gate1_left + PAD + GATE_GAP + um(m1.ring.left - m1.local_bbox().left), centre_y - m1.height / 2)
+    m1_pins = m1.hook_up(canvas, RF_BUS, "TopMetal2", "TopMetal2", PAD, GATE_GAP)
+    gate1 = m1_pins["G"]
+    g1 = cin.corner_pad(canvas, "east", centre_y)
+    join_plates(canvas, cin)
+    canvas.wire("TopMetal2", [(um(g1.center().x), um(g1.center().y)), (um(g1.center().x), centre_y),
+                              (um(gate1.center().x), centre_y)], PAD)
+
+    s1_x = um(m1_pins["S"].center().x)
+    canvas.wire("TopMetal2", [(s1_x, RF_WIDTH / 2), (s1_x, source_y)], RF_WIDTH)
+    canvas.label("TopMetal2", "S1", s1_x, 0.5)
+
+    # D1, C1 AND Cc
+    d1_x = m1.right + 3.0 + RF_WIDTH / 2
+    drain1 = m1_pins["D"]
+    canvas.wire("TopMetal2", [(um(drain1.center().x), um(drain1.center().y)), (d1_x, um(drain1.center().y))], RF_BUS)
+    cc_left = d1_x + RF_WIDTH / 2 + 1.0
+    c1.place(top, cc_left, base)
+    c2.place(top, max(c1.right + CLEAR, cc_left + cc.width - c2.width), base, mirror=True)
+    cc.place(top, cc_left, max(c1.top, c2.top) + 3.5)
+    for cap in (c1, c2, cc):
+        cap.join_columns(canvas)
+    cc_pad = cc.corner_pad(canvas, "west")
+    c1_pad = c1.corner_pad(canvas, "west", um(c1.first_unit("west").center().y))
+    join_plates(canvas, cc)
+    join_plates(canvas, c1)
+    cc_y, c1_y = um(cc_pad.center().y), um(c1_pad.center().y)
+    canvas.wire("TopMetal2", [(d1_x, RF_WIDTH / 2), (d1_x, max(cc_y, um(drain1.center().y)))], RF_WIDTH)
+    canvas.wire("TopMetal2", [(d1_x, cc_y), (um(cc_pad.center().x), cc_y)], PAD)
+    canvas.wire("TopMetal2", [(d1_x, c1_y), (um(c1_pad.center().x), c1_y)], PAD)
+    canvas.label("TopMetal2", "D1", d1_x, 0.5)
+
+    # S2: Cc's strip, C2's plate and M2's source bus
+    s2_strip = cc.strip_pad(canvas, "east", cc_y)
+    s2_x = max(um(s2_strip.right), c2.right) + 1.0 + RF_WIDTH / 2
+    c2_pad = c2.corner_pad(canvas, "east", um(c2.first_unit("east").center().y))
+    join_plates(canvas, c2)
+    s2_y = um(s2_strip.center().y)
+    canvas.wire("TopMetal2", [(um(s2_strip.center().x), s2_y), (s2_x, s2_y), (s2_x, source_y)], RF_WIDTH)
+    canvas.wire("TopMetal2", [(um(c2_pad.center().x), um(c2_pad.center().y)), (s2_x, um(c2_pad.center().y))], PAD)
+
+    # M2
+    gate2_left = s2_x + RF_WIDTH / 2 + 2.5
+    m2.place(top, gate2_left + PAD + GATE_GAP + um(m2.ring.left - m2.local_bbox().left), centre_y - m2.height / 2)
+    m2_pins = m2.hook_up(canvas, RF_BUS, "TopMetal2", "Metal4", PAD, GATE_GAP)
+    gate2 = m2_pins["G"]
+    s2_port = um(m2_pins["S"].center().x)
+    canvas.wire("TopMetal2", [(s2_x, source_y), (s2_port, source_y)], RF_BUS)
+    canvas.wire("TopMetal2", [(s2_port, RF_WIDTH / 2), (s2_port, source_y)], RF_WIDTH)
+    canvas.label("TopMetal2", "S2", s2_port, 0.5)
+
+    # D2, C3, Cm AND RFOUT
+    d2_x = m2.right + 3.0 + RF_WIDTH / 2
+    drain2 = m2_pins["D"]
+    canvas.wire("TopMetal2", [(um(drain2.center().x), um(drain2.center().y)), (d2_x, um(drain2.center().y))], RF_BUS)
+    c3.place(top, d2_x + RF_WIDTH / 2 + 1.0, base)
+    c3.join_columns(canvas)
+    c3_pad = c3.corner_pad(canvas, "west", um(c3.first_unit("west").center().y))
+    join_plates(canvas, c3)
+    c3_y = um(c3_pad.center().y)
+    canvas.wire("TopMetal2", [(d2_x, RF_WIDTH / 2), (d2_x, max(c3_y, um(drain2.center().y)))], RF_WIDTH)
+    canvas.wire("TopMetal2", [(d2_x, c3_y), (um(c3_pad.center().x), c3_y)], PAD)
+    canvas.label("TopMetal2", "D2", d2_x, 0.5)
+
+    rfout = c3.strip_pad(canvas, "east", c3_y)
+    cm.place(top, c3.right + CLEAR, base)
+    cm.join_columns(canvas)
+    cm_pad = cm.corner_pad(canvas, "west", um(rfout.center().y))
+    join_plates(canvas, cm)
+    rfout_y = um(cm_pad.center().y)
+
+    # BIAS FOR M1: Rb1, M3 and Rref1 above M1
+    spine1 = um(m1_pins["B"].center().x)
+    group1 = bias_group(canvas, top, rb1, m3, rref1, um(gate1.center().x), um(drain1.top) + 3.0, spine1)
+    canvas.wire("Metal4", [(um(gate1.center().x), centre_y), (um(gate1.center().x), um(group1["G"].center().y))], 0.9)
+
+    # BIAS FOR M2: Rb2, M4 and Rref2 above M2, Cb2 reached on TopMetal2
+    spine2 = um(m2_pins["B"].center().x)
+    drop_y = um(drain2.top) + 3.0 + PAD / 2
+    x2 = um(gate2.center().x)
+    g2_drop = canvas.stack(box(x2 - PAD / 2, drop_y - PAD / 2, x2 + PAD / 2, drop_y + PAD / 2), "Metal4", "TopMetal2")
+    canvas.wire("Metal4", [(x2, centre_y), (x2, drop_y)], 0.9)
+    group2 = bias_group(canvas, top, rb2, m4, rref2, x2, um(g2_drop.top) + 1.5, spine2)
+    canvas.wire("Metal4", [(x2, drop_y), (x2, um(group2["G"].center().y))], 0.9)
+
+    # VDD DROP above Rref1
+    vdd = group1["VDD"]
+    vdd_x = um(vdd.center().x)
+    vdd_y = max(um(group1["VDD"].top), um(group2["VDD"].top)) + 2.5
+    vdd_drop = canvas.stack(box(vdd_x - PAD / 2, vdd_y, vdd_x + PAD / 2, vdd_y + PAD), "Metal4", "TopMetal2")
+    canvas.wire("Metal4", [(vdd_x, um(vdd.center().y)), (vdd_x, vdd_y + PAD / 2)], 0.9)
+    x_ref2 = um(group2["VDD"].center().x)
+    canvas.wire("Metal4", [(x_ref2, um(group2["VDD"].center().y)), (x_ref2, vdd_y + PAD / 2), (vdd_x, vdd_y + PAD / 2)], 0.9)
+
+    # TOP BAND: Cdec on the left, Cb2 on the right
+    # G2 climbs on the lower track and VDD on the upper one; VDD starts further left and ends
+    # left of Cb2, so the two never cross whatever the widths.
+    g2_track = max(cc.top, c3.top, cm.top, um(vdd_drop.top), um(group2["VDD"].top)) + 3.0 + RF_WIDTH / 2
+    vdd_track = g2_track + RF_WIDTH + 2.5
+    band = vdd_track + RF_WIDTH / 2 + CLEAR
+    cdec.place(top, cin.right + CLEAR if band < cin.top + CLEAR else cin.left, band)
+    cdec.join_columns(canvas)
+    cb2.place(top, cdec.right + CLEAR, band)
+    cb2.join_columns(canvas)
+
+    strap = join_plates(canvas, cdec, always=True)
+    strap_y = um(strap.center().y)
+    vdd_top = min(max(vdd_x, um(strap.left) + PAD / 2), um(strap.right) - PAD / 2)
+    canvas.wire("TopMetal2", [(vdd_x, um(vdd_drop.center().y)), (vdd_x, vdd_track), (vdd_top, vdd_track),
+                              (vdd_top, strap_y)], RF_WIDTH)
+
+    g2_strap = join_plates(canvas, cb2, always=True)
+    g2_top = min(max(x2, um(g2_strap.left) + PAD / 2), um(g2_strap.right) - PAD / 2)
+    margin = RF_WIDTH + 2.5
+    if (min(x2, g2_top) - margin < vdd_x < max(x2, g2_top) + margin
+            or min(vdd_x, vdd_top) - margin < g2_top < max(vdd_x, vdd_top) + margin):
+        raise LayoutError("the G2 and VDD routes to the top band would cross")
+    canvas.wire("TopMetal2", [(x2, drop_y), (x2, g2_track), (g2_top, g2_track),
+                              (g2_top, um(g2_strap.center().y))], RF_WIDTH)
+
+    width = max(cm.right, cb2.right) + 5.0
+    height = max(cdec.top, cb2.top) + EDGE
+    canvas.wire("TopMetal2", [(um(rfout.center().x), um(rfout.center().y)), (um(rfout.center().x), rfout_y),
+                              (width - RF_WIDTH / 2, rfout_y)], RF_WIDTH)
+    canvas.label("TopMetal2", "RFOUT", width - 0.5, rfout_y)
+    port_x = um(strap.center().x)
+    canvas.wire("TopMetal2", [(port_x, strap_y), (port_x, height - RF_WIDTH / 2)], RF_WIDTH)
+    canvas.label("TopMetal2", "VDD", port_x, height - 0.5)
+
+    # VSS: Metal4 along the bottom and the right edge
+    right_x = width - 2.0
+    canvas.rect("Metal4", box(1.0, rail[0], width - 1.0, rail[1]))
+    canvas.wire("Metal4", [(right_x, rail_y), (right_x, height - EDGE - 1.0)], 2.0)
+    canvas.label("Metal4", "VSS", 1.5, rail_y)
+    for cap, side in ((c1, "east"), (c2, "west")):
+        tap = cap.bottom_tap(canvas, side)
+        x = um(tap.center().x)
+        canvas.wire("Metal4", [(x, rail_y), (x, um(tap.center().y))], 1.0)
+    for cap in (cm, cb2, cdec):
+        tap = cap.bottom_tap(canvas, "east")
+        y = um(tap.center().y)
+        canvas.wire("Metal4", [(um(tap.center().x), y), (right_x, y)], 1.0)
+    for spine, group in ((spine1, group1), (spine2, group2)):
+        canvas.wire("Metal4", [(spine, rail_y), (spine, um(group["VSS"].center().y))], 1.2)
+    return width, height
+
+
+def bias_group(canvas, top, low, mos, reference, x_um, bottom_um, spine_um):
+    """A diode-connected mirror device between its bias resistor (low) and its reference resistor.
+    Returns the pads left to route: G (the low resistor's far end, Metal4), VDD (Metal4) and VSS (Metal4)."""
+    low.place(top, x_um - low.width / 2, bottom_um)
+    gate_end = low.terminal(canvas, "bottom", "Metal4")
+    middle = low.terminal(canvas, "top", "Metal3")
+    node_y = um(middle.center().y)
+
+    gate_gap, gate_width = 1.0, 0.8
+    frame = mos.local_bbox()
+    connector = um(mos.ring.left - frame.left) - gate_gap - gate_width
+    bus_centre = um(mos.ring.top - frame.bottom) + 0.6 + BIAS_BUS / 2
+    mos.place(top, low.right + 2.0 - connector, node_y - bus_centre)
+    pins = mos.hook_up(canvas, BIAS_BUS, "Metal3", "Metal3", gate_width, gate_gap)
+
+    head_offset = um(reference.heads[0].center().y - reference.local_bbox().bottom)
+    reference.place(top, um(pins["B"].right) + 2.0, node_y - head_offset)
+    foot = reference.terminal(canvas, "bottom", "Metal3")
+    head = reference.terminal(canvas, "top", "Metal4")
+    if um(head.right) + 1.5 > spine_um - 0.6:
+        raise LayoutError(f"{reference.name} does not fit left of the VSS spine at x = {spine_um:.2f} um")
+
+    canvas.wire("Metal3", [(um(middle.center().x), node_y), (um(foot.center().x), node_y)], 0.6)
+    gate = pins["G"]
+    canvas.wire("Metal3", [(um(gate.center().x), um(gate.center().y)), (um(gate.center().x), node_y)], 0.6)
+
+    source = canvas.stack(pins["S"], "Metal3", "Metal4")
+    source_y = um(source.center().y)
+    canvas.wire("Metal4", [(um(source.center().x), source_y), (spine_um, source_y)], 0.6)
+    tie = pins["B"]
+    canvas.wire("Metal4", [(um(tie.center().x), um(tie.center().y)), (um(tie.center().x), source_y)], 0.6)
+    return {"G": gate_end, "VDD": head, "VSS": source}
+
+
+def join_plates(canvas, cap, always=False, reach=None):
+    """Columns of a MIM array meet on TopMetal2 through a pad on each plate of the bottom row.
+    Returns the strap, which runs on to x = reach if that is given."""
+    plates = cap.plates_global()
+    if len(plates) < 2 and not always:
+        return None
+    row = cap.first_unit("west")
+    y = um(row.center().y)
+    pads = [cap.plate_pad(canvas, um(plate.center().x), y) for plate in plates]
+    ends = [um(pads[0].center().x), um(pads[-1].center().x)] + ([reach] if reach is not None else [])
+    canvas.wire("TopMetal2", [(min(ends), y), (max(ends), y)], PAD)
+    return box(min(ends) - PAD / 2, y - PAD / 2, max(ends) + PAD / 2, y + PAD / 2)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LayoutError as error:
+        print(f"place.py: {error}", file=sys.stderr)
+        sys.exit(1)
