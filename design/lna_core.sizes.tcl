@@ -23,6 +23,8 @@ set sizes(Rb1,w) 0.5u
 set sizes(Rb1,l) 4.62u
 set sizes(Rb2,w) 0.5u
 set sizes(Rb2,l) 12.17u
+set sizes(Rout,w) 0.5u
+set sizes(Rout,l) 3.85u
 set sizes(Cin,w) 28.4u
 set sizes(Cin,l) 28.4u
 set sizes(Cin,m) 3

@@ -9,6 +9,7 @@ XC2 S2 VSS cap_cmim w=7.96u l=7.96u m=1
 XM2 D2 G2 S2 VSS sg13_lv_nmos w=36u l=0.13u ng=18 m=1
 XC3 D2 RFOUT cap_cmim w=9.13u l=9.13u m=1
 XCm RFOUT VSS cap_cmim w=9.14u l=9.14u m=1
+XRout RFOUT VSS VSS rppd w=0.5u l=3.85u m=1 b=0
 XRref1 VDD G3 VSS rppd w=1u l=13.34u m=1 b=0
 XM3 G3 G3 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 XRb1 G3 G1 VSS rppd w=0.5u l=4.62u m=1 b=0

@@ -123,3 +123,50 @@ def test_stability_lines_fail_without_sweep(tmp_path):
     deck = deck.replace("wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2\n", "")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, ("k_min", "mu_min"))
+
+
+# GROUND RETURNS
+# Node 0 is the far side of the stated leads. Only the supply source and the ground lead
+# may touch it, so that every RF return of a bench goes through the die ground.
+
+GROUND_ALLOWED = {"vsupply", "xwirevss"}
+REPLICAS = {"vrep1", "xrep1", "vrep2", "xrep2"}  # bias: the reference replicas stand apart from the block
+
+
+def ground_touches(text):
+    touches = []
+    for line in text.splitlines()[1:]:
+        words = line.split()
+        if not words or words[0][0] in "*.+" or words[0].startswith("."):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
+        if words[0][0].lower() == "x":
+            nodes = nodes[:-1]
+        elif words[0][0].lower() in "vrlcie":
+            nodes = nodes[:2]
+        if "0" in nodes or "gnd" in [node.lower() for node in nodes]:
+            touches.append(words[0].lower())
+    return touches
+
+
+def stray_ground(text):
+    return [name for name in ground_touches(text) if name not in GROUND_ALLOWED | REPLICAS]
+
+
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+def test_bench_returns_through_die_ground(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert set(ground_touches(text)) - REPLICAS == GROUND_ALLOWED, deck
+    assert stray_ground(text) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xls s1 vss vss spiral", "xls s1 0 vss spiral"),
+    ("xls s1 vss vss spiral", "xls s1 vss 0 spiral"),
+    ("vport2 out vss dc 0", "vport2 out 0 dc 0"),
+    ("xpadin in vss pad", "xpadin in gnd pad"),
+])
+def test_stray_ground_is_found(old, new):
+    text = (ROOT / "benches/sp.sp").read_text()
+    assert old in text
+    assert stray_ground(text.replace(old, new)) != []

@@ -111,10 +111,13 @@ def schematic():
     # OUTPUT MATCH
     sheet.wire((100, -380), (200, -380))
     sheet.cmim("C3", 230, -380, rotation=3)
-    sheet.wire((260, -380), (340, -380), (440, -380))
+    sheet.wire((260, -380), (340, -380), (400, -380), (440, -380))
     sheet.cmim("Cm", 340, -350)
     sheet.wire((340, -320), (340, -290))
     sheet.label("VSS", 340, -290, right=True)
+    sheet.rppd("Rout", 400, -350)
+    sheet.wire((400, -320), (400, -290))
+    sheet.label("VSS", 400, -290, right=True)
     sheet.pin("RFOUT", 440, -380)
 
     # SUPPLY RAILS

@@ -84,7 +84,7 @@ def load(path):
     for name in ("M1", "M2", "M3", "M4"):
         if name not in record.get("mos", {}):
             raise RecordError(f"{path}: no [mos.{name}]")
-    for name in ("Rref1", "Rref2", "Rb1", "Rb2"):
+    for name in ("Rref1", "Rref2", "Rb1", "Rb2", "Rout"):
         if name not in record.get("res", {}):
             raise RecordError(f"{path}: no [res.{name}]")
     for name in ("Cin", "C1", "Cc", "C2", "Cb2", "C3", "Cm", "Cdec"):
