@@ -1,18 +1,12 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core/devices.tcl
-# SIZES and DEVICE_DIR in the environment override the paths below.
-
 # SETTINGS
+# SIZES and DEVICE_DIR in the environment override these paths, which are relative to the project root.
 set sizes_file design/lna_core.sizes.tcl
 set device_dir build/layout/lna_core
 if {[info exists env(SIZES)]} {set sizes_file $env(SIZES)}
 if {[info exists env(DEVICE_DIR)]} {set device_dir $env(DEVICE_DIR)}
 
-set mos_names {M1 M2 M3 M4}
-set res_names {Rref1 Rref2 Rb1 Rb2}
-set cap_names {Cin C1 Cc C2 Cb2 C3 Cm Cdec}
-# most rows of units in each MIM array, to suit its place in the floorplan
-array set cap_rows {Cin 3 C1 1 Cc 2 C2 1 Cb2 4 C3 1 Cm 1 Cdec 4}
+# most rows of units in each MIM array, to suit its place in the floorplan (default 1)
+array set cap_rows {Cin 3 Cc 2 Cb2 4 Cdec 4}
 
 # SIZE RECORD
 proc length_um {name key} {
@@ -50,6 +44,33 @@ proc on_grid {name key value step} {
     }
 }
 
+# Devices by the keys that the sizes file gives them: ng for MOS, m for MIM, w and l alone for rppd.
+proc device_kinds {} {
+    global sizes
+    set kinds [dict create]
+    foreach entry [lsort [array names sizes]] {
+        if {![regexp {^(\w+),(\w+)$} $entry -> name key]} {
+            error "sizes($entry) is not NAME,KEY"
+        }
+        dict lappend keys $name $key
+    }
+    if {![info exists keys]} {
+        error "the sizes file names no device"
+    }
+    dict for {name list} $keys {
+        if {"ng" in $list} {
+            dict set kinds $name mos
+        } elseif {"m" in $list} {
+            dict set kinds $name cap
+        } elseif {[lsort $list] eq {l w}} {
+            dict set kinds $name res
+        } else {
+            error "cannot tell the device kind of $name from its sizes: [lsort $list]"
+        }
+    }
+    return $kinds
+}
+
 # DEVICE CELLS
 # The generator's check procedure clamps illegal values and only prints a warning,
 # so every requested parameter is compared with what it hands back.
@@ -78,12 +99,6 @@ proc draw_device {name generator requested} {
     puts "$name: $generator [box values]"
 }
 
-proc write_device {name} {
-    global device_dir
-    load $name -silent
-    gds write [file join $device_dir $name.gds]
-}
-
 # Columns and rows of a MIM array: the most rows up to limit that divide count.
 proc cap_grid {count limit} {
     set rows 1
@@ -93,6 +108,50 @@ proc cap_grid {count limit} {
     return [list [expr {$count / $rows}] $rows]
 }
 
+proc draw_mos {name} {
+    set finger_width [length_um $name wf]
+    set length [length_um $name l]
+    set fingers [count $name ng]
+    on_grid $name wf $finger_width 0.01
+    on_grid $name l $length 0.005
+    # Under 0.75 um the generator's source/drain Metal2 is under the M2.d area, or within M2.b of its gate straps.
+    if {$finger_width < 0.75} {
+        error "size $name,wf = ${finger_width}u: fingers under 0.75 um break M2.b or M2.d in Magic's generator"
+    }
+    set total [length_um $name w]
+    if {abs($total - $finger_width * $fingers) > 1e-6} {
+        error "size $name,w = ${total}u is not ng x wf"
+    }
+    # One gate strap on each side instead of a contact per finger (M1.b, M2.d).
+    set gates [expr {$fingers > 1}]
+    draw_device $name sg13_lv_nmos [dict create w $finger_width l $length nf $fingers m 1 \
+        guard 1 conn_gates $gates]
+}
+
+# bar 0 keeps CntB.h1 clean; the substrate ties of the block serve as the resistors' bulk.
+proc draw_res {name} {
+    set width [length_um $name w]
+    set length [length_um $name l]
+    on_grid $name w $width 0.01
+    on_grid $name l $length 0.01
+    draw_device $name rppd [dict create w $width l $length m 1 nx 1 bar 0 guard 0]
+}
+
+# Units in a column share plates through the generator's own straps; place.py joins the columns.
+# guard stays 0: with a ring the generator draws a cap_rfcmim.
+proc draw_cap {name} {
+    global cap_rows
+    set width [length_um $name w]
+    set length [length_um $name l]
+    set units [count $name m]
+    on_grid $name w $width 0.01
+    on_grid $name l $length 0.01
+    set limit [expr {[info exists cap_rows($name)] ? $cap_rows($name) : 1}]
+    lassign [cap_grid $units $limit] columns rows
+    draw_device $name cap_cmim [dict create w $width l $length nx $columns ny $rows \
+        upcontact 1 bconnect 1 tconnect 1 guard 0]
+}
+
 if {[catch {
     if {![file readable $sizes_file]} {
         error "cannot read $sizes_file"
@@ -100,48 +159,10 @@ if {[catch {
     source $sizes_file
     file mkdir $device_dir
 
-    # TRANSISTORS
-    foreach name $mos_names {
-        set finger_width [length_um $name wf]
-        set length [length_um $name l]
-        set fingers [count $name ng]
-        on_grid $name wf $finger_width 0.01
-        on_grid $name l $length 0.005
-        set total [length_um $name w]
-        if {abs($total - $finger_width * $fingers) > 1e-6} {
-            error "size $name,w = ${total}u is not ng x wf"
-        }
-        # One gate strap on each side instead of a contact per finger (M1.b, M2.d).
-        set gates [expr {$fingers > 1}]
-        draw_device $name sg13_lv_nmos [dict create w $finger_width l $length nf $fingers m 1 \
-            guard 1 conn_gates $gates]
-    }
-
-    # RESISTORS
-    foreach name $res_names {
-        set width [length_um $name w]
-        set length [length_um $name l]
-        on_grid $name w $width 0.01
-        on_grid $name l $length 0.01
-        draw_device $name rppd [dict create w $width l $length m 1 nx 1 bar 0 guard 0]
-    }
-
-    # MIM CAPACITORS
-    # Units in a column share plates through the generator's own straps; place.py joins the columns.
-    # guard stays 0: with a ring the generator draws a cap_rfcmim.
-    foreach name $cap_names {
-        set width [length_um $name w]
-        set length [length_um $name l]
-        set units [count $name m]
-        on_grid $name w $width 0.01
-        on_grid $name l $length 0.01
-        lassign [cap_grid $units $cap_rows($name)] columns rows
-        draw_device $name cap_cmim [dict create w $width l $length nx $columns ny $rows \
-            upcontact 1 bconnect 1 tconnect 1 guard 0]
-    }
-
-    foreach name [concat $mos_names $res_names $cap_names] {
-        write_device $name
+    dict for {name kind} [device_kinds] {
+        draw_$kind $name
+        load $name -silent
+        gds write [file join $device_dir $name.gds]
         if {![file exists [file join $device_dir $name.gds]]} {
             error "$name.gds was not written"
         }

@@ -14,7 +14,7 @@ TOP = "lna_core"
 PORTS = ["RFIN", "S1", "D1", "S2", "D2", "RFOUT", "VDD", "VSS"]
 
 MOS = ["M1", "M2", "M3", "M4"]
-RESISTORS = ["Rref1", "Rref2", "Rb1", "Rb2"]
+RESISTORS = ["Rref1", "Rref2", "Rb1", "Rb2", "Rout"]
 CAPACITORS = ["Cin", "C1", "Cc", "C2", "Cb2", "C3", "Cm", "Cdec"]
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -276,6 +276,9 @@ class Transistor(Device):
             for strip in strips:
                 canvas.cuts(CUTS[1], self.g(strip), side=0.005)
                 middle = (strip.left + strip.right) // 2
+                # Short fingers leave the generator's Metal2 under 0.144 um2 (M2.d); 0.3 um keeps 0.21 um spacing.
+                if strip.width() * strip.height() < nm(0.4) * nm(0.4):
+                    canvas.rect("Metal2", self.g(db.Box(middle - nm(0.15), strip.bottom, middle + nm(0.15), strip.top)))
                 if direction < 0:
                     stripe = db.Box(strip.left, bus.top, strip.right, strip.top)
                     tail = db.Box(middle - wide // 2, bus.top, middle + wide // 2, strip.bottom - nm(0.3))
@@ -348,6 +351,7 @@ class Capacitor(Device):
         self.plates = [polygon.bbox() for polygon in self.plate_region.each()]
         self.strips = [polygon.bbox() for polygon in topmetal1.not_interacting(mim).each()]
         self.metal5 = [polygon.bbox() for polygon in self.region("Metal5").each()]
+        self.pads = []
         if not self.strips:
             raise LayoutError(f"{self.name}: no bottom-plate strip")
 
@@ -375,22 +379,47 @@ class Capacitor(Device):
                         canvas.rect("Metal5", self.g(db.Box(first.right, bottom, second.left, top)))
 
     def plate_pad(self, canvas, x_um, y_um):
-        """TopVia2 on a top plate at (x, y), with a TopMetal2 pad. The pad must lie on a plate."""
+        """TopVia2 on a top plate at (x, y), with a TopMetal2 pad. The pad must lie on a plate.
+        A pad that overlaps one drawn before shares its vias, which would otherwise break TV2.b."""
         pad = box(x_um - PAD / 2, y_um - PAD / 2, x_um + PAD / 2, y_um + PAD / 2)
         if (db.Region(self.trans.inverted() * pad) - self.plate_region).count():
             raise LayoutError(f"{self.name}: the pad at ({x_um:.2f}, {y_um:.2f}) is not on a top plate")
         canvas.rect("TopMetal2", pad)
-        canvas.cuts(CUTS[5], pad)
+        if not any(pad.overlaps(other) for other in self.pads):
+            canvas.cuts(CUTS[5], pad)
+        self.pads.append(pad)
         return pad
 
     def corner_pad(self, canvas, side, y_um=None):
         """A plate pad in the bottom row, near the west or east edge, at y (default: low in the unit)."""
         unit = self.first_unit(side)
         inset = 0.2 + PAD / 2 + 0.3
-        x = um(unit.left) + inset if side == "west" else um(unit.right) - inset
-        low, high = um(unit.bottom) + inset, um(unit.top) - inset
-        y = low if y_um is None else min(max(y_um, low), high)
-        return self.plate_pad(canvas, x, y)
+        if unit.width() >= nm(2 * inset) and unit.height() >= nm(2 * inset):
+            x = um(unit.left) + inset if side == "west" else um(unit.right) - inset
+            low, high = um(unit.bottom) + inset, um(unit.top) - inset
+            y = low if y_um is None else min(max(y_um, low), high)
+            return self.plate_pad(canvas, x, y)
+
+        # A plate too small for TopVia2 is brought out on a TopMetal1 tab, as the generator's own
+        # straps between rows are, to a landing 0.7 um clear of the MIM (MIM.e asks 0.6).
+        strips = self.strips_global()
+        if any((strip.center().x < unit.center().x) == (side == "west") and abs(strip.center().x - unit.center().x) < nm(60)
+               for strip in strips if strip.bottom < unit.top and strip.top > unit.bottom):
+            raise LayoutError(f"{self.name}: no room for a plate tab on the {side} side")
+        half = nm(0.82)
+        y = unit.center().y
+        if side == "west":
+            landing = db.Box(unit.left - nm(0.7 + PAD), y - nm(PAD / 2), unit.left - nm(0.7), y + nm(PAD / 2))
+            tab = db.Box(landing.right - nm(0.1), y - half, unit.left + nm(0.7), y + half)
+        else:
+            landing = db.Box(unit.right + nm(0.7), y - nm(PAD / 2), unit.right + nm(0.7 + PAD), y + nm(PAD / 2))
+            tab = db.Box(unit.right - nm(0.7), y - half, landing.left + nm(0.1), y + half)
+        canvas.rect("TopMetal1", tab)
+        canvas.rect("TopMetal1", landing)
+        canvas.rect("TopMetal2", landing)
+        canvas.cuts(CUTS[5], landing)
+        self.pads.append(landing)
+        return landing
 
     def column_units(self, strip):
         near = min(self.units_global(), key=lambda unit: min(abs(unit.left - strip.right), abs(unit.right - strip.left)))
@@ -457,6 +486,9 @@ def load_devices(layout, layers, sizes):
 
 def main():
     sizes = read_sizes(SIZES)
+    named = {name for name, _ in sizes}
+    if named != set(MOS + RESISTORS + CAPACITORS):
+        raise LayoutError(f"the floorplan places {sorted(MOS + RESISTORS + CAPACITORS)}, the sizes name {sorted(named)}")
     layers = kit_layers(LAYER_PROPERTIES)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -493,7 +525,7 @@ def floorplan(canvas, top, devices):
     """The RF path runs left to right along the bottom, the mirrors sit above M1 and M2 between the
     caps, and Cdec and Cb2 fill a band on top. Returns the outline (um)."""
     m1, m2, m3, m4 = (devices[name] for name in MOS)
-    rref1, rref2, rb1, rb2 = (devices[name] for name in RESISTORS)
+    rref1, rref2, rb1, rb2, rout = (devices[name] for name in RESISTORS)
     cin, c1, cc, c2, cb2, c3, cm, cdec = (devices[name] for name in CAPACITORS)
 
     rail = (1.0, 3.0)  # Metal4 VSS along the bottom edge
@@ -579,24 +611,22 @@ def floorplan(canvas, top, devices):
     canvas.label("TopMetal2", "D2", d2_x, 0.5)
 
     rfout = c3.strip_pad(canvas, "east", c3_y)
-    cm.place(top, c3.right + CLEAR, base)
+    cm.place(top, c3.right + CLEAR + 1.0, base)
     cm.join_columns(canvas)
     cm_pad = cm.corner_pad(canvas, "west", um(rfout.center().y))
     join_plates(canvas, cm)
     rfout_y = um(cm_pad.center().y)
 
     # BIAS FOR M1: Rb1, M3 and Rref1 above M1
-    spine1 = um(m1_pins["B"].center().x)
-    group1 = bias_group(canvas, top, rb1, m3, rref1, um(gate1.center().x), um(drain1.top) + 3.0, spine1)
+    group1 = bias_group(canvas, top, rb1, m3, rref1, um(gate1.center().x), um(drain1.top) + 3.0)
     canvas.wire("Metal4", [(um(gate1.center().x), centre_y), (um(gate1.center().x), um(group1["G"].center().y))], 0.9)
 
     # BIAS FOR M2: Rb2, M4 and Rref2 above M2, Cb2 reached on TopMetal2
-    spine2 = um(m2_pins["B"].center().x)
     drop_y = um(drain2.top) + 3.0 + PAD / 2
     x2 = um(gate2.center().x)
     g2_drop = canvas.stack(box(x2 - PAD / 2, drop_y - PAD / 2, x2 + PAD / 2, drop_y + PAD / 2), "Metal4", "TopMetal2")
     canvas.wire("Metal4", [(x2, centre_y), (x2, drop_y)], 0.9)
-    group2 = bias_group(canvas, top, rb2, m4, rref2, x2, um(g2_drop.top) + 1.5, spine2)
+    group2 = bias_group(canvas, top, rb2, m4, rref2, x2, um(g2_drop.top) + 1.5)
     canvas.wire("Metal4", [(x2, drop_y), (x2, um(group2["G"].center().y))], 0.9)
 
     # VDD DROP above Rref1
@@ -616,7 +646,7 @@ def floorplan(canvas, top, devices):
     band = vdd_track + RF_WIDTH / 2 + CLEAR
     cdec.place(top, cin.right + CLEAR if band < cin.top + CLEAR else cin.left, band)
     cdec.join_columns(canvas)
-    cb2.place(top, cdec.right + CLEAR, band)
+    cb2.place(top, max(cdec.right + CLEAR, vdd_x + RF_WIDTH + 2.5), band)
     cb2.join_columns(canvas)
 
     strap = join_plates(canvas, cdec, always=True)
@@ -634,7 +664,15 @@ def floorplan(canvas, top, devices):
     canvas.wire("TopMetal2", [(x2, drop_y), (x2, g2_track), (g2_top, g2_track),
                               (g2_top, um(g2_strap.center().y))], RF_WIDTH)
 
-    width = max(cm.right, cb2.right) + 5.0
+    # Rout: from the RFOUT line up to the VSS rail on the right edge
+    rout_x = cm.right + 4.0
+    canvas.stack(box(rout_x - PAD / 2, rfout_y - PAD / 2, rout_x + PAD / 2, rfout_y + PAD / 2), "Metal4", "TopMetal2")
+    rout.place(top, rout_x - rout.width / 2, rfout_y + PAD / 2 + 1.5)
+    rout_low = rout.terminal(canvas, "bottom", "Metal4")
+    rout_high = rout.terminal(canvas, "top", "Metal4")
+    canvas.wire("Metal4", [(rout_x, rfout_y), (rout_x, um(rout_low.center().y))], 0.9)
+
+    width = max(rout_x + PAD / 2 + 4.5, cb2.right + 5.0)
     height = max(cdec.top, cb2.top) + EDGE
     canvas.wire("TopMetal2", [(um(rfout.center().x), um(rfout.center().y)), (um(rfout.center().x), rfout_y),
                               (width - RF_WIDTH / 2, rfout_y)], RF_WIDTH)
@@ -648,31 +686,41 @@ def floorplan(canvas, top, devices):
     canvas.rect("Metal4", box(1.0, rail[0], width - 1.0, rail[1]))
     canvas.wire("Metal4", [(right_x, rail_y), (right_x, height - EDGE - 1.0)], 2.0)
     canvas.label("Metal4", "VSS", 1.5, rail_y)
-    for cap, side in ((c1, "east"), (c2, "west")):
+    for cap, side in ((c1, "east"), (c2, "west"), (cm, "east")):
         tap = cap.bottom_tap(canvas, side)
         x = um(tap.center().x)
         canvas.wire("Metal4", [(x, rail_y), (x, um(tap.center().y))], 1.0)
-    for cap in (cm, cb2, cdec):
+    canvas.wire("Metal4", [(rout_x, um(rout_high.center().y)), (right_x, um(rout_high.center().y))], 0.9)
+    for cap in (cb2, cdec):
         tap = cap.bottom_tap(canvas, "east")
         y = um(tap.center().y)
         canvas.wire("Metal4", [(um(tap.center().x), y), (right_x, y)], 1.0)
-    for spine, group in ((spine1, group1), (spine2, group2)):
-        canvas.wire("Metal4", [(spine, rail_y), (spine, um(group["VSS"].center().y))], 1.2)
+    # Each mirror's VSS comes down a spine beside its amplifier device, moved clear of the group if need be.
+    for pins, group in ((m1_pins, group1), (m2_pins, group2)):
+        tie = pins["B"]
+        spine = max(um(tie.center().x), group["right"] + 1.5)
+        source = group["VSS"]
+        canvas.wire("Metal4", [(spine, rail_y), (spine, um(source.center().y)), (um(source.center().x), um(source.center().y))], 1.2)
+        canvas.wire("Metal4", [(um(tie.center().x), um(tie.center().y)), (spine, um(tie.center().y))], 1.2)
     return width, height
 
 
-def bias_group(canvas, top, low, mos, reference, x_um, bottom_um, spine_um):
+def bias_group(canvas, top, low, mos, reference, x_um, bottom_um):
     """A diode-connected mirror device between its bias resistor (low) and its reference resistor.
-    Returns the pads left to route: G (the low resistor's far end, Metal4), VDD (Metal4) and VSS (Metal4)."""
-    low.place(top, x_um - low.width / 2, bottom_um)
-    gate_end = low.terminal(canvas, "bottom", "Metal4")
-    middle = low.terminal(canvas, "top", "Metal3")
-    node_y = um(middle.center().y)
-
+    Returns the pads left to route, G (the low resistor's far end), VDD and VSS, all on Metal4,
+    and the group's right edge (um)."""
     gate_gap, gate_width = 1.0, 0.8
     frame = mos.local_bbox()
     connector = um(mos.ring.left - frame.left) - gate_gap - gate_width
     bus_centre = um(mos.ring.top - frame.bottom) + 0.6 + BIAS_BUS / 2
+    # The mirror device hangs below the node, its source bus and VSS wire lowest of all;
+    # a short low resistor is lifted so that they stay above bottom.
+    reach = um(mos.ring.top - mos.ring.bottom) + 2 * 0.6 + 1.5 * BIAS_BUS + 0.6
+    node_offset = um(low.heads[1].center().y - low.local_bbox().bottom)
+    low.place(top, x_um - low.width / 2, max(bottom_um, bottom_um + reach - node_offset))
+    gate_end = low.terminal(canvas, "bottom", "Metal4")
+    middle = low.terminal(canvas, "top", "Metal3")
+    node_y = um(middle.center().y)
     mos.place(top, low.right + 2.0 - connector, node_y - bus_centre)
     pins = mos.hook_up(canvas, BIAS_BUS, "Metal3", "Metal3", gate_width, gate_gap)
 
@@ -680,8 +728,6 @@ def bias_group(canvas, top, low, mos, reference, x_um, bottom_um, spine_um):
     reference.place(top, um(pins["B"].right) + 2.0, node_y - head_offset)
     foot = reference.terminal(canvas, "bottom", "Metal3")
     head = reference.terminal(canvas, "top", "Metal4")
-    if um(head.right) + 1.5 > spine_um - 0.6:
-        raise LayoutError(f"{reference.name} does not fit left of the VSS spine at x = {spine_um:.2f} um")
 
     canvas.wire("Metal3", [(um(middle.center().x), node_y), (um(foot.center().x), node_y)], 0.6)
     gate = pins["G"]
@@ -689,22 +735,23 @@ def bias_group(canvas, top, low, mos, reference, x_um, bottom_um, spine_um):
 
     source = canvas.stack(pins["S"], "Metal3", "Metal4")
     source_y = um(source.center().y)
-    canvas.wire("Metal4", [(um(source.center().x), source_y), (spine_um, source_y)], 0.6)
     tie = pins["B"]
-    canvas.wire("Metal4", [(um(tie.center().x), um(tie.center().y)), (um(tie.center().x), source_y)], 0.6)
-    return {"G": gate_end, "VDD": head, "VSS": source}
+    canvas.wire("Metal4", [(um(tie.center().x), um(tie.center().y)), (um(tie.center().x), source_y),
+                           (um(source.center().x), source_y)], 0.6)
+    right = max(reference.right, um(head.right), um(tie.right))
+    return {"G": gate_end, "VDD": head, "VSS": source, "right": right}
 
 
-def join_plates(canvas, cap, always=False, reach=None):
+def join_plates(canvas, cap, always=False):
     """Columns of a MIM array meet on TopMetal2 through a pad on each plate of the bottom row.
-    Returns the strap, which runs on to x = reach if that is given."""
+    Returns the strap."""
     plates = cap.plates_global()
     if len(plates) < 2 and not always:
         return None
     row = cap.first_unit("west")
     y = um(row.center().y)
     pads = [cap.plate_pad(canvas, um(plate.center().x), y) for plate in plates]
-    ends = [um(pads[0].center().x), um(pads[-1].center().x)] + ([reach] if reach is not None else [])
+    ends = [um(pads[0].center().x), um(pads[-1].center().x)]
     canvas.wire("TopMetal2", [(min(ends), y), (max(ends), y)], PAD)
     return box(min(ends) - PAD / 2, y - PAD / 2, max(ends) + PAD / 2, y + PAD / 2)
 
