@@ -86,14 +86,6 @@ def read_sizes(path):
     return sizes
 
 
-def length(sizes, name, key):
-    value = sizes.get((name, key))
-    match = re.fullmatch(r"(\d*\.?\d+(?:[eE][-+]?\d+)?)u", value or "")
-    if not match:
-        raise LayoutError(f"size {name},{key} = {value!r} is not a length in um")
-    return float(match[1])
-
-
 def count(sizes, name, key):
     value = sizes.get((name, key))
     if value is None or not re.fullmatch(r"\d+", value) or int(value) < 1:
@@ -611,6 +603,7 @@ def floorplan(canvas, top, devices):
     canvas.label("TopMetal2", "D2", d2_x, 0.5)
 
     rfout = c3.strip_pad(canvas, "east", c3_y)
+    # 1 um more than CLEAR keeps a tab landing on a small Cm plate 1.64 um (TM1.b) from C3's strip pad.
     cm.place(top, c3.right + CLEAR + 1.0, base)
     cm.join_columns(canvas)
     cm_pad = cm.corner_pad(canvas, "west", um(rfout.center().y))
