@@ -8,9 +8,9 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout install test clean
+.PHONY: all size sizes netlist layout lef views install test clean
 
-all: netlist layout
+all: netlist layout lef
 
 # SIZING
 size:
@@ -23,17 +23,18 @@ $(SIZES_TCL) $(PARAMS) &: $(RECORD) src/dhatura_sizer/record.py
 	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $(RECORD) --tcl $(SIZES_TCL) --spice $(PARAMS)
 
 # SCHEMATIC
+# The export goes to build/netlist; 'make views' copies it over the committed netlist.
 netlist: sizes
-	mkdir -p $$HOME/.xschem build/netlist netlist
-	rm -f build/netlist/lna_core.spice
+	mkdir -p $$HOME/.xschem build/netlist/xschem
+	rm -f build/netlist/xschem/lna_core.spice build/netlist/lna_core.spice
 	xschem -n -s -q -x -r --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; if {[catch {source $(SIZES_TCL)} message]} {puts stderr "$(SIZES_TCL): $$message"; exit 1}' \
-	  -o build/netlist -N lna_core.spice xschem/lna_core.sch
-	test -s build/netlist/lna_core.spice
+	  -o build/netlist/xschem -N lna_core.spice xschem/lna_core.sch
+	test -s build/netlist/xschem/lna_core.spice
 	@# A size that Tcl cannot evaluate is written as '?' and xschem still exits 0.
-	! grep -nE '[?]|tcleval|sizes[(]' build/netlist/lna_core.spice
+	! grep -nE '[?]|tcleval|sizes[(]' build/netlist/xschem/lna_core.spice
 	{ echo "** Generated from xschem/lna_core.sch by 'make netlist' (xschem); do not edit."; \
-	  sed '/^\*\* sch_path:/d' build/netlist/lna_core.spice; } > netlist/lna_core.spice
+	  sed '/^\*\* sch_path:/d' build/netlist/xschem/lna_core.spice; } > build/netlist/lna_core.spice
 
 # LAYOUT
 layout: sizes
@@ -47,13 +48,25 @@ layout: sizes
 	  $(KLAYOUT_PYTHON) layout/lna_core/place.py
 	test -s build/gds/lna_core.gds
 
+# LEF VIEW
+# views/lna_core.lef is the committed copy; signoff compares it with the one built here.
+lef: layout
+	rm -f build/lef/lna_core.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core/lef.tcl </dev/null
+	test -s build/lef/lna_core.lef
+
+# COMMITTED VIEWS
+views: netlist lef
+	cp build/netlist/lna_core.spice netlist/lna_core.spice
+	cp build/lef/lna_core.lef views/lna_core.lef
+
 # TESTS AND SIGN-OFF
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 test: install
 	$(PYTHON) -m pytest -q
-	$(MAKE) netlist layout
+	$(MAKE) netlist layout lef
 	signoff run signoff/lna.toml; status=$$?; \
 	echo "Open rows of signoff/pending:"; grep -Ev '^\s*(#|$$)' signoff/pending; \
 	exit $$status

@@ -9,6 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = "netlist/lna_core.spice"
+BUILT = "build/netlist/lna_core.spice"
 SIZES = "design/lna_core.sizes.tcl"
 PORTS = ["RFIN", "S1", "D1", "S2", "D2", "RFOUT", "VDD", "VSS"]
 KIT_DEVICES = {"sg13_lv_nmos", "rppd", "cap_cmim"}
@@ -74,7 +75,7 @@ def export(tmp_path_factory):
     project = copy_project(tmp_path_factory.mktemp("project"))
     result = make_netlist(project, tmp_path_factory.mktemp("home"))
     assert result.returncode == 0, result.stdout + result.stderr
-    return project / NETLIST
+    return project / BUILT
 
 
 @pytest.fixture(scope="session")
@@ -96,7 +97,7 @@ def test_subckt_port_order(export):
 
 
 def test_committed_netlist_is_current(export):
-    assert (ROOT / NETLIST).read_text() == export.read_text(), "run 'make netlist' and commit the result"
+    assert (ROOT / NETLIST).read_text() == export.read_text(), "run 'make views' and commit the result"
 
 
 # SIZES
@@ -144,7 +145,7 @@ def test_garbled_sizes_fail(tmp_path):
     result = make_netlist(project, tmp_path / "home", "-o", "sizes")
     assert result.returncode != 0
     assert f"{SIZES}:" in result.stderr
-    assert not (project / NETLIST).exists()
+    assert not (project / BUILT).exists()
 
 
 def test_missing_sizes_fail(tmp_path):
@@ -153,4 +154,4 @@ def test_missing_sizes_fail(tmp_path):
     result = make_netlist(project, tmp_path / "home", "-o", "sizes")
     assert result.returncode != 0
     assert f"{SIZES}:" in result.stderr
-    assert not (project / NETLIST).exists()
+    assert not (project / BUILT).exists()

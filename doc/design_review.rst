@@ -1,0 +1,196 @@
+Design review of lna_core
+=========================
+
+Each finding of a review of the plan is kept here with its failing case, its severity, the fix
+taken or the reason for none, and the test, run or pending row that covers it. A row whose part is
+not built yet names the rule that the part must follow and the pending row that stands until then.
+
+Review of the architecture (R1 to R11)
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - R1
+     - The input was DC-coupled, so a 50 ohm port held the M1 gate near ground in every bench with
+       ports, while a bench without ports showed a normal current.
+     - high
+     - Cin blocks DC inside lna_core, and Rb1 feeds the gate side. The bias bench keeps both ports
+       attached and prints the M1 gate voltage.
+     - ``tests/test_benches.py::test_sp_runs_at_bias_operating_point`` (idd_ma of sp and bias within
+       1% at tt); bias in ``signoff run``.
+   * - R2
+     - ngspice refers the ``.sp`` noise figure to the circuit temperature, so a failing NF at 85 C
+       can read as passing.
+     - high
+     - Not built yet. The noise bench must print nf_db referred to 290 K, and the tool must scale
+       every noise term but the source's by T / 290.
+     - pending ``lna:spec:nf``; the attenuator case at -40, 27 and 85 C comes with the noise bench.
+   * - R3
+     - Eq. 20 lacks the Miller factor of Eq. 24 and overstates the gain by about 10 dB.
+     - high
+     - Not built yet. The tool takes the gain from the transfer of Eq. 24 with gds1 in R_I.
+     - pending ``sizer:equations``.
+   * - R4
+     - The load tank was taken as the load, so a 50 ohm port behind the match got 6 dB less and S21
+       fell short of the 19 dB target.
+     - high
+     - The first-cut record sizes L3 (5.71 nH) and the tapped match C3 and Cm for S21 near 19 dB at
+       tt (doc/lna_core.md). The tool's load-tank step is not built yet.
+     - s21 at the four corners in ``signoff run``; the 6.02 dB unit case is pending
+       ``sizer:equations``.
+   * - R5
+     - The equations treat Lg and Ls as lossless while the benches use Q = 11, so the NF bound of
+       the comparison test fails on a clean design.
+     - high
+     - The benches use the stated Q = 11 spirals. The series loss in the equations is not built yet.
+     - ``tests/test_models.py`` (Q within 2% at 5.4 GHz); pending ``sizer:equations``,
+       ``sizer:vs_ngspice``.
+   * - R6
+     - signoff simulates RF transistors finger by finger, so an input sized on a single many-finger
+       instance resonates low.
+     - high
+     - The record keeps finger width and count, and the first cut was tuned in single-finger form.
+       The same record as single 40- and 18-finger instances gives S11 of -5.4 dB at tt
+       (``signoff sim signoff/lna.toml sp --schematic``), which reproduces the case.
+     - s11 in ``signoff run`` on the extracted netlist; the tool's Cgs + Cgd check is pending
+       ``sizer:characterise``.
+   * - R7
+     - The kit's bondpad is empty, so no bench had any pad capacitance.
+     - medium
+     - ``models/pad.lib`` states 50 fF in series with 30 ohm, placed before Lg in every bench. The
+       extended source transformation in the tool is not built yet.
+     - ``tests/test_models.py::test_pad_capacitance_and_loss``; pending ``sizer:equations``.
+   * - R8
+     - Spec faults patched the record without a build, so the GDS and the extracted netlist kept
+       the clean sizes.
+     - medium
+     - The record is the only source of sizes for the netlist, the devices and the placement
+       (``make sizes``). The fault entries are not built yet and must use ``build = "make netlist
+       layout"``.
+     - ``tests/test_netlist.py``, ``tests/test_layout.py``; pending ``lna:faults``.
+   * - R9
+     - A lowered mirror ratio and a halved M1 with its reference both escape their rows.
+     - medium
+     - Not built yet. mirror_ratio raises the copy ratio by half, and m1_half_width leaves the
+       reference alone.
+     - pending ``lna:faults``.
+   * - R10
+     - The supply-current budget had about 1% margin at ff_hot.
+     - medium
+     - The first cut holds 5.54 mA at tt and 7.36 mA at ff_hot in the tuning run, and the bias bench
+       prints both copy ratios. The tool's corner prediction is not built yet.
+     - idd at the four corners and idd_mc in ``signoff run``;
+       ``tests/test_benches.py::test_copy_ratios_against_device_currents``; pending
+       ``sizer:design_order``.
+   * - R11
+     - An IIP3 check on the FFT alone misses an error in the available-power conversion.
+     - medium
+     - Not built yet. The two-tone bench is checked through its own source card and post script on
+       a cubic B-source of known IIP3.
+     - pending ``lna:spec:iip3``.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - S1
+     - Nothing checks that the signed-off sizes are the tool's own. A record edited by hand until
+       sign-off passes would stand while ``make size`` gives other sizes.
+     - high
+     - Not built yet, since the sizer does not exist. When it does, ``make test`` must run the
+       default sizing into build/ and fail unless it equals the committed record, and corrections
+       go into the equations or stated inputs, never into the record.
+     - pending ``sizer:design_order``.
+   * - S2
+     - L1 and L3 share VDD, and with no decoupling a 1 nH supply lead feeds the load tank's
+       circulating current back into the interstage.
+     - high
+     - Cdec (8 units of 30 um square, 10.8 pF) inside lna_core. Every bench feeds the supply and
+       its return through stated 1 nH leads from the record. With Cdec removed, S21 falls from
+       19.28 dB to 11.24 dB and K min to 0.36 at tt.
+     - ``tests/test_supply_cases.py::test_decoupling_holds_gain_behind_supply_lead``; sp in
+       ``signoff run``. The supply impedance goes into the datasheet (pending ``views:datasheet``).
+   * - S3
+     - The own layout checks never run on the shipped GDS, so a spacing error can stand and the
+       no_guard_ring fault can count as caught for the wrong reason.
+     - medium
+     - Not built yet. ``make test`` must run ``make check-layout`` on build/gds/lna_core.gds and
+       require a pass before ``signoff run``, and the no_guard_ring fault must call the guard-ring
+       check alone.
+     - pending ``layout:guard_ring``, ``rules:latchup``, ``rules:wide_space``.
+
+Review of the supply, ground and bias changes
+---------------------------------------------
+
+The changes reviewed were Cdec, the stated leads, the ports on the die ground, Rb1 of 2.4 kohm and
+the MIM unit counts. The reviewer rebuilt the block from the plan alone, so its absolute figures
+differ from ours; the failing cases below were confirmed or measured again on the record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - F1
+     - With the ports on the die ground, a return impedance shared by both ports is never seen. On
+       the record, a shared 0.05 nH lead gives S12 of -29.2 dB at tt, and 0.03 nH gives -29.9 dB at
+       ff_hot. With 0.02 nH every corner holds S12 at -31 dB or better and K above 1.7.
+     - high
+     - The condition of use is ports on the die ground with under 20 pH of shared return, to be
+       stated in the datasheet. An own bench with a stated 20 pH shared return is to be added to the
+       sign-off configuration with the s12 and K limits.
+     - ``tests/test_supply_cases.py::test_ports_beyond_shared_ground_lead``; pending
+       ``views:datasheet``.
+   * - F2
+     - Rb1 of 2.4 kohm hides a low-frequency resonance of the supply leads with Cdec instead of
+       removing it, and costs about 0.35 dB of NF against 10 kohm.
+     - medium
+     - None in this cut. K min is above 1.8 at the four corners in the tuning run and NF is
+       2.62 dB at ss_hot. A separate RC feed for L1 would let Rb1 return to 10 kohm but adds a port
+       to lna_core, so it is left to the sizer's design order.
+     - k_min and mu_min in ``signoff run``; NF pending ``lna:spec:nf``.
+   * - F3
+     - Rb2 Cb2 sets the start-up time. With Cb2 near 10 pF, 50 kohm of Rb2 settles in 2.3 us and
+       fails the startup row.
+     - medium
+     - Rb2 is in the record at 0.5 um by 12.17 um (about 6.3 kohm), so Rb2 Cb2 is about 60 ns. The
+       startup bench must state the time origin of settle_us.
+     - pending ``lna:spec:startup``.
+   * - F4
+     - Nothing checks that a bench returns its spirals, pads and ports to the die ground. Ls and L2
+       returned to node 0 through the lead cost 3.3 dB of S21 and make K negative.
+     - medium
+     - A test parses every bench and allows node 0 only on the supply source, the ground lead and
+       the reference replicas of the bias bench.
+     - ``tests/test_benches.py::test_bench_returns_through_die_ground`` and its cases of a stray
+       ground.
+   * - F5
+     - mu min sits at 0.5 GHz at 1.0003, where the output reflects almost fully.
+     - low
+     - Rout (rppd, 0.5 um by 3.85 um, about 2 kohm) from RFOUT to VSS. On the record it raised mu
+       min to 1.045 to 1.054 over the four corners for 0.12 dB of S21 at tt.
+     - mu_min in ``signoff run``.
+   * - F6
+     - A MIM count means different capacitances for different units.
+     - low
+     - The record gives width, length and count of every MIM, and the netlist carries all three.
+     - ``tests/test_netlist.py::test_devices_carry_record_sizes``.
