@@ -73,3 +73,15 @@ def test_nan_value_fails(tmp_path):
     deck = "nan value\nr1 a 0 1k\nv1 a 0 0\n.control\nop\nlet x = v(a) / v(a)\nprint x\n.endc\n.end\n"
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(deck, tmp_path, expect=("x",))
+
+
+def test_unparsed_value_fails(tmp_path):
+    deck = "unparsed value\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho x = abc\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError, match="unparsed"):
+        ngspice.run(deck, tmp_path, expect=())
+
+
+def test_simulator_error_fails(tmp_path):
+    deck = "no ground path\nr1 a b 1k\nv1 a 0 1\nc1 b c 1p\n.control\nop\nlet x = v(b)\nprint x\n.endc\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, tmp_path, expect=("x",))

@@ -15,8 +15,10 @@ OSDI = ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TIMEOUT_S = 600  # a hung simulator is an error, never a result
 
 FIGURE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@#]*)\s*=\s*(\S+)\s*$")
-ERROR = re.compile(r"(^|\s)(error|fatal|abort|could not find|unknown subckt|no such vector|"
-                   r"singular matrix|timestep too small|cannot|failed)", re.IGNORECASE)
+ERROR = re.compile(r"(^|\s)(error|fatal|abort|could not find|unknown subckt|no such vector|cannot|failed)",
+                   re.IGNORECASE)
+# A floating node or a stalled transient leaves only a warning, but its result is not trusted.
+ALWAYS = re.compile(r"singular matrix|timestep too small", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -97,7 +99,7 @@ def run(deck, folder, expect=()):
     if result.returncode != 0:
         raise SimulationError(f"{folder}: ngspice exited with {result.returncode}")
     for line in log.splitlines():
-        if ERROR.search(line) and "warning" not in line.lower():
+        if ALWAYS.search(line) or (ERROR.search(line) and "warning" not in line.lower()):
             raise SimulationError(f"{folder}: {line.strip()}")
 
     figures = {}
