@@ -73,8 +73,9 @@ proc device_kinds {} {
 
 # DEVICE CELLS
 # The generator's check procedure clamps illegal values and only prints a warning,
-# so every requested parameter is compared with what it hands back.
-proc draw_device {name generator requested} {
+# so every requested parameter is compared with what it hands back. Returns the drawn
+# width (um). A cell name other than the device's draws a trial that is never written.
+proc draw_device {name generator requested {cell ""}} {
     set parameters [magic::gencell_defaults $generator sg13g2 $requested]
     set parameters [sg13g2::${generator}_check $parameters]
     dict for {key value} $requested {
@@ -89,14 +90,17 @@ proc draw_device {name generator requested} {
         }
     }
 
-    load $name -silent
+    if {$cell eq ""} {set cell $name}
+    load $cell -silent
     box values 0 0 0 0
     sg13g2::${generator}_draw $parameters
     property library sg13g2
     property gencell $generator
     property parameters $parameters
     select top cell
-    puts "$name: $generator [box values]"
+    puts "$cell: $generator [box values]"
+    lassign [box values] left bottom right top
+    return [expr {$right - $left}]
 }
 
 # Columns and rows of a MIM array: the most rows up to limit that divide count.
@@ -122,10 +126,24 @@ proc draw_mos {name} {
     if {abs($total - $finger_width * $fingers) > 1e-6} {
         error "size $name,w = ${total}u is not ng x wf"
     }
-    # One gate strap on each side instead of a contact per finger (M1.b, M2.d).
+    # One gate strap instead of a contact per finger (M1.b, M2.d).
     set gates [expr {$fingers > 1}]
-    draw_device $name sg13_lv_nmos [dict create w $finger_width l $length nf $fingers m 1 \
-        guard 1 conn_gates $gates]
+
+    # Drain and source metal are kept apart to cut their coupling. The gate is contacted on the
+    # source side only, on a Metal1 strap. Drain vias take the top 35 % of a finger and source
+    # vias the bottom 35 %, and the contacts cover the middle half.
+    # Without a top contact Magic draws the ring 0.22 um from the gates, where pSD.j asks 0.30 um.
+    set parameters [dict create w $finger_width l $length nf $fingers m 1 guard 1 conn_gates $gates \
+        topc 0 botc 1 viagate 0 full_metal 0 set_y_to_guard 0.3 diffcov 50 viadrn -35 viasrc +35]
+
+    # RING CONTACTS
+    # The ring's long sides are contacted over the middle only, to keep its metal off the gate
+    # strap, and no tap may reach further than 6 um from a contact (LU.d1). A trial draw gives
+    # the ring's length; the gaps beside the middle row stay under 10 um. The row covers at least
+    # 3 um of the side, which keeps a short ring's Metal1 over 0.09 um2 (M1.d).
+    set span [draw_device $name sg13_lv_nmos [dict replace $parameters tbcov 100] ${name}_trial]
+    set cover [expr {min(100, int(ceil(100.0 * max(1.0 - 20.0 / $span, 3.0 / $span))))}]
+    draw_device $name sg13_lv_nmos [dict replace $parameters tbcov $cover]
 }
 
 # bar 0 keeps CntB.h1 clean; the substrate ties of the block serve as the resistors' bulk.

@@ -105,10 +105,10 @@ class Canvas:
         self.cell.shapes(self.index[layer]).insert(shape)
         return shape
 
-    def cuts(self, cut, area, side=None):
-        """An array of cut.name centred in area (db.Box, nm), spaced by cut.space. side (um) overrides
-        the enclosure across a strip that is narrower than it is long."""
-        size, pitch = nm(cut.size), nm(cut.size + cut.space)
+    def cuts(self, cut, area, side=None, space=None):
+        """An array of cut.name centred in area (db.Box, nm), spaced by cut.space or space (um). side (um)
+        overrides the enclosure across a strip that is narrower than it is long."""
+        size, pitch = nm(cut.size), nm(cut.size + (cut.space if space is None else space))
         margin = nm(max(cut.below, cut.above))
         across = nm(side) if side is not None else margin
         columns = (area.width() - 2 * (across if area.width() < area.height() else margin) - size) // pitch + 1
@@ -216,7 +216,8 @@ class Device:
 
 
 class Transistor(Device):
-    """An sg13_lv_nmos from Magic: vertical fingers on Metal2, gate straps above and below, a p-tap ring."""
+    """An sg13_lv_nmos from Magic: vertical fingers with short Metal2 pads, drains at the top and
+    sources at the bottom, one Metal1 gate strap below the fingers, and a p-tap ring."""
 
     def __init__(self, layout, layers, cell, sizes):
         super().__init__(layout, layers, cell)
@@ -226,31 +227,49 @@ class Transistor(Device):
         if not tap:
             raise LayoutError(f"{self.name}: no guard ring label")
         ring_point = db.Point(tap[0][1], tap[0][2])
-        ring = [polygon for polygon in metal1.each() if polygon.inside(ring_point) or polygon.bbox().contains(ring_point)]
+        ring = [polygon for polygon in active.each() if polygon.bbox().contains(ring_point) and polygon.holes()]
         if not ring:
-            raise LayoutError(f"{self.name}: no Metal1 under the guard ring label")
-        self.ring = ring[0].bbox()
-        inner = min((polygon.bbox() for polygon in active.each()), key=lambda shape: shape.area())
+            raise LayoutError(f"{self.name}: no active ring under the guard ring label")
+        ring = max(ring, key=lambda polygon: polygon.bbox().area())
+        self.ring = ring.bbox()
+        hole = db.Polygon(list(ring.each_point_hole(0))).bbox()
+        inner = [polygon.bbox() for polygon in active.each() if polygon.bbox() != self.ring]
+        if not inner:
+            raise LayoutError(f"{self.name}: no channel inside the guard ring")
+        inner = min(inner, key=lambda shape: shape.area())
+        # The ring's metal covers its contacts only; the tie lands on the piece along its east side.
+        east = [polygon.bbox() for polygon in metal1.each()
+                if polygon.bbox().right > inner.right and polygon.bbox().height() > inner.height()]
+        if not east:
+            raise LayoutError(f"{self.name}: no Metal1 on the east side of the guard ring")
+        self.ring_east = max(east, key=lambda shape: shape.right)
         self.fingers = sorted(
             (polygon.bbox() for polygon in metal2.each()
              if polygon.bbox().bottom >= inner.bottom and polygon.bbox().top <= inner.top),
             key=lambda shape: shape.left)
-        self.gates = [polygon.bbox() for polygon in metal2.each()
-                      if polygon.bbox().bottom > inner.top or polygon.bbox().top < inner.bottom]
+        self.gates = [polygon.bbox() for polygon in metal1.each()
+                      if polygon.bbox().top < inner.bottom and polygon.bbox().bottom > hole.bottom]
+        self.via1 = [polygon.bbox() for polygon in self.region("Via1").each()]
         fingers = count(sizes, self.name, "ng")
         if len(self.fingers) != fingers + 1:
             raise LayoutError(f"{self.name}: {len(self.fingers)} source/drain strips for {fingers} fingers")
-        if len(self.gates) < 2:
-            raise LayoutError(f"{self.name}: no gate straps found")
+        if not self.gates:
+            raise LayoutError(f"{self.name}: no gate strap found below the fingers")
         # Magic starts with a drain on the left and alternates.
         self.drains = self.fingers[0::2]
         self.sources = self.fingers[1::2]
+        if any(pad.center().y < inner.center().y for pad in self.drains) or \
+                any(pad.center().y > inner.center().y for pad in self.sources):
+            raise LayoutError(f"{self.name}: drain pads are not all above the source pads")
 
-    def hook_up(self, canvas, bus_height, bus_top, gate_top, gate_width, gate_gap):
-        """Strap sources to a bus below and drains to a bus above, join the gate straps on the left
-        and tie the guard ring on the right. Returns the boxes (nm, top frame) to route to."""
+    def hook_up(self, canvas, bus_height, bus_gap, bus_top, gate_top, gate_width, gate_gap, taps=None):
+        """Strap sources to a bus below and drains to a bus above, bring the gate strap out on the
+        left and tie the guard ring on the right. taps names, for S and D, the end of the bus
+        ('west', 'centre' or 'east') where a square of the bus is stacked up to TopMetal2.
+        Returns the boxes (nm, top frame) to route to: the tap, or the whole bus."""
         ring = self.ring
-        gap = nm(0.6)
+        gap = nm(bus_gap)
+        taps = taps or {}
 
         # SOURCE AND DRAIN STRIPS
         buses = {}
@@ -263,41 +282,64 @@ class Transistor(Device):
                 bus = db.Box(centre - half, ring.bottom - gap - nm(bus_height), centre + half, ring.bottom - gap)
             else:
                 bus = db.Box(centre - half, ring.top + gap, centre + half, ring.top + gap + nm(bus_height))
-            # Past the end of the fingers only every other strip is left, so the strips widen there.
+            # Outside the ring only every other strip is left, so the strips widen there.
             wide = min(nm(0.6), min((b.left - a.left for a, b in zip(strips, strips[1:])), default=nm(1.0)) - nm(0.42))
             for strip in strips:
-                canvas.cuts(CUTS[1], self.g(strip), side=0.005)
                 middle = (strip.left + strip.right) // 2
-                # Short fingers leave the generator's Metal2 under 0.144 um2 (M2.d); 0.3 um keeps 0.21 um spacing.
-                if strip.width() * strip.height() < nm(0.4) * nm(0.4):
-                    canvas.rect("Metal2", self.g(db.Box(middle - nm(0.15), strip.bottom, middle + nm(0.15), strip.top)))
+                # The contacts cover only the middle of the finger, so Magic leaves the Via1 at the
+                # pad's far end short of Metal1 (V1.c, V1.c1).
+                vias = [via for via in self.via1 if strip.contains(via.center())]
+                if not vias:
+                    raise LayoutError(f"{self.name}: no Via1 under the pad at {strip}")
+                cover = vias[0]
+                for via in vias[1:]:
+                    cover = cover + via
+                canvas.rect("Metal1", self.g(cover.enlarged(nm(0.01), nm(0.05))))
+                # A pad under 0.144 um2 (M2.d) is widened to 0.3 um, which keeps 0.21 um spacing.
+                if um(strip.width()) * um(strip.height()) < 0.144:
+                    strip = db.Box(middle - nm(0.15), strip.bottom, middle + nm(0.15), strip.top)
+                    canvas.rect("Metal2", self.g(strip))
+                # One column of Via2 may take the 0.22 um spacing (V2.b1 asks 0.29 only in arrays).
+                canvas.cuts(CUTS[1], self.g(strip), side=0.005, space=0.22)
                 if direction < 0:
                     stripe = db.Box(strip.left, bus.top, strip.right, strip.top)
-                    tail = db.Box(middle - wide // 2, bus.top, middle + wide // 2, strip.bottom - nm(0.3))
+                    tail = db.Box(middle - wide // 2, bus.top, middle + wide // 2, ring.bottom)
                 else:
                     stripe = db.Box(strip.left, strip.bottom, strip.right, bus.bottom)
-                    tail = db.Box(middle - wide // 2, strip.top + nm(0.3), middle + wide // 2, bus.bottom)
+                    tail = db.Box(middle - wide // 2, ring.top, middle + wide // 2, bus.bottom)
                 canvas.rect("Metal3", self.g(stripe))
                 if wide > strip.width() and tail.height() > 0:
                     canvas.rect("Metal3", self.g(tail))
             canvas.stack(self.g(bus), "Metal3", bus_top)
             buses[kind] = self.g(bus)
+            if kind in taps:
+                side = nm(bus_height)
+                start = {"west": bus.left, "centre": bus.center().x - side // 2, "east": bus.right - side}[taps[kind]]
+                tap = db.Box(start, bus.bottom, start + side, bus.top)
+                canvas.stack(self.g(tap), bus_top, "TopMetal2")
+                buses[kind] = self.g(tap)
 
         # GATE
-        connector = db.Box(ring.left - nm(gate_gap) - nm(gate_width), min(gate.bottom for gate in self.gates),
-                           ring.left - nm(gate_gap), max(gate.top for gate in self.gates))
-        for gate in self.gates:
-            canvas.rect("Metal2", self.g(db.Box(connector.left, gate.bottom, gate.right, gate.top)))
-        canvas.rect("Metal2", self.g(connector))
-        middle = (connector.bottom + connector.top) // 2
+        # The strap is Metal1 only; Via1 at its west end takes it over the ring on Metal2.
+        strap = self.gates[0]
+        for other in self.gates[1:]:
+            strap = strap + other
+        middle = (strap.bottom + strap.top) // 2
+        landing = db.Box(strap.left - nm(0.24), middle - nm(0.145), strap.left + nm(0.05), middle + nm(0.145))
+        canvas.rect("Metal1", self.g(landing))
+        canvas.cuts(CUTS[0], self.g(landing))
+        connector = db.Box(ring.left - nm(gate_gap) - nm(gate_width), landing.bottom, ring.left - nm(gate_gap), landing.top)
+        canvas.rect("Metal2", self.g(db.Box(connector.left, landing.bottom, landing.right, landing.top)))
         half = nm(gate_width) // 2
         gate = db.Box(connector.left, middle - half, connector.right, middle + half)
         canvas.stack(self.g(gate), "Metal2", gate_top)
         buses["G"] = self.g(gate)
 
         # GUARD RING TIE
-        tie = db.Box(ring.right + nm(0.4), middle - nm(0.6), ring.right + nm(1.6), middle + nm(0.6))
-        canvas.rect("Metal1", self.g(db.Box(ring.right - nm(0.2), tie.bottom, tie.right, tie.top)))
+        east = self.ring_east
+        level = (ring.bottom + ring.top) // 2
+        tie = db.Box(ring.right + nm(0.4), level - nm(0.6), ring.right + nm(1.6), level + nm(0.6))
+        canvas.rect("Metal1", self.g(db.Box(east.left, tie.bottom, tie.right, tie.top)))
         canvas.stack(self.g(tie), "Metal1", "Metal4")
         buses["B"] = self.g(tie)
         return buses
@@ -508,7 +550,9 @@ EDGE = 2.0        # um, block edge to the first drawn shape
 RF_WIDTH = 3.0    # um, TopMetal2 of the RF nets; TM2.bR starts at 5 um
 PAD = 2.4         # um, side of a TopVia2 landing
 RF_BUS = 2.4      # um, height of the source and drain buses of M1 and M2
+BUS_GAP = 0.6     # um, guard ring to bus
 BIAS_BUS = 0.6    # um, the same for M3 and M4
+BIAS_GAP = 0.6    # um
 GATE_GAP = 2.2    # um, guard ring to gate stack; keeps the gate's TopMetal2 2 um from the buses
 CLEAR = 4.0       # um, between unrelated caps and stacks
 
@@ -524,8 +568,8 @@ def floorplan(canvas, top, devices):
     rail_y = sum(rail) / 2
     base = rail[1] + 3.0
     ring_half = max(um(device.ring.height()) for device in (m1, m2)) / 2
-    centre_y = base + 1.0 + RF_BUS + 0.6 + ring_half
-    source_y = centre_y - ring_half - 0.6 - RF_BUS / 2
+    centre_y = base + 1.0 + RF_BUS + BUS_GAP + ring_half
+    source_y = centre_y - ring_half - BUS_GAP - RF_BUS / 2
 
     # RFIN AND Cin
     # Cin is mirrored so that its bottom-plate strip faces the left edge.
@@ -539,12 +583,15 @@ def floorplan(canvas, top, devices):
     # M1 AND G1
     gate1_left = cin.right + 3.0
     m1.place(top, gate1_left + PAD + GATE_GAP + um(m1.ring.left - m1.local_bbox().left), centre_y - m1.height / 2)
-    m1_pins = m1.hook_up(canvas, RF_BUS, "TopMetal2", "TopMetal2", PAD, GATE_GAP)
+    # The buses of M1 and M2 stop at Metal5 and rise to TopMetal2 only at their taps, and no
+    # drain tap lies over a source tap.
+    m1_pins = m1.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "TopMetal2", PAD, GATE_GAP, taps={"S": "centre", "D": "east"})
     gate1 = m1_pins["G"]
-    g1 = cin.corner_pad(canvas, "east", centre_y)
+    gate1_y = um(gate1.center().y)
+    g1 = cin.corner_pad(canvas, "east", gate1_y)
     join_plates(canvas, cin)
-    canvas.wire("TopMetal2", [(um(g1.center().x), um(g1.center().y)), (um(g1.center().x), centre_y),
-                              (um(gate1.center().x), centre_y)], PAD)
+    canvas.wire("TopMetal2", [(um(g1.center().x), um(g1.center().y)), (um(g1.center().x), gate1_y),
+                              (um(gate1.center().x), gate1_y)], PAD)
 
     s1_x = um(m1_pins["S"].center().x)
     canvas.wire("TopMetal2", [(s1_x, RF_WIDTH / 2), (s1_x, source_y)], RF_WIDTH)
@@ -582,12 +629,12 @@ def floorplan(canvas, top, devices):
     # M2
     gate2_left = s2_x + RF_WIDTH / 2 + 2.5
     m2.place(top, gate2_left + PAD + GATE_GAP + um(m2.ring.left - m2.local_bbox().left), centre_y - m2.height / 2)
-    m2_pins = m2.hook_up(canvas, RF_BUS, "TopMetal2", "Metal4", PAD, GATE_GAP)
+    m2_pins = m2.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "Metal4", PAD, GATE_GAP, taps={"S": "west", "D": "east"})
     gate2 = m2_pins["G"]
-    s2_port = um(m2_pins["S"].center().x)
-    canvas.wire("TopMetal2", [(s2_x, source_y), (s2_port, source_y)], RF_BUS)
-    canvas.wire("TopMetal2", [(s2_port, RF_WIDTH / 2), (s2_port, source_y)], RF_WIDTH)
-    canvas.label("TopMetal2", "S2", s2_port, 0.5)
+    source2 = m2_pins["S"]
+    canvas.wire("TopMetal2", [(s2_x, source_y), (um(source2.center().x), source_y)], RF_BUS)
+    canvas.wire("TopMetal2", [(s2_x, RF_WIDTH / 2), (s2_x, source_y)], RF_WIDTH)
+    canvas.label("TopMetal2", "S2", s2_x, 0.5)
 
     # D2, C3, Cm AND RFOUT
     d2_x = m2.right + 3.0 + RF_WIDTH / 2
@@ -612,13 +659,13 @@ def floorplan(canvas, top, devices):
 
     # BIAS FOR M1: Rb1, M3 and Rref1 above M1
     group1 = bias_group(canvas, top, rb1, m3, rref1, um(gate1.center().x), um(drain1.top) + 3.0)
-    canvas.wire("Metal4", [(um(gate1.center().x), centre_y), (um(gate1.center().x), um(group1["G"].center().y))], 0.9)
+    canvas.wire("Metal4", [(um(gate1.center().x), gate1_y), (um(gate1.center().x), um(group1["G"].center().y))], 0.9)
 
     # BIAS FOR M2: Rb2, M4 and Rref2 above M2, Cb2 reached on TopMetal2
     drop_y = um(drain2.top) + 3.0 + PAD / 2
     x2 = um(gate2.center().x)
     g2_drop = canvas.stack(box(x2 - PAD / 2, drop_y - PAD / 2, x2 + PAD / 2, drop_y + PAD / 2), "Metal4", "TopMetal2")
-    canvas.wire("Metal4", [(x2, centre_y), (x2, drop_y)], 0.9)
+    canvas.wire("Metal4", [(x2, um(gate2.center().y)), (x2, drop_y)], 0.9)
     group2 = bias_group(canvas, top, rb2, m4, rref2, x2, um(g2_drop.top) + 1.5)
     canvas.wire("Metal4", [(x2, drop_y), (x2, um(group2["G"].center().y))], 0.9)
 
@@ -705,17 +752,17 @@ def bias_group(canvas, top, low, mos, reference, x_um, bottom_um):
     gate_gap, gate_width = 1.0, 0.8
     frame = mos.local_bbox()
     connector = um(mos.ring.left - frame.left) - gate_gap - gate_width
-    bus_centre = um(mos.ring.top - frame.bottom) + 0.6 + BIAS_BUS / 2
+    bus_centre = um(mos.ring.top - frame.bottom) + BIAS_GAP + BIAS_BUS / 2
     # The mirror device hangs below the node, its source bus and VSS wire lowest of all;
     # a short low resistor is lifted so that they stay above bottom.
-    reach = um(mos.ring.top - mos.ring.bottom) + 2 * 0.6 + 1.5 * BIAS_BUS + 0.6
+    reach = um(mos.ring.top - mos.ring.bottom) + 2 * BIAS_GAP + 1.5 * BIAS_BUS + 0.6
     node_offset = um(low.heads[1].center().y - low.local_bbox().bottom)
     low.place(top, x_um - low.width / 2, max(bottom_um, bottom_um + reach - node_offset))
     gate_end = low.terminal(canvas, "bottom", "Metal4")
     middle = low.terminal(canvas, "top", "Metal3")
     node_y = um(middle.center().y)
     mos.place(top, low.right + 2.0 - connector, node_y - bus_centre)
-    pins = mos.hook_up(canvas, BIAS_BUS, "Metal3", "Metal3", gate_width, gate_gap)
+    pins = mos.hook_up(canvas, BIAS_BUS, BIAS_GAP, "Metal3", "Metal3", gate_width, gate_gap)
 
     head_offset = um(reference.heads[0].center().y - reference.local_bbox().bottom)
     reference.place(top, um(pins["B"].right) + 2.0, node_y - head_offset)
