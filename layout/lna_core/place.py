@@ -170,11 +170,14 @@ class Device:
     def local_bbox(self):
         return self.cell.bbox()
 
-    def place(self, top, left_um, bottom_um, mirror=False):
-        """Place the cell with the lower-left corner of its bounding box at (left, bottom)."""
+    def place(self, top, left_um, bottom_um, mirror=False, flip=False):
+        """Place the cell with the lower-left corner of its bounding box at (left, bottom), mirrored
+        left to right or flipped upside down if asked."""
         frame = self.local_bbox()
         if mirror:
             self.trans = db.Trans(db.Trans.M90, 0, 0)
+        elif flip:
+            self.trans = db.Trans(db.Trans.M0, 0, 0)
         else:
             self.trans = db.Trans()
         moved = self.trans * frame
@@ -623,29 +626,31 @@ def floorplan(canvas, top, devices):
     c2_pad = c2.corner_pad(canvas, "east", um(c2.first_unit("east").center().y))
     join_plates(canvas, c2)
     s2_y = um(s2_strip.center().y)
-    canvas.wire("TopMetal2", [(um(s2_strip.center().x), s2_y), (s2_x, s2_y), (s2_x, source_y)], RF_WIDTH)
+    canvas.wire("TopMetal2", [(um(s2_strip.center().x), s2_y), (s2_x, s2_y), (s2_x, RF_WIDTH / 2)], RF_WIDTH)
     canvas.wire("TopMetal2", [(um(c2_pad.center().x), um(c2_pad.center().y)), (s2_x, um(c2_pad.center().y))], PAD)
+    canvas.label("TopMetal2", "S2", s2_x, 0.5)
 
     # M2
+    # M2 is flipped, so that its drain bus lies below and D2 has a short way to the edge.
     gate2_left = s2_x + RF_WIDTH / 2 + 2.5
-    m2.place(top, gate2_left + PAD + GATE_GAP + um(m2.ring.left - m2.local_bbox().left), centre_y - m2.height / 2)
+    m2.place(top, gate2_left + PAD + GATE_GAP + um(m2.ring.left - m2.local_bbox().left), centre_y - m2.height / 2,
+             flip=True)
     m2_pins = m2.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "Metal4", PAD, GATE_GAP, taps={"S": "west", "D": "east"})
     gate2 = m2_pins["G"]
     source2 = m2_pins["S"]
-    canvas.wire("TopMetal2", [(s2_x, source_y), (um(source2.center().x), source_y)], RF_BUS)
-    canvas.wire("TopMetal2", [(s2_x, RF_WIDTH / 2), (s2_x, source_y)], RF_WIDTH)
-    canvas.label("TopMetal2", "S2", s2_x, 0.5)
+    canvas.wire("TopMetal2", [(s2_x, um(source2.center().y)), (um(source2.center().x), um(source2.center().y))], RF_BUS)
 
     # D2, C3, Cm AND RFOUT
     d2_x = m2.right + 3.0 + RF_WIDTH / 2
     drain2 = m2_pins["D"]
-    canvas.wire("TopMetal2", [(um(drain2.center().x), um(drain2.center().y)), (d2_x, um(drain2.center().y))], RF_BUS)
+    drain2_y = um(drain2.center().y)
+    canvas.wire("TopMetal2", [(um(drain2.center().x), drain2_y), (d2_x, drain2_y)], RF_BUS)
     c3.place(top, d2_x + RF_WIDTH / 2 + 1.0, base)
     c3.join_columns(canvas)
     c3_pad = c3.corner_pad(canvas, "west", um(c3.first_unit("west").center().y))
     join_plates(canvas, c3)
     c3_y = um(c3_pad.center().y)
-    canvas.wire("TopMetal2", [(d2_x, RF_WIDTH / 2), (d2_x, max(c3_y, um(drain2.center().y)))], RF_WIDTH)
+    canvas.wire("TopMetal2", [(d2_x, RF_WIDTH / 2), (d2_x, max(c3_y, drain2_y))], RF_WIDTH)
     canvas.wire("TopMetal2", [(d2_x, c3_y), (um(c3_pad.center().x), c3_y)], PAD)
     canvas.label("TopMetal2", "D2", d2_x, 0.5)
 
@@ -662,7 +667,7 @@ def floorplan(canvas, top, devices):
     canvas.wire("Metal4", [(um(gate1.center().x), gate1_y), (um(gate1.center().x), um(group1["G"].center().y))], 0.9)
 
     # BIAS FOR M2: Rb2, M4 and Rref2 above M2, Cb2 reached on TopMetal2
-    drop_y = um(drain2.top) + 3.0 + PAD / 2
+    drop_y = um(source2.top) + 3.0 + PAD / 2
     x2 = um(gate2.center().x)
     g2_drop = canvas.stack(box(x2 - PAD / 2, drop_y - PAD / 2, x2 + PAD / 2, drop_y + PAD / 2), "Metal4", "TopMetal2")
     canvas.wire("Metal4", [(x2, um(gate2.center().y)), (x2, drop_y)], 0.9)
