@@ -298,9 +298,13 @@ class Transistor(Device):
                 for via in vias[1:]:
                     cover = cover + via
                 canvas.rect("Metal1", self.g(cover.enlarged(nm(0.01), nm(0.05))))
-                # A pad under 0.144 um2 (M2.d) is widened to 0.3 um, which keeps 0.21 um spacing.
-                if um(strip.width()) * um(strip.height()) < 0.144:
-                    strip = db.Box(middle - nm(0.15), strip.bottom, middle + nm(0.15), strip.top)
+                # A pad under 0.144 um2 (M2.d) is lengthened away from the channel, under its stripe.
+                if um(strip.width()) * um(strip.height()) < 0.15:
+                    length = nm(0.15 / um(strip.width()))
+                    if direction < 0:
+                        strip = db.Box(strip.left, strip.top - length, strip.right, strip.top)
+                    else:
+                        strip = db.Box(strip.left, strip.bottom, strip.right, strip.bottom + length)
                     canvas.rect("Metal2", self.g(strip))
                 # One column of Via2 may take the 0.22 um spacing (V2.b1 asks 0.29 only in arrays).
                 canvas.cuts(CUTS[1], self.g(strip), side=0.005, space=0.22)
