@@ -118,9 +118,9 @@ proc draw_mos {name} {
     set fingers [count $name ng]
     on_grid $name wf $finger_width 0.01
     on_grid $name l $length 0.005
-    # Under 0.75 um the generator's source/drain Metal2 is under the M2.d area, or within M2.b of its gate straps.
+    # Under 0.75 um the half-length contact strips drawn below fall under the Metal1 area (M1.d).
     if {$finger_width < 0.75} {
-        error "size $name,wf = ${finger_width}u: fingers under 0.75 um break M2.b or M2.d in Magic's generator"
+        error "size $name,wf = ${finger_width}u: fingers under 0.75 um break M1.d in Magic's generator"
     }
     set total [length_um $name w]
     if {abs($total - $finger_width * $fingers) > 1e-6} {

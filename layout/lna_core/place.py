@@ -240,7 +240,7 @@ class Transistor(Device):
         if not inner:
             raise LayoutError(f"{self.name}: no channel inside the guard ring")
         inner = min(inner, key=lambda shape: shape.area())
-        # The ring's metal covers its contacts only; the tie lands on the piece along its east side.
+        # The ring's metal covers only its contacts, and the tie lands on the piece along the east side.
         east = [polygon.bbox() for polygon in metal1.each()
                 if polygon.bbox().right > inner.right and polygon.bbox().height() > inner.height()]
         if not east:
@@ -327,7 +327,7 @@ class Transistor(Device):
                 buses[kind] = self.g(tap)
 
         # GATE
-        # The strap is Metal1 only; Via1 at its west end takes it over the ring on Metal2.
+        # The gate strap is Metal1 only, so a Via1 at its west end takes it over the ring on Metal2.
         strap = self.gates[0]
         for other in self.gates[1:]:
             strap = strap + other
@@ -339,7 +339,18 @@ class Transistor(Device):
         canvas.rect("Metal2", self.g(db.Box(connector.left, landing.bottom, landing.right, landing.top)))
         half = nm(gate_width) // 2
         gate = db.Box(connector.left, middle - half, connector.right, middle + half)
-        canvas.stack(self.g(gate), "Metal2", gate_top)
+
+        # The gate rises in a column just wide enough for one TopVia1, and only the top metals take
+        # the full square, which keeps the gate's lower metal small over the substrate.
+        if METALS.index(gate_top) >= METALS.index("TopMetal1"):
+            side = nm(CUTS[4].size + 2 * CUTS[4].above + 0.04) // 2
+            centre = gate.center()
+            column = db.Box(centre.x - side, middle - side, centre.x + side, middle + side)
+            canvas.stack(self.g(column), "Metal2", "Metal5")
+            canvas.cuts(CUTS[4], self.g(column))
+            canvas.stack(self.g(gate), "TopMetal1", gate_top)
+        else:
+            canvas.stack(self.g(gate), "Metal2", gate_top)
         buses["G"] = self.g(gate)
 
         # GUARD RING TIE
