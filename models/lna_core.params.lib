@@ -1,8 +1,8 @@
 * Generated from design/lna_core.sizing.toml by 'make sizes' (python3 -m dhatura_sizer.record); do not edit.
 .param f0=5.4e9
 .param spiral_q=11
-.param lg=4.45n ls=0.41n
-.param l1=3.05n l2=3.4n l3=5.71n
+.param lg=4.17n ls=0.45n
+.param l1=3.42n l2=3.81n l3=5.69n
 .param pad_c=50f pad_r=30
 .param lead_vdd=1n lead_vss=1n
 .param rref1_w=1u rref1_l=13.34u
