@@ -4,6 +4,6 @@
 .param lg=4.17n ls=0.45n
 .param l1=3.42n l2=3.81n l3=5.69n
 .param pad_c=50f pad_r=30
-.param lead_vdd=1n lead_vss=1n
+.param lead_vdd=1n lead_vss=1n lead_shared=0.02n
 .param rref1_w=1u rref1_l=13.34u
 .param rref2_w=1u rref2_l=19.4u

@@ -105,6 +105,7 @@ def load(path):
         raise RecordError(f"{path}: no [lead] table")
     _number(lead, "vdd_nh", "[lead]")
     _number(lead, "vss_nh", "[lead]")
+    _number(lead, "shared_return_nh", "[lead]")
     return record
 
 
@@ -144,7 +145,7 @@ def spice_params(record, source):
         f".param lg={spiral['lg_nh']:g}n ls={spiral['ls_nh']:g}n",
         f".param l1={spiral['l1_nh']:g}n l2={spiral['l2_nh']:g}n l3={spiral['l3_nh']:g}n",
         f".param pad_c={pad['capacitance_ff']:g}f pad_r={pad['resistance_ohm']:g}",
-        f".param lead_vdd={lead['vdd_nh']:g}n lead_vss={lead['vss_nh']:g}n",
+        f".param lead_vdd={lead['vdd_nh']:g}n lead_vss={lead['vss_nh']:g}n lead_shared={lead['shared_return_nh']:g}n",
     ]
     for name in ("Rref1", "Rref2"):
         res = record["res"][name]
