@@ -57,7 +57,7 @@ Review of the architecture (R1 to R11)
        instance resonates low.
      - high
      - The record keeps finger width and count, and the first cut was tuned in single-finger form.
-       The same record as single 40- and 18-finger instances gives S11 of -5.4 dB at tt
+       The same record as single 40- and 18-finger instances gives S11 of -5.5 dB at tt
        (``signoff sim signoff/lna.toml sp --schematic``), which reproduces the case.
      - s11 in ``signoff run`` on the extracted netlist; the tool's Cgs + Cgd check is pending
        ``sizer:characterise``.
@@ -84,8 +84,8 @@ Review of the architecture (R1 to R11)
    * - R10
      - The supply-current budget had about 1% margin at ff_hot.
      - medium
-     - The first cut holds 5.54 mA at tt and 7.36 mA at ff_hot in the tuning run, and the bias bench
-       prints both copy ratios. The tool's corner prediction is not built yet.
+     - The first cut draws 5.50 mA at tt and 7.30 mA at ff_hot after extraction (``signoff run``),
+       and the bias bench prints both copy ratios. The tool's corner prediction is not built yet.
      - idd at the four corners and idd_mc in ``signoff run``;
        ``tests/test_benches.py::test_copy_ratios_against_device_currents``; pending
        ``sizer:design_order``.
@@ -122,7 +122,7 @@ Second review of the plan
      - high
      - Cdec (8 units of 30 um square, 10.8 pF) inside lna_core. Every bench feeds the supply and
        its return through stated 1 nH leads from the record. With Cdec removed, S21 falls from
-       19.28 dB to 11.24 dB and K min to 0.36 at tt.
+       18.81 dB to 10.73 dB and K min to 0.52 at tt.
      - ``tests/test_supply_cases.py::test_decoupling_holds_gain_behind_supply_lead``; sp in
        ``signoff run``. The supply impedance goes into the datasheet (pending ``views:datasheet``).
    * - S3
@@ -152,13 +152,15 @@ differ from ours; the failing cases below were confirmed or measured again on th
      - test, run or pending row
    * - F1
      - With the ports on the die ground, a return impedance shared by both ports is never seen. On
-       the record, a shared 0.05 nH lead gives S12 of -29.2 dB at tt, and 0.03 nH gives -29.9 dB at
-       ff_hot. With 0.02 nH every corner holds S12 at -31 dB or better and K above 1.7.
+       the first-cut record before the layout, a shared 0.05 nH lead gave S12 of -29.2 dB at tt and
+       0.03 nH gave -29.9 dB at ff_hot, while 0.02 nH held every corner at -31 dB or better.
      - high
-     - The condition of use is ports on the die ground with under 20 pH of shared return, to be
-       stated in the datasheet. An own bench with a stated 20 pH shared return is to be added to the
-       sign-off configuration with the s12 and K limits.
-     - ``tests/test_supply_cases.py::test_ports_beyond_shared_ground_lead``; pending
+     - The record states a shared return of 20 pH (lead_shared) as the most that the block is held
+       to. The bench sp_shared puts both ports and pads beyond it, and own rows hold s12, K and mu
+       there at the four corners. After extraction S12 is -32.0 dB at ff_hot in that bench. The
+       condition goes into the datasheet.
+     - rows s12_shared_return, k_min_shared_return and mu_min_shared_return in ``signoff run``;
+       ``tests/test_supply_cases.py::test_ports_beyond_shared_ground_lead``; pending
        ``views:datasheet``.
    * - F2
      - Rb1 of 2.4 kohm hides a low-frequency resonance of the supply leads with Cdec instead of
@@ -186,11 +188,39 @@ differ from ours; the failing cases below were confirmed or measured again on th
    * - F5
      - mu min sits at 0.5 GHz at 1.0003, where the output reflects almost fully.
      - low
-     - Rout (rppd, 0.5 um by 3.85 um, about 2 kohm) from RFOUT to VSS. On the record it raised mu
-       min to 1.045 to 1.054 over the four corners for 0.12 dB of S21 at tt.
+     - Rout (rppd, 0.5 um by 3.85 um, about 2 kohm) from RFOUT to VSS, for 0.12 dB of S21 at tt.
+       After extraction mu min is 1.045 to 1.054 over the four corners.
      - mu_min in ``signoff run``.
    * - F6
      - A MIM count means different capacitances for different units.
      - low
      - The record gives width, length and count of every MIM, and the netlist carries all three.
      - ``tests/test_netlist.py::test_devices_carry_record_sizes``.
+
+Findings from the first extraction
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - E1
+     - The first layout ran the drain buses of M1 and M2 beside their source buses and the M1 gate
+       strap beside its drains. The extracted netlist held 15.7 fF from D2 to S2 and 6.7 fF from D1
+       to the M1 gate, and S11 was -7.1 dB and S21 15.9 dB at ss_hot.
+     - high
+     - Gates contacted on the source side only, drain and source vias at opposite finger ends, and
+       buses that rise to TopMetal2 only at taps that do not face each other (3.6 fF and 1.3 fF).
+       The five spiral values were then searched again on the extracted netlist.
+     - s11, s21 and s12 in ``signoff run`` on the extracted netlist.
+   * - E2
+     - The bottom plate of Cin sits on RFIN and puts about 30 fF from RFIN to VSS.
+     - low
+     - None. Turning Cin over moves the same plate onto the gate, and the match is tuned with it in
+       place.
+     - s11 in ``signoff run``.

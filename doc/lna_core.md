@@ -42,21 +42,22 @@ together, by about 33% at ff_hot, which is the budget that sets the typical curr
 
 The pad (50 fF) lies before Lg and moves the source resistance seen from the gate by under 1%, so it
 is left out of the hand calculation. The real part of the input is about gm Ls / Ceff, and it must
-make up 50 ohm together with the series loss of Lg (omega Lg / Q, 13.7 ohm for 4.45 nH at Q = 11).
+make up 50 ohm together with the series loss of Lg (omega Lg / Q, 12.9 ohm for 4.17 nH at Q = 11).
 
-- Ls = (50 - 13.7) / omegaT,eff = 0.22 nH by this estimate. The tuned value is 0.41 nH, because the
-  Miller gain at 5.4 GHz is larger than 1 and the CG input is not purely resistive.
+- Ls = (50 - 12.9) / omegaT,eff = 0.23 nH by this estimate. The tuned value is 0.45 nH, because the
+  Miller gain at 5.4 GHz is larger than 1, the CG input is not purely resistive, and the layout adds
+  capacitance at RFIN and at the gate.
 - Cin = 3 units of 28.4 um square, 3.63 pF at 1.5 fF/um2, in series with Ceff gives 166 fF.
-- Lg + Ls = 1 / (omega0^2 x 166 fF) = 5.23 nH. The tuned Lg + Ls is 4.86 nH.
+- Lg + Ls = 1 / (omega0^2 x 166 fF) = 5.23 nH. The tuned Lg + Ls is 4.62 nH.
 
 ## Interstage and load
 
 Cc (2 units, 2.4 pF) ties D1 to S2 at RF, so L1 and L2 resonate together with the device, MIM and
 spiral capacitances at that node. The node is loaded by gm2 (about 13 mS at 1.8 mA), so its Q is
-near 1 and its tuning is loose. About 88% of M1's signal current reaches M2, the rest being lost
-in the tank conductance of L1 and L2 (1.7 mS).
+near 1 and its tuning is loose. About 89% of M1's signal current reaches M2, the rest being lost
+in the tank conductance of L1 and L2 (1.5 mS for 3.42 nH and 3.81 nH).
 
-The load tank L3 = 5.71 nH needs 152 fF. C3 and Cm (each about 125 fF) form the tapped match, and
+The load tank L3 = 5.69 nH needs 153 fF. C3 and Cm (each about 125 fF) form the tapped match, and
 with the pad they present 50 (1 + Cm,eff / C3)^2, about 290 ohm, to the tank. The spiral's own
 loss is Q omega L3 = 2.1 kohm in parallel, so 88% of the tank power reaches the port.
 
@@ -69,43 +70,95 @@ vout = 0.88 x 47.8 mS x 254 x 0.417 vs = 4.5 vs and S21 = 2 vout / vs = 9.0, or 
 
 ## Tuning of the record
 
-The hand calculation above gave the starting point. The record was then tuned with a short script
-kept outside the repository: a Nelder-Mead search over the resistor lengths, the MIM areas and the
-five spiral values, for fixed finger counts, with M1 and M2 written in single-finger form, and with
-the sp bench run at tt, ss_hot and ff_hot for every point. Its cost held the supply current near
-5.6 mA at tt and under 7.4 mA at ff_hot, S21 above 19.3 dB at tt and 17.5 dB at ss_hot, S11 below
--15 dB at tt and -12 dB at the other corners, NF (referred to 290 K) under 2.2 dB at tt and 2.6 dB at
-ss_hot, and K above 1.1 at all three. Several finger counts were tried (M1 28 to 48, M2 14 to 30),
-and 40 and 18 gave the lowest cost. Every value was then put on the 10 nm grid and every MIM split
-into equal units of at most 30 um, and the record was run again at the four corners.
+The hand calculation above gave the starting point. The record was then tuned in two steps with a
+short script kept outside the repository, which ran the sp bench with noise through ngspice.
 
-That run, on the single-finger form of the schematic, gave these figures:
-
-| corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | S22 (dB) | NF at 290 K (dB) | K min |
-|---|---|---|---|---|---|---|---|
-| tt | 5.54 | 19.28 | -15.8 | -33.8 | -11.9 | 2.19 | 2.24 |
-| ss_hot | 4.43 | 17.52 | -12.2 | -33.5 | -6.7 | 2.62 | 2.28 |
-| ff_cold | 6.77 | 20.23 | -21.2 | -34.9 | -19.2 | 1.74 | 1.87 |
-| ff_hot | 7.36 | 19.79 | -16.3 | -33.4 | -19.1 | 2.51 | 2.06 |
+1. Before any layout existed, a Nelder-Mead search set the resistor lengths, the MIM areas and the
+   five spiral values for fixed finger counts, with M1 and M2 written in single-finger form, at tt,
+   ss_hot and ff_hot. Its cost held the supply current near 5.6 mA at tt and under 7.4 mA at ff_hot,
+   S21 above 19.3 dB at tt and 17.5 dB at ss_hot, S11 below -15 dB at tt and -12 dB elsewhere, NF
+   (referred to 290 K) under 2.2 dB at tt and 2.6 dB at ss_hot, and K above 1.1. Finger counts from
+   28 to 48 (M1) and 14 to 30 (M2) were tried, and 40 and 18 gave the lowest cost. Every value was
+   then put on the 10 nm grid and every MIM split into equal units of at most 30 um.
+2. The first layout lost the input match after extraction (S11 of -7.1 dB at ss_hot), mostly to
+   drain-source and drain-gate coupling of M2 and M1. Once the layout had been redrawn for low
+   coupling, the five spiral values alone were searched again on the netlist that `signoff extract`
+   writes, at all four corners. No size inside the block changed in this step.
 
 The same record with M1 and M2 as single many-finger instances (`signoff sim signoff/lna.toml sp
---schematic`) gives S11 of -5.4 dB at tt, because that form has less gate capacitance. The record is
-therefore sized for the finger form, which is the form of the extracted netlist.
+--schematic`) gives an S11 near -5 dB at tt, because that form has less gate capacitance. The
+record is therefore sized for the finger form, which is the form of the extracted netlist.
+
+## Figures after extraction
+
+`signoff run signoff/lna.toml` on this record (extracted netlist, SIGNOFF OPEN with only the nf,
+iip3 and startup rows open) gave these figures:
+
+| corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | S22 (dB) | K min | mu min |
+|---|---|---|---|---|---|---|---|
+| tt | 5.50 | 19.30 | -14.94 | -34.66 | -12.13 | 2.69 | 1.049 |
+| ss_hot | 4.40 | 17.42 | -12.54 | -34.32 | -7.06 | 2.54 | 1.045 |
+| ff_cold | 6.71 | 20.44 | -17.86 | -35.66 | -18.49 | 2.87 | 1.054 |
+| ff_hot | 7.30 | 19.91 | -14.67 | -34.28 | -19.04 | 2.59 | 1.054 |
+
+The copy ratios printed by the bias bench are 22.7 (M1 to M3, drawn 20) and 17.7 (M2 to M4, drawn
+18) at tt. Over 20 mismatch samples at tt, the supply current reached at most 5.74 mA with a
+relative spread of 2.4%, and S21 was at least 19.15 dB with a spread of 0.08 dB.
+
+With both ports beyond a shared 20 pH ground return (bench sp_shared), S12 is -32.0 dB at ff_hot
+and at most -32.6 dB at the other corners, and K stays above 2.0.
 
 ## Supply and ground
 
 The ports land on the die ground beside their pads, as on-wafer probes do, and the supply and its
 return reach the die through stated 1 nH leads. Cdec (8 units of 30 um square, 10.8 pF) decouples
 VDD inside the block. `tests/test_supply_cases.py` runs the sp bench at tt on the finger form of the
-exported netlist in three cases:
+exported netlist (no wiring capacitance) in three cases:
 
 | case | S21 (dB) | S12 (dB) | K min |
 |---|---|---|---|
-| the record | 19.28 | -33.8 | 2.24 |
-| Cdec removed, 1 nH VDD lead | 11.24 | -31.5 | 0.36 |
-| ports beyond a shared 0.05 nH ground lead | 18.46 | -29.2 | 1.14 |
+| the record | 18.81 | -34.2 | 2.75 |
+| Cdec removed, 1 nH VDD lead | 10.73 | -32.2 | 0.52 |
+| ports beyond a shared 0.05 nH ground lead | 18.01 | -29.5 | 1.36 |
 
 Without Cdec the circulating current of the load tank flows through the VDD lead and back into the
-interstage, which costs 8 dB of gain and makes the block potentially unstable. A ground lead shared
-by both ports costs S12 its margin even at 0.05 nH, so the ground return of the ports is a
-condition of use that the datasheet must state.
+interstage, which costs 8 dB of gain and makes the block potentially unstable. A ground return
+shared by both ports costs S12 its margin at 0.05 nH, so the block is held, through the sp_shared
+bench, to a shared return of at most 20 pH, and the datasheet must state that condition of use.
+
+## Layout
+
+`make layout` builds the block from source. Magic's IHP generators draw each device as its own
+cell with the sizes of the record (`layout/lna_core/devices.tcl`), and `layout/lna_core/place.py`
+places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 183.8 um by 223.8 um.
+
+The RF path runs left to right along the bottom edge: Cin, M1, C1 with C2 under Cc, M2, C3, Cm and
+Rout. The mirrors sit above M1 and M2 between the capacitors, and Cdec and Cb2 form a band along
+the top, away from the RF path. M1 and M2 each have a p-tap guard ring tied to VSS, and VSS is the
+only net that taps the substrate. RF nets run on TopMetal2, 3 um wide.
+
+- The gates of M1 and M2 are contacted only on the source side, on a Metal1 strap brought out at
+  one end, so no gate metal runs beside the drains.
+- Drain vias sit at one end of each finger and source vias at the other, and the source and drain
+  buses stop at Metal5. They rise to TopMetal2 only at taps that do not face each other.
+- M2 is placed upside down, so its drain bus and D2 lie next to the bottom edge.
+
+The first placement had 15.7 fF from D2 to S2 and 6.7 fF from D1 to the M1 gate in the extracted
+netlist, which cost 4 dB of S12 and most of the input match. The redrawn devices bring these to
+3.6 fF and 1.3 fF. About 30 fF of the 31 fF from RFIN to VSS is the bottom plate of Cin, which
+cannot be removed.
+
+| port | layer | edge |
+|---|---|---|
+| RFIN | TopMetal2 | left |
+| S1, D1, S2, D2 | TopMetal2 | bottom |
+| RFOUT | TopMetal2 | right |
+| VDD | TopMetal2 | top |
+| VSS | Metal4 | bottom |
+
+In `signoff run signoff/lna.toml` the kit's DRC decks report no violation, and LVS matches 17
+devices and the 8 ports. The extracted netlist holds M1 as 40 single-finger devices of 2 um by
+0.13 um and M2 as 18. Finger widths under 0.75 um are refused by devices.tcl, because the
+shortened contacts then break the Metal1 area rule. Antenna and density rules are not run, and
+wire resistance is not extracted, so the series resistance of the shortened source and drain
+contacts is not in the figures above.
