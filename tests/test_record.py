@@ -104,3 +104,10 @@ def test_cli_fails_on_broken_record(tmp_path):
     assert result.returncode != 0
     assert "nokit" in result.stderr
     assert not (tmp_path / "s.tcl").exists()
+
+
+def test_committed_generated_files_are_current():
+    sizes = record.load(RECORD)
+    source = "design/lna_core.sizing.toml"
+    assert (ROOT / "design/lna_core.sizes.tcl").read_text() == record.tcl_sizes(sizes, source), "run 'make sizes'"
+    assert (ROOT / "models/lna_core.params.lib").read_text() == record.spice_params(sizes, source), "run 'make sizes'"
