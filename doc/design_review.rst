@@ -139,7 +139,8 @@ Review of the supply, ground and bias changes
 
 The changes reviewed were Cdec, the stated leads, the ports on the die ground, Rb1 of 2.4 kohm and
 the MIM unit counts. The reviewer rebuilt the block from the plan alone, so its absolute figures
-differ from ours; the failing cases below were confirmed or measured again on the record.
+differ from ours. The figures of F1 and F5 were measured again on the record. Those of F2, F3 and
+F4 are the reviewer's, from its rebuild, and were not run again here.
 
 .. list-table::
    :header-rows: 1

@@ -1,11 +1,10 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from project import copy_project, make
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = "design/lna_core.sizes.tcl"
@@ -15,25 +14,9 @@ METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 1
 LABEL = 25  # datatype of the metals' text layers in the kit's layer map
 
 
-def copy_project(destination):
-    destination.mkdir(parents=True, exist_ok=True)
-    for name in ("Makefile", "src", "design", "models", "netlist", "layout"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, destination / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, destination / name)
-    return destination
-
-
 def make_layout(project, home):
     # -o sizes keeps make from writing the sizes file again from the record
-    home.mkdir(exist_ok=True)
-    environment = dict(os.environ, HOME=str(home))
-    return subprocess.run(
-        ["make", "--no-print-directory", "-o", "sizes", "layout"],
-        cwd=project, env=environment, capture_output=True, text=True, timeout=600,
-    )
+    return make(project, home, "-o", "sizes", "layout")
 
 
 def metal_labels(path):

@@ -1,11 +1,10 @@
 import math
-import os
-import shutil
-import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from project import copy_project, make
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = "netlist/lna_core.spice"
@@ -16,25 +15,8 @@ KIT_DEVICES = {"sg13_lv_nmos", "rppd", "cap_cmim"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
-def copy_project(destination):
-    destination.mkdir(parents=True, exist_ok=True)
-    for name in ("Makefile", "src", "design", "models", "xschem"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, destination / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, destination / name)
-    return destination
-
-
 def make_netlist(project, home, *options):
-    # HOME is empty, as in CI
-    home.mkdir(exist_ok=True)
-    environment = dict(os.environ, HOME=str(home))
-    return subprocess.run(
-        ["make", "--no-print-directory", *options, "netlist"],
-        cwd=project, env=environment, capture_output=True, text=True, timeout=300,
-    )
+    return make(project, home, *options, "netlist")
 
 
 def number(text):

@@ -1,37 +1,16 @@
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
+
+from project import copy_project, make
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = "build/gds/lna_core.gds"
 LEF = "build/lef/lna_core.lef"
 DIRECTIONS = {"RFIN": "INPUT", "RFOUT": "OUTPUT", "S1": "INOUT", "D1": "INOUT", "S2": "INOUT",
               "D2": "INOUT", "VDD": "INOUT", "VSS": "INOUT"}
-
-
-def make(project, home, target, *options):
-    home.mkdir(exist_ok=True)
-    environment = dict(os.environ, HOME=str(home))
-    return subprocess.run(
-        ["make", "--no-print-directory", *options, target],
-        cwd=project, env=environment, capture_output=True, text=True, timeout=600,
-    )
-
-
-def copy_project(destination):
-    destination.mkdir(parents=True, exist_ok=True)
-    for name in ("Makefile", "src", "design", "models", "layout"):
-        source = ROOT / name
-        if source.is_dir():
-            shutil.copytree(source, destination / name, ignore=shutil.ignore_patterns("__pycache__"))
-        else:
-            shutil.copy2(source, destination / name)
-    return destination
 
 
 def pins(text):
