@@ -36,7 +36,8 @@ record is written by hand; doc/lna_core.md gives its calculation and the figures
     make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
 
 `.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
-`make test`.
+`make test`. The netlist and the LEF are built into `build/`, and `make views` copies them over the
+committed copies, which the sign-off compares with a fresh build.
 
 ## Tools
 
@@ -56,8 +57,9 @@ not met or not built yet, which CI prints.
 | `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
 | `netlist/` | the netlist exported from xschem by `make netlist` |
 | `models/` | spiral, pad and bond-wire models and the generated bench parameters |
-| `benches/` | ngspice testbenches |
-| `layout/` | Magic device script and KLayout placement |
+| `benches/` | ngspice testbenches (sp, sp_shared, bias) |
+| `layout/` | Magic device and LEF scripts, KLayout placement |
+| `views/` | the LEF view, written from the layout by `make lef` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the review table |
-| `tests/` | pytest |
+| `tests/` | pytest, and deliberate test bugs for the sign-off faults in `tests/faults/` |
