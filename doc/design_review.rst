@@ -59,8 +59,10 @@ Review of the architecture (R1 to R11)
      - The record keeps finger width and count, and the first cut was tuned in single-finger form.
        The same record as single 40- and 18-finger instances gives S11 of -5.5 dB at tt
        (``signoff sim signoff/lna.toml sp --schematic``), which reproduces the case.
-     - s11 in ``signoff run`` on the extracted netlist; the tool's Cgs + Cgd check is pending
-       ``sizer:characterise``.
+     - s11 in ``signoff run`` on the extracted netlist;
+       ``tests/test_device.py::test_m1_gate_capacitance_in_extracted_form`` (the tool's Cgs + Cgd
+       of M1, 95.1 fF, against 96.9 fF from ``.ac`` on the extracted fingers at tt). The case of a
+       single many-finger instance is a listed miss (row C1 below).
    * - R7
      - The kit's bondpad is empty, so no bench had any pad capacitance.
      - medium
@@ -225,3 +227,32 @@ Findings from the first extraction
      - None. Turning Cin over moves the same plate onto the gate, and the match is tuned with it in
        place.
      - s11 in ``signoff run``.
+
+Findings from the characterisation
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - C1
+     - R6 asks that a single many-finger instance fail the check of the tool's Cgs + Cgd. The
+       extracted fingers carry pre_layout=0, and one 40-finger instance gives 96.4 fF against
+       96.9 fF for the extracted form at tt, so the 5% check cannot tell them apart. 40
+       single-finger instances with the pre-layout estimate give 127.5 fF and are told apart.
+     - low
+     - None. The tool characterises the extracted form, which is the form that is signed off.
+     - ``tests/test_device.py::test_single_instance_is_told_apart`` (listed miss, expected to fail)
+       and ``test_prelayout_fingers_are_told_apart``.
+   * - C2
+     - Over the design's bias range Theta of Eq. 38 fits at its lower bound of zero at every corner,
+       so the IIP3 terms of Eqs. 45 to 47 lose their mobility part.
+     - medium
+     - None in the fit, which reaches 1.8% to 2.2% rms error. The equations must be held against
+       ngspice for IIP3 before they are used to choose overdrives.
+     - pending ``sizer:equations``, ``sizer:vs_ngspice``.

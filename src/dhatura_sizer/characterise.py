@@ -1,0 +1,133 @@
+"""Characterisation of sg13_lv_nmos per corner, in the finger form of the extracted netlist."""
+
+import hashlib
+import json
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+
+# FINGER FORM
+# `signoff extract signoff/lna.toml lna_core` writes M1 and M2 as one sg13_lv_nmos instance per
+# finger, with no ng, the finger's own diffusion and pre_layout=0. Inner fingers carry these
+# diffusion figures (the two end fingers of a device have 0.68p and 4.68u on their outer side).
+FINGER_LENGTH_UM = 0.13
+FINGER_DIFFUSION = dict(ad="0.38p", pd="2.38u", as_="0.38p", ps="2.38u")
+
+# BIAS OF THE TABLE
+# M1 of the first cut carries about 3.5 mA in 40 fingers at tt; the table is taken at that
+# current per finger, with the drain at the corner's supply.
+BIAS_CURRENT_PER_FINGER_A = 87.5e-6
+NOISE_FREQUENCY_HZ = 5.4e9
+
+# SWEEP
+# Counts, not times: Vgs and Vds steps of the Id grid.
+SWEEP = dict(vgs_start=0.30, vgs_stop=1.00, vgs_step=0.01, vds_start=0.10, vds_stop=1.30, vds_step=0.05)
+OPERATING_POINT = ("ids", "gm", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "sid", "rg", "vgs", "vds")
+
+
+def points(start, stop, step):
+    return int(round((stop - start) / step)) + 1
+
+
+def instance(finger_width_um):
+    diffusion = FINGER_DIFFUSION
+    return (f"x1 d g 0 0 sg13_lv_nmos w={finger_width_um:g}u l={FINGER_LENGTH_UM:g}u "
+            f"ad={diffusion['ad']} pd={diffusion['pd']} as={diffusion['as_']} ps={diffusion['ps']} pre_layout=0")
+
+
+def deck(corner, finger_width_um, sweep=SWEEP):
+    device = "@n.x1.nsg13_lv_nmos"
+    probes = "\n".join(f"let op_{name} = {device}[{name}]" for name in OPERATING_POINT)
+    vdd = corner["vdd"]
+    return f"""sg13_lv_nmos characterisation, one finger
+.lib {ngspice.model_file('cornerMOSlv.lib', corner.get('kit', ngspice.KIT))} mos_{corner['process']}
+.temp {corner['temp']:g}
+vg g 0 dc 0.6 ac 1
+vd d 0 dc {vdd:g}
+hsense out 0 vd 1
+{instance(finger_width_um)}
+.control
+set wr_vecnames
+set wr_singlescale
+
+* BIAS OF THE TABLE
+dc vg 0.2 1.2 0.001
+let id = -i(vd)
+meas dc vgs_bias find v(g) when id={BIAS_CURRENT_PER_FINGER_A:g}
+alter vg dc = vgs_bias
+op
+{probes}
+print op_ids op_gm op_gds op_vth op_cgs op_cgd op_cgsol op_cgdol op_sid op_rg op_vgs op_vds
+noise v(out) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g}
+let sid_noise = onoise_spectrum^2
+print sid_noise
+
+* ID GRID
+dc vg {sweep['vgs_start']:g} {sweep['vgs_stop']:g} {sweep['vgs_step']:g} vd {sweep['vds_start']:g} {sweep['vds_stop']:g} {sweep['vds_step']:g}
+let vgs = v(g)
+let vds = v(d)
+let id = -i(vd)
+wrdata grid.txt vgs vds id
+.endc
+.end
+"""
+
+
+def model_files(kit=ngspice.KIT):
+    models = ngspice.models_dir(kit)
+    files = sorted((models / "models").glob("sg13g2_moslv*.lib"))
+    files += [models / "models/cornerMOSlv.lib", models / "osdi/psp103.osdi"]
+    return files
+
+
+def cache_key(text, kit=ngspice.KIT):
+    digest = hashlib.sha256(text.encode())
+    for path in model_files(kit):
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
+    """One ngspice run of one corner; a second call with the same models and sweep reads the cache."""
+    text = deck(corner, finger_width_um, sweep)
+    folder = Path(folder) / name
+    cached = folder / f"characterisation-{cache_key(text, corner.get('kit', ngspice.KIT))}.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())
+
+    values = ngspice.run(text, folder, expect=[f"op_{name}" for name in OPERATING_POINT] + ["sid_noise"])
+    rows = points(sweep["vgs_start"], sweep["vgs_stop"], sweep["vgs_step"]) * \
+        points(sweep["vds_start"], sweep["vds_stop"], sweep["vds_step"])
+    grid = ngspice.table(folder / "grid.txt", ("vgs", "vds", "id"), rows=rows)
+    result = dict(
+        corner=name, temp=corner["temp"], vdd=corner["vdd"], process=corner["process"],
+        finger_width_um=finger_width_um, finger_length_um=FINGER_LENGTH_UM,
+        operating_point={key: values[f"op_{key}"] for key in OPERATING_POINT},
+        sid_noise=values["sid_noise"], noise_frequency_hz=NOISE_FREQUENCY_HZ,
+        grid={key: grid[key].tolist() for key in ("vgs", "vds", "id")},
+    )
+    if abs(result["operating_point"]["ids"] / BIAS_CURRENT_PER_FINGER_A - 1) > 0.01:
+        raise ngspice.SimulationError(f"{folder}: bias current {result['operating_point']['ids']:.4g} A "
+                                      f"is not the stated {BIAS_CURRENT_PER_FINGER_A:g} A")
+    cached.write_text(json.dumps(result))
+    return result
+
+
+def characterise(names, folder, finger_width_um, limits=ngspice.LIMITS, workers=2):
+    """Characterise the named corners of the specification, each in its own run folder."""
+    table = ngspice.corners(limits)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise ngspice.SimulationError(f"no corner {', '.join(unknown)} in {limits}; known: {', '.join(table)}")
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = {name: pool.submit(corner_run, name, table[name], folder, finger_width_um) for name in names}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def grid_arrays(result):
+    grid = result["grid"]
+    return tuple(np.asarray(grid[key]) for key in ("vgs", "vds", "id"))

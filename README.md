@@ -32,8 +32,11 @@ record is written by hand; doc/lna_core.md gives its calculation and the figures
 
 ## Set-up on a fresh machine
 
-    make size    # prints the sizing record in use (the sizer itself is not built yet)
+    make size    # prints the sizing record in use (the sizing steps are not built yet)
     make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
+
+`dhatura-sizer characterise` characterises sg13_lv_nmos at the four corners of the specification
+and fits the drain-current model of the method (doc/sizer.md).
 
 `.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
 `make test`. The netlist and the LEF are built into `build/`, and `make views` copies them over the
@@ -52,7 +55,7 @@ not met or not built yet, which CI prints.
 
 | folder | holds |
 |---|---|
-| `src/dhatura_sizer/` | the Python package (record, ngspice runner) |
+| `src/dhatura_sizer/` | the Python package (record, ngspice runner, characterisation and fit) |
 | `design/` | the sizing record and the Tcl sizes generated from it |
 | `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
 | `netlist/` | the netlist exported from xschem by `make netlist` |
