@@ -14,8 +14,7 @@ all: netlist layout lef
 
 # SIZING
 size:
-	@echo "The sizer is not built yet; this is the hand-written sizing record in use."
-	@PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $(RECORD)
+	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.cli size --record $(RECORD)
 
 sizes: $(SIZES_TCL) $(PARAMS)
 

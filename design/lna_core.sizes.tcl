@@ -1,12 +1,12 @@
 # Generated from design/lna_core.sizing.toml by 'make sizes' (python3 -m dhatura_sizer.record); do not edit.
 set sizes(M1,wf) 2u
-set sizes(M1,w) 80u
+set sizes(M1,w) 66u
 set sizes(M1,l) 0.13u
-set sizes(M1,ng) 40
+set sizes(M1,ng) 33
 set sizes(M2,wf) 2u
-set sizes(M2,w) 36u
+set sizes(M2,w) 38u
 set sizes(M2,l) 0.13u
-set sizes(M2,ng) 18
+set sizes(M2,ng) 19
 set sizes(M3,wf) 2u
 set sizes(M3,w) 4u
 set sizes(M3,l) 0.13u
@@ -16,9 +16,9 @@ set sizes(M4,w) 2u
 set sizes(M4,l) 0.13u
 set sizes(M4,ng) 1
 set sizes(Rref1,w) 1u
-set sizes(Rref1,l) 13.34u
+set sizes(Rref1,l) 9.04u
 set sizes(Rref2,w) 1u
-set sizes(Rref2,l) 19.4u
+set sizes(Rref2,l) 23.29u
 set sizes(Rb1,w) 0.5u
 set sizes(Rb1,l) 4.62u
 set sizes(Rb2,w) 0.5u
@@ -28,8 +28,8 @@ set sizes(Rout,l) 3.85u
 set sizes(Cin,w) 28.4u
 set sizes(Cin,l) 28.4u
 set sizes(Cin,m) 3
-set sizes(C1,w) 6.72u
-set sizes(C1,l) 6.72u
+set sizes(C1,w) 6.73u
+set sizes(C1,l) 6.73u
 set sizes(C1,m) 1
 set sizes(Cc,w) 28.42u
 set sizes(Cc,l) 28.42u
@@ -40,11 +40,11 @@ set sizes(C2,m) 1
 set sizes(Cb2,w) 28.68u
 set sizes(Cb2,l) 28.68u
 set sizes(Cb2,m) 8
-set sizes(C3,w) 9.13u
-set sizes(C3,l) 9.13u
+set sizes(C3,w) 7.8u
+set sizes(C3,l) 7.8u
 set sizes(C3,m) 1
-set sizes(Cm,w) 9.14u
-set sizes(Cm,l) 9.14u
+set sizes(Cm,w) 4.36u
+set sizes(Cm,l) 4.36u
 set sizes(Cm,m) 1
 set sizes(Cdec,w) 30u
 set sizes(Cdec,l) 30u

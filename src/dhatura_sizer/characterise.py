@@ -25,7 +25,7 @@ NOISE_FREQUENCY_HZ = 5.4e9
 # SWEEP
 # Counts, not times: Vgs and Vds steps of the Id grid.
 SWEEP = dict(vgs_start=0.30, vgs_stop=1.00, vgs_step=0.01, vds_start=0.10, vds_stop=1.30, vds_step=0.05)
-OPERATING_POINT = ("ids", "gm", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "sid", "rg", "vgs", "vds")
+OPERATING_POINT = ("ids", "gm", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "sid", "rg", "vgs", "vds")
 
 
 def points(start, stop, step):
@@ -38,17 +38,46 @@ def instance(finger_width_um):
             f"ad={diffusion['ad']} pd={diffusion['pd']} as={diffusion['as_']} ps={diffusion['ps']} pre_layout=0")
 
 
+# RPPD PROBES
+# Two lengths at each width that the record uses give the sheet and end resistance per corner.
+RESISTOR_PROBES = [(1.0, 10.0), (1.0, 20.0), (0.5, 4.0), (0.5, 12.0)]
+RESISTOR_VOLTAGE = 0.5
+
+
+def resistor_name(width_um, length_um):
+    return f"w{width_um:g}l{length_um:g}".replace(".", "p")
+
+
+def resistors():
+    lines = []
+    for width, length in RESISTOR_PROBES:
+        name = resistor_name(width, length)
+        lines += [f"vr{name} r{name} 0 dc {RESISTOR_VOLTAGE:g}", f"xr{name} r{name} 0 0 rppd w={width:g}u l={length:g}u b=0"]
+    return "\n".join(lines)
+
+
+def resistor_prints():
+    lines = []
+    for width, length in RESISTOR_PROBES:
+        name = resistor_name(width, length)
+        lines += [f"let ohm_{name} = {RESISTOR_VOLTAGE:g} / -i(vr{name})", f"print ohm_{name}"]
+    return "\n".join(lines)
+
+
 def deck(corner, finger_width_um, sweep=SWEEP):
     device = "@n.x1.nsg13_lv_nmos"
     probes = "\n".join(f"let op_{name} = {device}[{name}]" for name in OPERATING_POINT)
     vdd = corner["vdd"]
+    kit = corner.get('kit', ngspice.KIT)
     return f"""sg13_lv_nmos characterisation, one finger
-.lib {ngspice.model_file('cornerMOSlv.lib', corner.get('kit', ngspice.KIT))} mos_{corner['process']}
+.lib {ngspice.model_file('cornerMOSlv.lib', kit)} mos_{corner['process']}
+.lib {ngspice.model_file('cornerRES.lib', kit)} res_{corner.get('res', 'typ')}
 .temp {corner['temp']:g}
 vg g 0 dc 0.6 ac 1
 vd d 0 dc {vdd:g}
 hsense out 0 vd 1
 {instance(finger_width_um)}
+{resistors()}
 .control
 set wr_vecnames
 set wr_singlescale
@@ -60,10 +89,18 @@ meas dc vgs_bias find v(g) when id={BIAS_CURRENT_PER_FINGER_A:g}
 alter vg dc = vgs_bias
 op
 {probes}
-print op_ids op_gm op_gds op_vth op_cgs op_cgd op_cgsol op_cgdol op_sid op_rg op_vgs op_vds
+print op_ids op_gm op_gds op_vth op_cgs op_cgd op_cgsol op_cgdol op_cjd op_cjs op_sid op_rg op_vgs op_vds
 noise v(out) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g}
 let sid_noise = onoise_spectrum^2
 print sid_noise
+
+* ZERO-BIAS DRAIN CONDUCTANCE
+alter vd dc = 0
+op
+let gd0 = {device}[gds]
+print gd0
+alter vd dc = {vdd:g}
+{resistor_prints()}
 
 * ID GRID
 dc vg {sweep['vgs_start']:g} {sweep['vgs_stop']:g} {sweep['vgs_step']:g} vd {sweep['vds_start']:g} {sweep['vds_stop']:g} {sweep['vds_step']:g}
@@ -83,8 +120,11 @@ def model_files(kit=ngspice.KIT):
     return files
 
 
+CACHE_FORMAT = 2  # raised whenever the stored result gains a field
+
+
 def cache_key(text, kit=ngspice.KIT):
-    digest = hashlib.sha256(text.encode())
+    digest = hashlib.sha256(f"{CACHE_FORMAT}\n{text}".encode())
     for path in model_files(kit):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
@@ -99,15 +139,20 @@ def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
     if cached.is_file():
         return json.loads(cached.read_text())
 
-    values = ngspice.run(text, folder, expect=[f"op_{name}" for name in OPERATING_POINT] + ["sid_noise"])
+    resistances = [f"ohm_{resistor_name(*probe)}" for probe in RESISTOR_PROBES]
+    values = ngspice.run(text, folder, expect=[f"op_{name}" for name in OPERATING_POINT] + ["sid_noise", "gd0"]
+                         + resistances)
     rows = points(sweep["vgs_start"], sweep["vgs_stop"], sweep["vgs_step"]) * \
         points(sweep["vds_start"], sweep["vds_stop"], sweep["vds_step"])
     grid = ngspice.table(folder / "grid.txt", ("vgs", "vds", "id"), rows=rows)
     result = dict(
         corner=name, temp=corner["temp"], vdd=corner["vdd"], process=corner["process"],
+        res=corner.get("res", "typ"), cap=corner.get("cap", "typ"),
         finger_width_um=finger_width_um, finger_length_um=FINGER_LENGTH_UM,
         operating_point={key: values[f"op_{key}"] for key in OPERATING_POINT},
-        sid_noise=values["sid_noise"], noise_frequency_hz=NOISE_FREQUENCY_HZ,
+        sid_noise=values["sid_noise"], noise_frequency_hz=NOISE_FREQUENCY_HZ, gd0=values["gd0"],
+        rppd={f"{width:g}x{length:g}": values[f"ohm_{resistor_name(width, length)}"]
+              for width, length in RESISTOR_PROBES},
         grid={key: grid[key].tolist() for key in ("vgs", "vds", "id")},
     )
     if abs(result["operating_point"]["ids"] / BIAS_CURRENT_PER_FINGER_A - 1) > 0.01:

@@ -5,7 +5,9 @@ import os
 import sys
 from pathlib import Path
 
-from . import characterise, device, ngspice, record
+import tomllib
+
+from . import characterise, design, device, ngspice, record, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "design/lna_core.sizing.toml"
@@ -42,6 +44,82 @@ def run_characterise(arguments):
     return 0
 
 
+def spec_limits(path):
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except OSError as error:
+        raise ngspice.SimulationError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None
+    rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
+    limits = {}
+    for name, key in (("s21", "min"), ("nf", "max"), ("idd", "max"), ("s11", "max"), ("iip3", "min")):
+        if name not in rows or key not in rows[name]:
+            raise ngspice.SimulationError(f"{path}: no {key} of the row {name}")
+        limits[name] = float(rows[name][key])
+    return limits
+
+
+def fault_lines(inputs, sizes, devices, limits):
+    from dataclasses import replace
+    lines = ["spec faults (predicted, with the catch margin past the limit):"]
+    half = replace(sizes, m1=sizes.m1 // 2)
+    for name in devices:
+        state = design.predict(inputs, half, devices[name])
+        lines.append(f"  m1_half_width at {name:7s}: S21 {state['s21_db']:6.2f} dB ({limits['s21'] - state['s21_db']:+.2f}), "
+                     f"NF {state['nf_db']:5.2f} dB ({state['nf_db'] - limits['nf']:+.2f})")
+    ratio = replace(sizes, diode_width_um=round(sizes.diode_width_um / 1.5, 2))
+    for name in devices:
+        state = design.predict(inputs, ratio, devices[name])
+        lines.append(f"  mirror_ratio  at {name:7s}: idd {state['idd_ma']:5.2f} mA ({state['idd_ma'] - limits['idd']:+.2f})")
+    return lines
+
+
+def run_size(arguments):
+    limits = spec_limits(arguments.spec)
+    table = ngspice.corners(arguments.spec)
+    names = arguments.corner or list(table)
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise ngspice.SimulationError(f"no corner {', '.join(unknown)} in {arguments.spec}; known: {', '.join(table)}")
+    if "tt" not in table:
+        raise ngspice.SimulationError(f"{arguments.spec}: the design corner tt is missing")
+    inputs = design.Inputs()
+    results = characterise.characterise(sorted(set(names) | {"tt"}), arguments.folder, inputs.finger_width_um,
+                                        arguments.spec, arguments.workers)
+    devices = {name: design.corner_device(results[name]) for name in results}
+    sizes, chosen = design.design(inputs, devices["tt"])
+    sizes = sizing.snapped(sizes)
+
+    print("\nsizing:")
+    print(f"  M1 {sizes.m1} x {inputs.finger_width_um:g} um, M2 {sizes.m2} x {inputs.finger_width_um:g} um, "
+          f"M3 {sizes.m3}, M4 {sizes.m4} fingers, L {inputs.length_um:g} um")
+    print(f"  Lg {sizes.lg * 1e9:.2f} nH, Ls {sizes.ls * 1e9:.2f} nH, L1 {sizes.l1 * 1e9:.2f} nH, "
+          f"L2 {sizes.l2 * 1e9:.2f} nH, L3 {sizes.l3 * 1e9:.2f} nH")
+    print(f"  C3 {sizes.c3 * 1e15:.1f} fF, Cm {sizes.cm * 1e15:.1f} fF, Rref1 {sizes.rref1_um:.2f} um, "
+          f"Rref2 {sizes.rref2_um:.2f} um")
+    print("\npredicted (Eqs. of the method with our corrections; NF referred to 290 K):")
+    print("  corner    idd (mA)  S21 (dB)  S11 (dB)  NF (dB)  IIP3 (dBm)")
+    states = {}
+    for name in names:
+        state = design.predict(inputs, sizes, devices[name])
+        states[name] = state
+        print(f"  {name:8s}  {state['idd_ma']:8.2f}  {state['s21_db']:8.2f}  {state['s11_db']:8.2f}  "
+              f"{state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}")
+    for name in names:
+        print(f"NF terms at {name} (noise factor over the source's):")
+        for term, value in states[name]["nf_terms"].items():
+            print(f"  {term:18s} {value:.4f}")
+    print(f"correlation c = {inputs.correlation.imag:g}j (long-channel value; the model's induced gate noise is "
+          f"not extracted)")
+    for line in fault_lines(inputs, sizes, {name: devices[name] for name in names}, limits):
+        print(line)
+    sizing.write(arguments.record, sizing.text(inputs, sizes))
+    print(f"wrote {arguments.record}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dhatura-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -51,10 +129,18 @@ def main(argv=None):
     command.add_argument("--limits", default=str(ngspice.LIMITS), help="the specification's limits file")
     command.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
     command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
+    command = commands.add_parser("size", help="size the LNA and write the sizing record")
+    command.add_argument("--spec", default=str(ngspice.LIMITS), help="specification (limits file)")
+    command.add_argument("--corner", action="append", help="a corner to predict (default: all)")
+    command.add_argument("--record", default=str(RECORD), help="sizing record to write")
+    command.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
+    command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "size":
+            return run_size(arguments)
         return run_characterise(arguments)
-    except (ngspice.SimulationError, device.FitError, record.RecordError) as error:
+    except (ngspice.SimulationError, device.FitError, record.RecordError, design.DesignError) as error:
         print(f"dhatura-sizer: {error}", file=sys.stderr)
         return 1
 

@@ -16,11 +16,11 @@ BOLTZMANN = 1.380649e-23
 
 # FIT RANGE
 # Overdrives (from the model's threshold at the table's bias) and drain voltages that the first
-# cut uses: M1 and M2 near 0.2 V of overdrive with the drain at the supply, and the mirror diodes
-# at Vds = Vgs, down to 0.58 V at ff_hot. Below 0.12 V of overdrive the device is in moderate
-# inversion, which Eq. 38 does not describe.
+# cut uses: M1 and M2 from 0.2 V of overdrive at tt to 0.35 V at ff_hot with the drain at the
+# supply, and the mirror diodes at Vds = Vgs, down to 0.58 V at ff_hot. Below 0.12 V of overdrive
+# the device is in moderate inversion, which Eq. 38 does not describe.
 VOD_MIN = 0.12
-VOD_MAX = 0.30
+VOD_MAX = 0.40
 VDS_MIN = 0.55
 SATURATION_MARGIN = 0.10  # Vds at least Vod plus this
 RESIDUAL_LIMIT = 0.03     # rms of the relative error of the fitted current

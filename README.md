@@ -27,12 +27,14 @@ testbenches, as stated models.
 | VSS | supply | ground and substrate |
 
 Every size and bias is held in `design/lna_core.sizing.toml`. The schematic, the layout and the
-testbenches read their values from it through generated files (`make sizes`). The first cut of this
-record is written by hand; doc/lna_core.md gives its calculation and the figures of its runs.
+testbenches read their values from it through generated files (`make sizes`). The committed record
+is still the hand-tuned first cut (doc/lna_core.md). `make size` runs the sizing tool on the
+specification of signoff/lna.limits.toml and writes its record to build/size, because the tool's
+sizing does not meet the specification yet (doc/sizer.md).
 
 ## Set-up on a fresh machine
 
-    make size    # prints the sizing record in use (the sizing steps are not built yet)
+    make size    # sizes the LNA by the method into build/size and prints the predicted figures
     make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
 
 `dhatura-sizer characterise` characterises sg13_lv_nmos at the four corners of the specification
