@@ -29,29 +29,34 @@ Review of the architecture (R1 to R11)
      - ngspice refers the ``.sp`` noise figure to the circuit temperature, so a failing NF at 85 C
        can read as passing.
      - high
-     - Not built yet. The noise bench must print nf_db referred to 290 K, and the tool must scale
-       every noise term but the source's by T / 290.
-     - pending ``lna:spec:nf``; the attenuator case at -40, 27 and 85 C comes with the noise bench.
+     - The tool scales every noise term but the source's by T / 290 (``refer_to_290``). The noise
+       bench, which must print nf_db referred to 290 K, is not built yet.
+     - ``tests/test_equations.py::test_attenuator_at_three_temperatures`` (2.56, 3.09 and 3.49 dB
+       within 0.05 dB); pending ``lna:spec:nf``.
    * - R3
      - Eq. 20 lacks the Miller factor of Eq. 24 and overstates the gain by about 10 dB.
      - high
-     - Not built yet. The tool takes the gain from the transfer of Eq. 24 with gds1 in R_I.
-     - pending ``sizer:equations``.
+     - The tool takes the gain from the transfer of Eq. 24 with gds1 in R_I, and with the whole
+       Miller capacitance (row D2).
+     - ``tests/test_equations.py::test_gain_against_nodal_solve`` (0.3 dB from the nodal solve,
+       where Eq. 20 as printed is 6.7 dB high) and ``test_miller_gain_is_eq20_without_miller``.
    * - R4
      - The load tank was taken as the load, so a 50 ohm port behind the match got 6 dB less and S21
        fell short of the 19 dB target.
      - high
-     - The first-cut record sizes L3 (5.71 nH) and the tapped match C3 and Cm for S21 near 19 dB at
-       tt (doc/lna_core.md). The tool's load-tank step is not built yet.
-     - s21 at the four corners in ``signoff run``; the 6.02 dB unit case is pending
-       ``sizer:equations``.
+     - The design order has its own load-tank step, which sizes L3, C3 and Cm for the gain into
+       50 ohm through the tapped match.
+     - ``tests/test_equations.py::test_matched_load_is_6_02_db_under_tank_power``; s21 at the four
+       corners in ``signoff run`` (16.91 dB at ss_hot on the tool's record).
    * - R5
      - The equations treat Lg and Ls as lossless while the benches use Q = 11, so the NF bound of
        the comparison test fails on a clean design.
      - high
-     - The benches use the stated Q = 11 spirals. The series loss in the equations is not built yet.
-     - ``tests/test_models.py`` (Q within 2% at 5.4 GHz); pending ``sizer:equations``,
-       ``sizer:vs_ngspice``.
+     - The benches use the stated Q = 11 spirals, and the tool carries the series loss of Lg and Ls
+       in the source transformation, in R_in and as its own NF term.
+     - ``tests/test_models.py`` (Q within 2% at 5.4 GHz);
+       ``tests/test_equations.py::test_quality_near_infinity_removes_loss_terms`` and
+       ``test_quality_11_costs_noise``; the comparison test is pending ``sizer:vs_ngspice``.
    * - R6
      - signoff simulates RF transistors finger by finger, so an input sized on a single many-finger
        instance resonates low.
@@ -61,36 +66,44 @@ Review of the architecture (R1 to R11)
        (``signoff sim signoff/lna.toml sp --schematic``), which reproduces the case.
      - s11 in ``signoff run`` on the extracted netlist;
        ``tests/test_device.py::test_m1_gate_capacitance_in_extracted_form`` (the tool's Cgs + Cgd
-       of M1, 95.1 fF, against 96.9 fF from ``.ac`` on the extracted fingers at tt). The case of a
-       single many-finger instance is a listed miss (row C1 below).
+       of M1, 78.4 fF, against 79.9 fF from ``.ac`` on the extracted fingers of the tool's record at
+       tt). The case of a single many-finger instance is a listed miss (row C1 below).
    * - R7
      - The kit's bondpad is empty, so no bench had any pad capacitance.
      - medium
-     - ``models/pad.lib`` states 50 fF in series with 30 ohm, placed before Lg in every bench. The
-       extended source transformation in the tool is not built yet.
-     - ``tests/test_models.py::test_pad_capacitance_and_loss``; pending ``sizer:equations``.
+     - ``models/pad.lib`` states 50 fF in series with 30 ohm, placed before Lg in every bench, and
+       the tool's source transformation puts the pad before Lg and Cin after it.
+     - ``tests/test_models.py::test_pad_capacitance_and_loss``;
+       ``tests/test_equations.py::test_extended_transformation_against_nodal_solve``.
    * - R8
      - Spec faults patched the record without a build, so the GDS and the extracted netlist kept
        the clean sizes.
      - medium
      - The record is the only source of sizes for the netlist, the devices and the placement
-       (``make sizes``). The fault entries are not built yet and must use ``build = "make netlist
+       (``make sizes``), and the spec faults patch the record with ``build = "make netlist
        layout"``.
-     - ``tests/test_netlist.py``, ``tests/test_layout.py``; pending ``lna:faults``.
+     - faults m1_half_width_gain (caught by s21, 14.6 dB at ss_hot) and mirror_ratio (caught by
+       idd, 9.03 mA at ff_hot) in ``signoff run``, with LVS clean in their copies.
    * - R9
      - A lowered mirror ratio and a halved M1 with its reference both escape their rows.
      - medium
-     - Not built yet. mirror_ratio raises the copy ratio by half, and m1_half_width leaves the
-       reference alone.
-     - pending ``lna:faults``.
+     - mirror_ratio raises the copy ratio by half (M3 at 1.33 um a finger), and m1_half_width
+       leaves the reference alone. ``make size`` prints both faults' predicted figures with their
+       catch margins.
+     - ``tests/test_design.py::test_mirror_ratio_fault_is_predicted_past_the_current_limit``. The
+       predicted NF of the half-width fault is 2.90 dB at tt, under 3.0 dB, a listed miss
+       (``test_half_width_fault_is_predicted_past_the_noise_limit``); the fault is caught in
+       sign-off by s21.
    * - R10
      - The supply-current budget had about 1% margin at ff_hot.
      - medium
-     - The first cut draws 5.50 mA at tt and 7.30 mA at ff_hot after extraction (``signoff run``),
-       and the bias bench prints both copy ratios. The tool's corner prediction is not built yet.
+     - The tool's record draws 5.56 mA at tt and 7.34 mA at ff_hot after extraction
+       (``signoff run``), and the bias bench prints both copy ratios. The tool predicts the current
+       at all four corners from the fitted lambda and the spirals' DC drop.
      - idd at the four corners and idd_mc in ``signoff run``;
-       ``tests/test_benches.py::test_copy_ratios_against_device_currents``; pending
-       ``sizer:design_order``.
+       ``tests/test_benches.py::test_copy_ratios_against_device_currents``;
+       ``tests/test_design.py::test_ff_hot_current_against_ngspice`` (7.44 mA predicted against
+       7.30 mA, within 3%).
    * - R11
      - An IIP3 check on the FFT alone misses an error in the available-power conversion.
      - medium
@@ -114,10 +127,10 @@ Second review of the plan
      - Nothing checks that the signed-off sizes are the tool's own. A record edited by hand until
        sign-off passes would stand while ``make size`` gives other sizes.
      - high
-     - Not built yet, since the sizer does not exist. When it does, ``make test`` must run the
-       default sizing into build/ and fail unless it equals the committed record, and corrections
-       go into the equations or stated inputs, never into the record.
-     - pending ``sizer:design_order``.
+     - The committed record is written by ``make size``. pytest runs the default sizing into a
+       scratch folder and fails unless it equals the committed record, so a correction can go only
+       into the equations or the stated inputs.
+     - ``tests/test_design.py::test_committed_record_is_the_tools``.
    * - S2
      - L1 and L3 share VDD, and with no decoupling a 1 nH supply lead feeds the load tank's
        circulating current back into the interstage.
@@ -244,7 +257,8 @@ Findings from the characterisation
      - R6 asks that a single many-finger instance fail the check of the tool's Cgs + Cgd. The
        extracted fingers carry pre_layout=0, and one 40-finger instance gives 96.4 fF against
        96.9 fF for the extracted form at tt, so the 5% check cannot tell them apart. 40
-       single-finger instances with the pre-layout estimate give 127.5 fF and are told apart.
+       single-finger instances with the pre-layout estimate give 127.5 fF and are told apart. On
+       the tool's record (33 fingers) the figures are 79.7, 79.9 and 105.2 fF.
      - low
      - None. The tool characterises the extracted form, which is the form that is signed off.
      - ``tests/test_device.py::test_single_instance_is_told_apart`` (listed miss, expected to fail)
@@ -253,6 +267,47 @@ Findings from the characterisation
      - Over the design's bias range Theta of Eq. 38 fits at its lower bound of zero at every corner,
        so the IIP3 terms of Eqs. 45 to 47 lose their mobility part.
      - medium
-     - None in the fit, which reaches 1.8% to 2.2% rms error. The equations must be held against
-       ngspice for IIP3 before they are used to choose overdrives.
+     - None in the fit, which reaches 2.1% to 2.9% rms error. The predicted IIP3 (-16.4 dBm at tt)
+       must be held against a two-tone bench before it is trusted.
      - pending ``sizer:equations``, ``sizer:vs_ngspice``.
+
+Findings from the equations and the design order
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - D1
+     - Eq. 47 as printed carries c' c4 in the last factor of its denominator, where the Taylor series
+       of Eq. 39 gives c'^2 c4. For c' = -1 (the common-gate stage) the sign of that term flips.
+     - medium
+     - Ours: IIP3 from the coefficients of Eq. 39 itself. The printed form is kept beside it.
+     - ``tests/test_equations.py::test_eq47_against_series_of_eq39``.
+   * - D2
+     - Eq. 5 counts M Cgd in the input capacitance. A nodal solve of Fig. 4 with Cgd = 25 fF and
+       M = 1.9 shows the match of the paper's form off resonance, 2 dB under its predicted gain.
+     - medium
+     - Ours: Cgs + (1 + M) Cgd, which the nodal solve meets within 0.3 dB.
+     - ``tests/test_equations.py::test_gain_against_nodal_solve``.
+   * - D3
+     - The tool's first design order took the lowest Vod1 whose NF met its target, for linearity.
+       On this kit that gave M1 100 fingers, Lg of 2 nH and a predicted S21 of 15.7 dB at tt.
+     - high
+     - Steps 2 and 3 also ask the gain of a first-guess load, and fall back to the highest gain
+       within the NF target. The tool's record then met every measured row after extraction.
+     - ``tests/test_design.py::test_choices_in_both_orders``; ``signoff run``.
+   * - D4
+     - With the spiral oxide counted at both ends, the interstage and load tanks were sized for
+       capacitance that sits on the supply side. On the first-cut record the predicted S21 was
+       2.2 dB under the signed-off one.
+     - medium
+     - Only the end of each spiral at the RF node counts. A run of the tool's prediction on the
+       first-cut record, kept outside the repository, then came within 0.5 dB of the signed-off S21
+       at tt and 0.9 dB at ss_hot.
+     - ``signoff run``; the comparison test is pending ``sizer:vs_ngspice``.

@@ -90,6 +90,10 @@ def test_choices_in_both_orders():
         assert design.lowest_meeting(table, 2.1) == (table[[row[0] for row in table].index(0.2)], True)
         assert design.highest_meeting(table, 2.1)[0][0] == 0.3
         assert design.lowest_meeting(table, 1.0)[0][0] == 0.3 and not design.lowest_meeting(table, 1.0)[1]
+        # no gain meets 20 dB: the highest gain within the NF target
+        assert design.lowest_meeting(table, 2.1, 20.0) == (table[[row[0] for row in table].index(0.2)], False)
+        assert design.highest_meeting(table, 1.9, 20.0)[0][0] == 0.3
+        assert design.lowest_meeting(table, 2.1, 18.5)[0][0] == 0.2
 
 
 # R9 AND R10 ON THE COMMITTED RECORD

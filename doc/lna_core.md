@@ -1,10 +1,117 @@
-# lna_core: first cut
+# lna_core
 
-This note gives the hand calculation behind the first sizing record of `lna_core`, how the record
-was then tuned, and the figures of the runs that hold it. The sizer replaces the record in later
-work, and nothing else changes then.
+`lna_core` is sized by the tool (`make size`, doc/sizer.md), which writes
+`design/lna_core.sizing.toml`. The schematic, the layout and the testbenches follow that record
+without edits elsewhere. This note gives the sizes and the figures after extraction, the supply and
+ground conditions, the layout, and the hand calculation of the first cut that the tool replaced.
 
-## Operating point
+## Sizes
+
+| device | size |
+|---|---|
+| M1 | 33 fingers of 2 um by 0.13 um, guard ring |
+| M2 | 19 fingers of 2 um by 0.13 um |
+| M3, M4 | 2 and 1 fingers of 2 um, diodes of the mirrors |
+| Rref1, Rref2 | rppd 1 um by 9.04 um and by 23.29 um |
+| Rb1, Rb2, Rout | rppd 0.5 um by 4.62, 12.17 and 3.85 um |
+| Cin, Cc, Cb2, Cdec | 3, 2, 8 and 8 MIM units of 28.4 to 30 um square |
+| C1, C2, C3, Cm | 68, 95, 91 and 29 fF of MIM |
+| Lg, Ls, L1, L2, L3 | 5.09, 0.67, 5.40, 5.40 and 6.25 nH, stated spirals of Q = 11 |
+
+Rb1, Rb2, Rout, Cin, Cc, Cb2, Cdec, C1 and C2 are stated inputs of the tool, kept from the first
+cut. The rest come from the design order.
+
+## Figures after extraction
+
+`signoff run signoff/lna.toml` on this record ended in SIGNOFF OPEN, with only the nf, iip3 and
+startup rows open because their benches are not built yet. It gave:
+
+| corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | S22 (dB) | K min | mu min |
+|---|---|---|---|---|---|---|---|
+| tt | 5.56 | 18.59 | -14.16 | -35.98 | -26.06 | 3.63 | 1.049 |
+| ss_hot | 4.45 | 16.91 | -14.26 | -35.64 | -9.80 | 3.73 | 1.045 |
+| ff_cold | 6.78 | 19.06 | -15.64 | -37.49 | -10.47 | 3.61 | 1.054 |
+| ff_hot | 7.34 | 18.54 | -16.55 | -36.05 | -10.86 | 3.34 | 1.054 |
+
+The bias bench prints copy ratios of 17.7 (M1 to M3, drawn 16.5) and 18.1 (M2 to M4, drawn 19) at
+tt. Over 20 mismatch samples at tt the supply current reached at most 5.83 mA with a relative
+spread of 2.6%, and S21 was at least 18.38 dB with a spread of 0.10 dB. With both ports beyond a
+shared 20 pH ground return (bench sp_shared), S12 is at most -33.9 dB and K at least 2.8.
+
+The tool predicted these figures at tt from its equations (`make size`), beside the signed-off ones:
+
+| figure | predicted | signed off |
+|---|---|---|
+| S21 | 19.20 dB | 18.59 dB |
+| S11 | -47.2 dB | -14.16 dB |
+| idd | 5.64 mA | 5.56 mA |
+
+The predicted S11 is that of a lossless input network tuned exactly by Eqs. 15 and 16. The
+signed-off figure holds the extracted wiring, the pad and the losses that the equations treat only
+in part.
+
+## Supply and ground
+
+The ports land on the die ground beside their pads, as on-wafer probes do, and the supply and its
+return reach the die through stated 1 nH leads. Cdec (8 units of 30 um square, 10.8 pF) decouples
+VDD inside the block. `tests/test_supply_cases.py` runs the sp bench at tt on the finger form of the
+exported netlist (no wiring capacitance) in three cases:
+
+| case | S21 (dB) | S12 (dB) | K min |
+|---|---|---|---|
+| the record | 17.71 | -35.9 | 3.79 |
+| Cdec removed, 1 nH VDD lead | 9.82 | -35.4 | 1.30 |
+| ports beyond a shared 0.05 nH ground lead | 16.91 | -31.7 | 2.26 |
+
+Without Cdec the circulating current of the load tank flows through the VDD lead and back into the
+interstage, which costs 8 dB of gain. A ground return shared by both ports costs S12 its margin
+as it grows, so the block is held, through the sp_shared bench, to a shared return of at most
+20 pH, and the datasheet must state that condition of use.
+
+## Layout
+
+`make layout` builds the block from source. Magic's IHP generators draw each device as its own
+cell with the sizes of the record (`layout/lna_core/devices.tcl`), and `layout/lna_core/place.py`
+places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 183.8 um by 223.8 um.
+
+The RF path runs left to right along the bottom edge: Cin, M1, C1 with C2 under Cc, M2, C3, Cm and
+Rout. The mirrors sit above M1 and M2 between the capacitors, and Cdec and Cb2 form a band along
+the top, away from the RF path. M1 and M2 each have a p-tap guard ring tied to VSS, and VSS is the
+only net that taps the substrate. RF nets run on TopMetal2, 3 um wide.
+
+- The gates of M1 and M2 are contacted only on the source side, on a Metal1 strap brought out at
+  one end, so no gate metal runs beside the drains.
+- Drain vias sit at one end of each finger and source vias at the other, and the source and drain
+  buses stop at Metal5. They rise to TopMetal2 only at taps that do not face each other.
+- M2 is placed upside down, so its drain bus and D2 lie next to the bottom edge.
+
+On the first-cut record, the first placement had 15.7 fF from D2 to S2 and 6.7 fF from D1 to the M1 gate in the extracted
+netlist, which cost 4 dB of S12 and most of the input match. The redrawn devices bring these to
+3.6 fF and 1.3 fF. About 30 fF of the 31 fF from RFIN to VSS is the bottom plate of Cin, which
+cannot be removed.
+
+| port | layer | edge |
+|---|---|---|
+| RFIN | TopMetal2 | left |
+| S1, D1, S2, D2 | TopMetal2 | bottom |
+| RFOUT | TopMetal2 | right |
+| VDD | TopMetal2 | top |
+| VSS | Metal4 | bottom |
+
+In `signoff run signoff/lna.toml` the kit's DRC decks report no violation, and LVS matches 17
+devices and the 8 ports. The extracted netlist holds M1 as 33 single-finger devices of 2 um by
+0.13 um and M2 as 19. Finger widths under 0.75 um are refused by devices.tcl, because the
+shortened contacts then break the Metal1 area rule. Antenna and density rules are not run, and
+wire resistance is not extracted, so the series resistance of the shortened source and drain
+contacts is not in the figures above.
+
+## First cut by hand
+
+The first record was sized by hand and then tuned against the sp bench. `make size` replaced it
+with the tool's sizing, which gives 0.7 dB less S21 at tt and 0.5 dB less at ss_hot after
+extraction. The calculation is kept here as a check of the figures that the tool works with.
+
+### Operating point
 
 We split the supply current about 2:1 between the stages, because M1 sets the noise and the input
 match while M2 only has to pass the current of M1 into the load tank. The kit probe below was run
@@ -23,7 +130,7 @@ The gate-drain capacitance is a third of Cgg in this form, so the Miller term is
 M1 loaded by the source of M2 (gain M near gm1/gm2, about 1 to 2) the input sees
 Ceff = Cgs + Cgd (1 + M), about 174 fF for M = 1, and omegaT,eff = gm / Ceff = 1.62e11 rad/s.
 
-## Bias
+### Bias
 
 Each mirror is a diode-connected sg13_lv_nmos fed from VDD through an rppd (260 ohm/sq at tt).
 
@@ -38,7 +145,7 @@ Each mirror is a diode-connected sg13_lv_nmos fed from VDD through an rppd (260 
 The total is near 5.6 mA at tt. The reference current rises with process, supply and temperature
 together, by about 33% at ff_hot, which is the budget that sets the typical current.
 
-## Input match
+### Input match
 
 The pad (50 fF) lies before Lg and moves the source resistance seen from the gate by under 1%, so it
 is left out of the hand calculation. The real part of the input is about gm Ls / Ceff, and it must
@@ -50,7 +157,7 @@ make up 50 ohm together with the series loss of Lg (omega Lg / Q, 12.9 ohm for 4
 - Cin = 3 units of 28.4 um square, 3.63 pF at 1.5 fF/um2, in series with Ceff gives 166 fF.
 - Lg + Ls = 1 / (omega0^2 x 166 fF) = 5.23 nH. The tuned Lg + Ls is 4.62 nH.
 
-## Interstage and load
+### Interstage and load
 
 Cc (2 units, 2.4 pF) ties D1 to S2 at RF, so L1 and L2 resonate together with the device, MIM and
 spiral capacitances at that node. The node is loaded by gm2 (about 13 mS at 1.8 mA), so its Q is
@@ -61,14 +168,14 @@ The load tank L3 = 5.69 nH needs 153 fF. C3 and Cm (each about 125 fF) form the 
 with the pad they present 50 (1 + Cm,eff / C3)^2, about 290 ohm, to the tank. The spiral's own
 loss is Q omega L3 = 2.1 kohm in parallel, so 88% of the tank power reaches the port.
 
-## Gain
+### Gain
 
 With the input matched, the loop resistance is 2 Rs, and the transconductance from the source EMF is
 Gm = omegaT,eff / (2 omega0 Rs) = 47.8 mS. The current into the load tank is 0.88 Gm vs. The tank sees
 254 ohm, and the tapped match takes sqrt(50 / 290) of its voltage to the port, so
 vout = 0.88 x 47.8 mS x 254 x 0.417 vs = 4.5 vs and S21 = 2 vout / vs = 9.0, or 19.1 dB.
 
-## Tuning of the record
+### Tuning of the first cut
 
 The hand calculation above gave the starting point. The record was then tuned in two steps with a
 short script kept outside the repository, which ran the sp bench with noise through ngspice.
@@ -89,9 +196,9 @@ The same record with M1 and M2 as single many-finger instances (`signoff sim sig
 --schematic`) gives an S11 near -5 dB at tt, because that form has less gate capacitance. The
 record is therefore sized for the finger form, which is the form of the extracted netlist.
 
-## Figures after extraction
+### Figures of the first cut after extraction
 
-`signoff run signoff/lna.toml` on this record (extracted netlist, SIGNOFF OPEN with only the nf,
+`signoff run signoff/lna.toml` on the first-cut record (extracted netlist, SIGNOFF OPEN with only the nf,
 iip3 and startup rows open) gave these figures:
 
 | corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | S22 (dB) | K min | mu min |
@@ -108,57 +215,3 @@ relative spread of 2.4%, and S21 was at least 19.15 dB with a spread of 0.08 dB.
 With both ports beyond a shared 20 pH ground return (bench sp_shared), S12 is -32.0 dB at ff_hot
 and at most -32.6 dB at the other corners, and K stays above 2.0.
 
-## Supply and ground
-
-The ports land on the die ground beside their pads, as on-wafer probes do, and the supply and its
-return reach the die through stated 1 nH leads. Cdec (8 units of 30 um square, 10.8 pF) decouples
-VDD inside the block. `tests/test_supply_cases.py` runs the sp bench at tt on the finger form of the
-exported netlist (no wiring capacitance) in three cases:
-
-| case | S21 (dB) | S12 (dB) | K min |
-|---|---|---|---|
-| the record | 18.81 | -34.2 | 2.75 |
-| Cdec removed, 1 nH VDD lead | 10.73 | -32.2 | 0.52 |
-| ports beyond a shared 0.05 nH ground lead | 18.01 | -29.5 | 1.36 |
-
-Without Cdec the circulating current of the load tank flows through the VDD lead and back into the
-interstage, which costs 8 dB of gain and makes the block potentially unstable. A ground return
-shared by both ports costs S12 its margin at 0.05 nH, so the block is held, through the sp_shared
-bench, to a shared return of at most 20 pH, and the datasheet must state that condition of use.
-
-## Layout
-
-`make layout` builds the block from source. Magic's IHP generators draw each device as its own
-cell with the sizes of the record (`layout/lna_core/devices.tcl`), and `layout/lna_core/place.py`
-places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 183.8 um by 223.8 um.
-
-The RF path runs left to right along the bottom edge: Cin, M1, C1 with C2 under Cc, M2, C3, Cm and
-Rout. The mirrors sit above M1 and M2 between the capacitors, and Cdec and Cb2 form a band along
-the top, away from the RF path. M1 and M2 each have a p-tap guard ring tied to VSS, and VSS is the
-only net that taps the substrate. RF nets run on TopMetal2, 3 um wide.
-
-- The gates of M1 and M2 are contacted only on the source side, on a Metal1 strap brought out at
-  one end, so no gate metal runs beside the drains.
-- Drain vias sit at one end of each finger and source vias at the other, and the source and drain
-  buses stop at Metal5. They rise to TopMetal2 only at taps that do not face each other.
-- M2 is placed upside down, so its drain bus and D2 lie next to the bottom edge.
-
-The first placement had 15.7 fF from D2 to S2 and 6.7 fF from D1 to the M1 gate in the extracted
-netlist, which cost 4 dB of S12 and most of the input match. The redrawn devices bring these to
-3.6 fF and 1.3 fF. About 30 fF of the 31 fF from RFIN to VSS is the bottom plate of Cin, which
-cannot be removed.
-
-| port | layer | edge |
-|---|---|---|
-| RFIN | TopMetal2 | left |
-| S1, D1, S2, D2 | TopMetal2 | bottom |
-| RFOUT | TopMetal2 | right |
-| VDD | TopMetal2 | top |
-| VSS | Metal4 | bottom |
-
-In `signoff run signoff/lna.toml` the kit's DRC decks report no violation, and LVS matches 17
-devices and the 8 ports. The extracted netlist holds M1 as 40 single-finger devices of 2 um by
-0.13 um and M2 as 18. Finger widths under 0.75 um are refused by devices.tcl, because the
-shortened contacts then break the Metal1 area rule. Antenna and density rules are not run, and
-wire resistance is not extracted, so the series resistance of the shortened source and drain
-contacts is not in the figures above.
