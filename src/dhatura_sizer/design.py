@@ -405,31 +405,26 @@ def design(inputs, corner, report=print):
     id2 = inputs.branch_budget - id1
     report(f"  chosen: I1 = {id1 * 1e3:.2f} mA, I2 = {id2 * 1e3:.2f} mA (highest gain)")
 
-    # 2. OVERDRIVE OF M1
-    report(f"step 2: overdrive of M1 at I1 = {id1 * 1e3:.2f} mA")
-    report("  Vod1 (V)  fingers  NF (dB)  IIP3 (dBm)  gain (dB)")
-    rows = []
-    for vod in np.arange(0.10, 0.301, 0.02):
-        trial, state = evaluate(sizes, id1, id2, vod, vod2)
-        rows.append((vod, trial, state))
-        report(f"  {vod:8.2f}  {trial.m1:7d}  {state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}  {state['s21_db']:9.2f}")
-    chosen, meeting = lowest_meeting(rows, inputs.nf_target_db, inputs.interstage_gain_db)
-    vod1 = chosen[0]
-    report(f"  chosen: Vod1 = {vod1:.2f} V ({'lowest that meets' if meeting else 'highest gain within the NF target; none meets'} "
-           f"NF {inputs.nf_target_db:g} dB and {inputs.interstage_gain_db:g} dB of gain with the first-guess load)")
+    def overdrive_step(number, device_name, current, sweep_first, pick, wording):
+        report(f"step {number}: overdrive of {device_name} at I{number - 1} = {current * 1e3:.2f} mA")
+        report(f"  Vod{number - 1} (V)  fingers  NF (dB)  IIP3 (dBm)  gain (dB)")
+        rows = []
+        for vod in np.arange(0.10, 0.301, 0.02):
+            trial, state = evaluate(sizes, id1, id2, *((vod, vod2) if sweep_first else (vod1, vod)))
+            rows.append((vod, trial, state))
+            count = trial.m1 if sweep_first else trial.m2
+            report(f"  {vod:8.2f}  {count:7d}  {state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}  {state['s21_db']:9.2f}")
+        chosen, meeting = pick(rows, inputs.nf_target_db, inputs.interstage_gain_db)
+        reason = wording if meeting else "highest gain within the NF target; none meets"
+        report(f"  chosen: Vod{number - 1} = {chosen[0]:.2f} V ({reason} NF {inputs.nf_target_db:g} dB and "
+               f"{inputs.interstage_gain_db:g} dB of gain with the first-guess load)")
+        return chosen[0]
 
-    # 3. OVERDRIVE OF M2
-    report(f"step 3: overdrive of M2 at I2 = {id2 * 1e3:.2f} mA")
-    report("  Vod2 (V)  fingers  NF (dB)  IIP3 (dBm)  gain (dB)")
-    rows = []
-    for vod in np.arange(0.10, 0.301, 0.02):
-        trial, state = evaluate(sizes, id1, id2, vod1, vod)
-        rows.append((vod, trial, state))
-        report(f"  {vod:8.2f}  {trial.m2:7d}  {state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}  {state['s21_db']:9.2f}")
-    chosen, meeting = highest_meeting(rows, inputs.nf_target_db, inputs.interstage_gain_db)
-    vod2 = chosen[0]
-    report(f"  chosen: Vod2 = {vod2:.2f} V ({'highest that meets' if meeting else 'highest gain within the NF target; none meets'} "
-           f"NF {inputs.nf_target_db:g} dB and {inputs.interstage_gain_db:g} dB of gain with the first-guess load)")
+    # 2. OVERDRIVE OF M1, the lowest that meets for linearity
+    vod1 = overdrive_step(2, "M1", id1, True, lowest_meeting, "lowest that meets")
+
+    # 3. OVERDRIVE OF M2, the highest that meets
+    vod2 = overdrive_step(3, "M2", id2, False, highest_meeting, "highest that meets")
 
     # 4 AND 5. LG, LS AND THE INTERNAL TANKS
     sizes, state = evaluate(sizes, id1, id2, vod1, vod2)
