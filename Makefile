@@ -13,8 +13,9 @@ PARAMS := models/lna_core.params.lib
 all: netlist layout lef
 
 # SIZING
-size:
-	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.cli size --record $(RECORD)
+size: install
+	$(PYTHON) -m dhatura_sizer.cli size --record $(RECORD)
+	$(MAKE) --no-print-directory sizes
 
 sizes: $(SIZES_TCL) $(PARAMS)
 

@@ -26,19 +26,21 @@ testbenches, as stated models.
 | VDD | supply | 1.2 V |
 | VSS | supply | ground and substrate |
 
-Every size and bias is held in `design/lna_core.sizing.toml`. The schematic, the layout and the
-testbenches read their values from it through generated files (`make sizes`). The committed record
-is still the hand-tuned first cut (doc/lna_core.md). `make size` runs the sizing tool on the
-specification of signoff/lna.limits.toml and writes its record to build/size, because the tool's
-sizing does not meet the specification yet (doc/sizer.md).
+Every size and bias is held in `design/lna_core.sizing.toml`, which the sizing tool writes from
+the closed-form equations of the method (doc/sizer.md). The schematic, the layout and the
+testbenches read their values from it through generated files (`make sizes`). doc/lna_core.md gives
+the figures of the block after extraction.
 
 ## Set-up on a fresh machine
 
-    make size    # sizes the LNA by the method into build/size and prints the predicted figures
+    make size    # sizes the LNA on the specification of signoff/lna.limits.toml, writes the record
     make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
 
-`dhatura-sizer characterise` characterises sg13_lv_nmos at the four corners of the specification
-and fits the drain-current model of the method (doc/sizer.md).
+`make size` prints each step of the design order, the sizing table, and the predicted S21, S11, NF,
+IIP3 and supply current at the four corners with every NF term, and the predicted figures of the
+spec faults. `make test` fails unless the committed record is the one that `make size` writes.
+`dhatura-sizer characterise` prints the characterisation of sg13_lv_nmos and the fit of the
+drain-current model at the four corners.
 
 `.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
 `make test`. The netlist and the LEF are built into `build/`, and `make views` copies them over the
@@ -57,7 +59,7 @@ not met or not built yet, which CI prints.
 
 | folder | holds |
 |---|---|
-| `src/dhatura_sizer/` | the Python package (record, ngspice runner, characterisation and fit) |
+| `src/dhatura_sizer/` | the sizing tool: record, ngspice runner, characterisation and fit, equations, design order |
 | `design/` | the sizing record and the Tcl sizes generated from it |
 | `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
 | `netlist/` | the netlist exported from xschem by `make netlist` |
