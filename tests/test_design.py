@@ -30,7 +30,7 @@ def committed_sizes():
     inputs = design.Inputs(c1=capacitance("C1"), c2=capacitance("C2"))
     return inputs, design.Sizes(
         m1=mos["M1"]["fingers"], m2=mos["M2"]["fingers"], m3=mos["M3"]["fingers"], m4=mos["M4"]["fingers"],
-        diode_width_um=mos["M3"]["finger_width_um"],
+        diode1_width_um=mos["M3"]["finger_width_um"], diode2_width_um=mos["M4"]["finger_width_um"],
         lg=spiral["lg_nh"] * 1e-9, ls=spiral["ls_nh"] * 1e-9, l1=spiral["l1_nh"] * 1e-9, l2=spiral["l2_nh"] * 1e-9,
         l3=spiral["l3_nh"] * 1e-9, c3=capacitance("C3"), cm=capacitance("Cm"),
         rref1_um=sizes["res"]["Rref1"]["length_um"], rref2_um=sizes["res"]["Rref2"]["length_um"])
@@ -100,7 +100,7 @@ def test_choices_in_both_orders():
 
 def test_mirror_ratio_fault_is_predicted_past_the_current_limit(devices):
     inputs, sizes = committed_sizes()
-    faulted = replace(sizes, diode_width_um=round(sizes.diode_width_um / 1.5, 2))
+    faulted = replace(sizes, diode1_width_um=round(sizes.diode1_width_um / 1.5, 2))
     current = design.predict(inputs, faulted, devices["ff_hot"])["idd_ma"]
     print(f"mirror_ratio at ff_hot: {current:.2f} mA predicted")
     assert current > 8.0

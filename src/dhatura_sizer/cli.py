@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import tomllib
+from dataclasses import replace
 
 from . import characterise, design, device, ngspice, record, sizing
 
@@ -62,14 +63,14 @@ def spec_limits(path):
 
 
 def fault_lines(inputs, sizes, devices, limits):
-    from dataclasses import replace
     lines = ["spec faults (predicted, with the catch margin past the limit):"]
     half = replace(sizes, m1=sizes.m1 // 2)
     for name in devices:
         state = design.predict(inputs, half, devices[name])
         lines.append(f"  m1_half_width at {name:7s}: S21 {state['s21_db']:6.2f} dB ({limits['s21'] - state['s21_db']:+.2f}), "
                      f"NF {state['nf_db']:5.2f} dB ({state['nf_db'] - limits['nf']:+.2f})")
-    ratio = replace(sizes, diode_width_um=round(sizes.diode_width_um / 1.5, 2))
+    # As tests/faults/mirror_ratio.patch: M3 alone, 1.5 times narrower
+    ratio = replace(sizes, diode1_width_um=round(sizes.diode1_width_um / 1.5, 2))
     for name in devices:
         state = design.predict(inputs, ratio, devices[name])
         lines.append(f"  mirror_ratio  at {name:7s}: idd {state['idd_ma']:5.2f} mA ({state['idd_ma'] - limits['idd']:+.2f})")

@@ -41,15 +41,25 @@ class Inputs:
     interstage_gain_db: float = 19.5    # gain that steps 2 and 3 ask of the first-guess load tank
     c1: float = 68e-15                  # MIM trims of the internal tanks
     c2: float = 95e-15
-    cin: float = 3.63e-12
-    cc: float = 2.42e-12
-    rout: float = 2.0e3
+    rout: float = 2.0e3                 # Rout below, 0.5 um by 3.85 um of rppd
+    # Parts that the method does not size, kept from the first cut: rppd (width, length) and MIM
+    # (side, count of equal units), in um, and the stated leads in nH.
+    fixed_resistors: dict = field(default_factory=lambda: {"Rb1": (0.5, 4.62), "Rb2": (0.5, 12.17),
+                                                           "Rout": (0.5, 3.85)})
+    fixed_capacitors: dict = field(default_factory=lambda: {"Cin": (28.40, 3), "Cc": (28.42, 2), "Cb2": (28.68, 8),
+                                                            "Cdec": (30.00, 8)})
+    leads: dict = field(default_factory=lambda: {"vdd_nh": 1.0, "vss_nh": 1.0, "shared_return_nh": 0.02})
     wiring: dict = field(default_factory=lambda: dict(
         rfin=31.4e-15, gate=12.8e-15, interstage=13.2e-15 + 27.5e-15 + 8.0e-15, drain2=5.5e-15 + 3.6e-15,
         rfout=9.0e-15))
     correlation: complex = equations.CORRELATION
     delta: float = equations.DELTA
     kappa: float = equations.KAPPA
+
+    @property
+    def cin(self):
+        side, count = self.fixed_capacitors["Cin"]
+        return count * side ** 2 * 1e-12 * MIM_DENSITY
 
 
 @dataclass
@@ -67,7 +77,8 @@ class Sizes:
     rref2_um: float = 0.0
     m3: int = 2
     m4: int = 1
-    diode_width_um: float = 2.0
+    diode1_width_um: float = 2.0  # finger width of M3
+    diode2_width_um: float = 2.0  # finger width of M4
 
 
 # DEVICE DATA
@@ -136,7 +147,7 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     gm1, gm2 = corner.gm(w1, vgs1, vds), corner.gm(w2, vgs2, vds)
     gds1 = corner.gds(w1, vgs1, vds)
     cgs1, cgd1 = corner.cgs_per_um * w1, corner.cgd_per_um * w1
-    cgs2, cgd2 = corner.cgs_per_um * w2, corner.cgd_per_um * w2
+    cgs2 = corner.cgs_per_um * w2
     q = inputs.spiral_q
 
     # TANKS
@@ -187,7 +198,7 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     fit = corner.fit
     c_prime = equations.c_prime_stage1_general(omega, cgs1_eff, r_eq, r_in, source)
     av1 = equations.stage1_voltage_gain_general(gm1, gm2, r_i, c_prime)
-    av2 = gm2 * parallel_tap(r_l3, r_tap)
+    av2 = gm2 * equations.parallel(r_l3, r_tap)
     stage1 = equations.taylor_constants(c_prime, fit.mu0cox, w1, inputs.length_um, vgs1 - fit.vth, vds,
                                         fit.theta, fit.lam, av1)
     stage2 = equations.taylor_constants(-1.0, fit.mu0cox, w2, inputs.length_um, vgs2 - fit.vth, vds,
@@ -202,10 +213,6 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
                                                                  1e-6)),
         r_eq=r_eq, x_eq=omega * l_eq, r_in=r_in, x_in=x_in, miller=miller, alpha_gd=alpha, share=share,
         gm1=gm1, gm2=gm2, r_i=r_i, r_l3=r_l3, r_tap=r_tap, av1=av1)
-
-
-def parallel_tap(r_l3, r_tap):
-    return equations.parallel(r_l3, r_tap)
 
 
 def load_admittance(inputs, c3, cm, omega):
@@ -253,8 +260,8 @@ def copy_current(corner, width_um, vgs, source_ohm, drain_ohm):
 def bias(inputs, sizes, corner):
     """Branch and supply currents of a sizing at one corner, from the mirrors."""
     width = inputs.finger_width_um
-    vgs1 = mirror_gate(corner, sizes.rref1_um, inputs.reference_width_um, sizes.m3 * sizes.diode_width_um)
-    vgs2 = mirror_gate(corner, sizes.rref2_um, inputs.reference_width_um, sizes.m4 * sizes.diode_width_um)
+    vgs1 = mirror_gate(corner, sizes.rref1_um, inputs.reference_width_um, sizes.m3 * sizes.diode1_width_um)
+    vgs2 = mirror_gate(corner, sizes.rref2_um, inputs.reference_width_um, sizes.m4 * sizes.diode2_width_um)
     iref1 = (corner.vdd - vgs1) / corner.resistance(inputs.reference_width_um, sizes.rref1_um)
     iref2 = (corner.vdd - vgs2) / corner.resistance(inputs.reference_width_um, sizes.rref2_um)
     id1 = copy_current(corner, sizes.m1 * width, vgs1, spiral_dc(inputs, sizes.ls), spiral_dc(inputs, sizes.l1))
@@ -370,7 +377,7 @@ def design(inputs, corner, report=print):
     """Size the LNA at one corner (tt) by the design order; returns Sizes and the chosen bias."""
     width = inputs.finger_width_um
     sizes = Sizes(m1=40, m2=18, lg=4e-9, ls=0.45e-9, l1=3.4e-9, l2=3.4e-9, l3=5.5e-9, c3=125e-15, cm=125e-15,
-                  m3=inputs.diode_fingers_1, m4=inputs.diode_fingers_2, diode_width_um=width)
+                  m3=inputs.diode_fingers_1, m4=inputs.diode_fingers_2, diode1_width_um=width, diode2_width_um=width)
     vth = corner.fit.vth
 
     def settle(sizes, id1, id2, vod1, vod2):

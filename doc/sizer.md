@@ -121,7 +121,8 @@ two-tone bench has measured it yet, so it is not trusted either way.
 
 It also predicts the spec faults. M1 at half its fingers with the reference left alone gives S21
 of 17.1 dB at tt and 14.9 dB at ss_hot, and NF of 2.90 dB at tt. The copy ratio of M1 raised by
-half gives 9.75 mA at ff_hot.
+half (M3 alone made 1.5 times narrower) gives 9.11 mA at ff_hot, where the
+sign-off run of that fault measured 9.03 mA.
 
 ## Checks
 
