@@ -8,7 +8,7 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout lef views install test clean
+.PHONY: all size sizes netlist layout lef views install test check-sizer clean
 
 all: netlist layout lef
 
@@ -61,6 +61,11 @@ views: netlist lef
 	cp build/lef/lna_core.lef views/lna_core.lef
 
 # TESTS AND SIGN-OFF
+# The comparison of the equations with ngspice alone; the nf_omega_inverted fault runs it.
+# It takes the package from src so that a patched copy of the tree tests its own equations.
+check-sizer:
+	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py
+
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from dhatura_sizer import characterise, device, ngspice, record
+from dhatura_sizer import characterise, cli, design, device, ngspice, record
 from project import ROOT, copy_project, make
 
 TRUE = dict(mu0cox=310e-6, theta=0.8, lam=0.2, vth=0.45)
@@ -33,6 +33,29 @@ def test_fit_recovers_known_parameters():
     for name, value in TRUE.items():
         assert getattr(fit, name) == pytest.approx(value, rel=0.01), name
     assert fit.residual < 1e-6
+
+
+def test_fit_inside_its_range_is_decided():
+    assert device.fit(*synthetic(), WIDTH, LENGTH, vth_start=0.47).at_bound == ()
+
+
+def test_fit_forced_to_a_bound_is_reported_undecided():
+    # a current that rises faster than the square law wants a negative Theta, below its range
+    vgs, vds = np.meshgrid(np.arange(0.40, 1.00, 0.01), np.arange(0.10, 1.31, 0.05))
+    vgs, vds = vgs.ravel(), vds.ravel()
+    current = device.drain_current(vgs, vds, WIDTH, LENGTH, **dict(TRUE, theta=-0.3))
+    fit = device.fit(vgs, vds, current, WIDTH, LENGTH, vth_start=0.47, residual_limit=1.0)
+    assert fit.theta == pytest.approx(0.0, abs=1e-9)
+    assert fit.at_bound == ("theta",)
+
+
+def test_fit_at_a_bound_is_named_in_the_printout(corners):
+    devices = {name: design.corner_device(result) for name, result in corners.items()}
+    notes = cli.fit_notes(devices)
+    undecided = [name for name, data in devices.items() if data.fit.at_bound]
+    assert len(notes) == len(undecided)
+    for note in notes:
+        assert "undecided" in note and "no predicted figure uses Eq. 38" in note
 
 
 def test_residual_limit_is_sharp():
@@ -180,3 +203,37 @@ def test_single_instance_is_told_apart(corners, m1_record, tmp_path):
     print(f"M1 Cgs + Cgd: tool {predicted * 1e15:.1f} fF, one {m1_record['fingers']}-finger instance "
           f"{simulated * 1e15:.1f} fF")
     assert abs(simulated / predicted - 1) > 0.05
+
+
+# THE KIT'S ID SURFACE AND SMALL-SIGNAL TABLE
+
+def test_surface_derivatives_against_the_operating_point(corners):
+    result = corners["tt"]
+    point = result["operating_point"]
+    first, _, _ = device.DrainSurface(result).taylor(point["vgs"], point["vds"])
+    print(f"gm {first[0]:.5g} against {point['gm']:.5g}, gds {first[1]:.5g} against {point['gds']:.5g}")
+    assert first[0] == pytest.approx(point["gm"], rel=0.01)
+    assert first[1] == pytest.approx(point["gds"], rel=0.02)
+
+
+def test_surface_refuses_points_outside_its_grid(corners):
+    surface = device.DrainSurface(corners["tt"])
+    surface.current(0.7, 1.2)
+    for vgs, vds in ((0.29, 1.2), (1.01, 1.2), (0.7, 0.09), (0.7, 1.31)):
+        with pytest.raises(device.FitError, match="outside"):
+            surface.current(vgs, vds)
+
+
+def test_surface_refuses_a_broken_grid(corners):
+    broken = dict(corners["tt"], grid={key: values[:-1] for key, values in corners["tt"]["grid"].items()})
+    with pytest.raises(device.FitError, match="rectangle"):
+        device.DrainSurface(broken)
+
+
+def test_table_refuses_a_bias_outside_it(corners):
+    data = design.corner_device(corners["tt"])
+    data.per_um(0.40)
+    data.per_um(0.95)
+    for vgs in (0.39, 0.96):
+        with pytest.raises(design.DesignError, match="outside the small-signal table"):
+            data.per_um(vgs)

@@ -4,20 +4,22 @@ import numpy as np
 import pytest
 import sympy
 
-from dhatura_sizer import equations
+from dhatura_sizer import equations, ngspice
 
 OMEGA = 2 * math.pi * 5.4e9
 
 
 # R3: GAIN WITH THE MILLER FACTOR, AGAINST A NODAL SOLVE OF FIG. 4
 
-GM1, CGS, CGD, RNQS, GM2, RI, RL3, REQ = 30e-3, 60e-15, 25e-15, 7.0, 14e-3, 700.0, 2000.0, 50.0
+GM1, CGS, CGD, RG, GM2, RI, RL3, REQ = 30e-3, 60e-15, 25e-15, 2.0, 14e-3, 700.0, 2000.0, 50.0
+LG, LS = 4.0e-9, 0.45e-9
 
 
 def fig4_gain(lg, ls):
-    """Transducer gain of the input stage of Fig. 4 by nodal analysis: the source (1 V behind
-    REQ and Lg), r_nqs and Cgs in series, Cgd to the drain, gm across Cgs, Ls at the source and the
-    common-gate input (gm2 beside R_I) at the drain. Nodes: gate, inner gate, source, drain."""
+    """Transducer gain of the input stage of Fig. 4 by nodal analysis, written here apart from the
+    tool: the source (1 V behind REQ and Lg), the gate resistance, Cgs, Cgd to the drain, gm across
+    Cgs, Ls at the source and the common-gate input (gm2 beside R_I) at the drain, whose current
+    gm2 v_d feeds R_L3. Nodes: gate, inner gate, source, drain."""
     matrix = np.zeros((4, 4), complex)
     current = np.zeros(4, complex)
 
@@ -31,9 +33,9 @@ def fig4_gain(lg, ls):
     source = 1 / (REQ + 1j * OMEGA * lg)
     matrix[0, 0] += source
     current[0] += source
-    branch(0, 1, 1 / RNQS)
+    branch(0, 1, 1 / RG)
     branch(1, 2, 1j * OMEGA * CGS)
-    branch(0, 3, 1j * OMEGA * CGD)
+    branch(1, 3, 1j * OMEGA * CGD)
     branch(2, None, 1 / (1j * OMEGA * ls))
     branch(3, None, GM2 + 1 / RI)
     for row, sign in ((3, 1), (2, -1)):
@@ -43,24 +45,39 @@ def fig4_gain(lg, ls):
     return abs(GM2 * voltages[3]) ** 2 * RL3 / (1 / (4 * REQ))
 
 
-def matched_inductors():
-    miller = equations.miller_factor(GM1, GM2, RI)
-    cgs_eff, _, r_nqs_eff = equations.effective_input_with_cgd(CGS, CGD, 0.0, RNQS, miller)
-    factor = cgs_eff / CGS
-    ls = (REQ - r_nqs_eff) * factor / (GM1 / CGS)
-    _, x_in = equations.input_impedance(r_nqs_eff, GM1 / CGS, ls / factor, cgs_eff, OMEGA)
-    return -x_in / OMEGA, ls, cgs_eff, miller
+def ours(lg, ls):
+    """The tool's gain: the transfer of Eq. 24 with Cgs1,eff and R_in from the input-stage network."""
+    y_drain = GM2 + 1 / RI
+    v_gate, _, v_drain = equations.input_stage_voltages(1j * OMEGA * CGS, 1j * OMEGA * CGD, GM1, 0.0, 0.0,
+                                                         1 / (1j * OMEGA * ls), y_drain, gate=1.0)
+    z_in = RG + v_gate
+    cgs_eff = GM1 / (OMEGA * abs(y_drain * v_drain))
+    return equations.transducer_gain_effective(REQ, z_in.real, RL3, GM1, cgs_eff, OMEGA, GM2 / y_drain,
+                                               OMEGA * lg + z_in.imag)
 
 
 def test_gain_against_nodal_solve():
-    lg, ls, cgs_eff, miller = matched_inductors()
-    nodal = 10 * math.log10(fig4_gain(lg, ls))
-    ours = 10 * math.log10(equations.transducer_gain_effective(REQ, REQ, RL3, GM1, cgs_eff, OMEGA,
-                                                                 equations.interstage_transfer(GM2, 1 / RI)))
+    nodal = 10 * math.log10(fig4_gain(LG, LS))
+    corrected = 10 * math.log10(ours(LG, LS))
     printed = 10 * math.log10(equations.transducer_gain(REQ, REQ, RL3, GM1 / CGS, OMEGA, RI, GM2))
-    print(f"nodal {nodal:.2f} dB, corrected {ours:.2f} dB, Eq. 20 as printed {printed:.2f} dB")
-    assert ours == pytest.approx(nodal, abs=1.0)
+    print(f"nodal {nodal:.2f} dB, corrected {corrected:.2f} dB, Eq. 20 as printed {printed:.2f} dB")
+    assert corrected == pytest.approx(nodal, abs=1.0)
     assert printed - nodal > 3.0
+
+
+def test_gain_against_ngspice(tmp_path):
+    """The same linear elements as fig4_gain in an ngspice .ac run, a second simulation."""
+    deck = "\n".join([
+        "input stage of Fig. 4, linear elements",
+        "vsource emf 0 dc 0 ac 1", f"rsource emf a {REQ}", f"lg a gate {LG}", f"rg gate inner {RG}",
+        f"cgs inner source {CGS}", f"cgd inner drain {CGD}", f"ls source 0 {LS}",
+        f"gm1 drain source inner source {GM1}", f"rdrain drain 0 {1 / (GM2 + 1 / RI)}",
+        ".control", "ac lin 1 5.4e9 5.4e9", "let vd = mag(v(drain))", "print vd", ".endc", ".end"]) + "\n"
+    drain = ngspice.run(deck, tmp_path, ("vd",))["vd"]
+    simulated = 10 * math.log10((GM2 * drain) ** 2 * RL3 * 4 * REQ)
+    corrected = 10 * math.log10(ours(LG, LS))
+    print(f"ngspice {simulated:.3f} dB, corrected {corrected:.3f} dB")
+    assert corrected == pytest.approx(simulated, abs=0.05)
 
 
 def test_miller_gain_is_eq20_without_miller():
@@ -74,18 +91,72 @@ def test_miller_gain_is_eq20_without_miller():
 def test_effective_gain_is_miller_gain_when_tuned():
     miller, alpha = 1.5, 0.4
     effective = equations.transducer_gain_effective(REQ, 60.0, RL3, GM1, (1 + alpha * miller) * CGS, OMEGA,
-                                                    equations.interstage_transfer(GM2, 1 / RI))
+                                                    RI / (RI + 1 / GM2))
     assert effective == pytest.approx(
         equations.transducer_gain_miller(REQ, 60.0, RL3, GM1 / CGS, OMEGA, RI, GM2, miller, alpha), rel=1e-12)
 
 
-def test_detuned_terms_reduce_to_paper():
-    assert equations.interstage_transfer(GM2, 1 / RI) == pytest.approx(RI / (RI + 1 / GM2), rel=1e-12)
-    assert equations.miller_factor_detuned(GM1, GM2, 1 / RI) == pytest.approx(
-        equations.miller_factor(GM1, GM2, RI), rel=1e-12)
-    assert equations.output_match_ratio_detuned(RL3, 1 / 900.0, 0.0) == pytest.approx(
-        equations.output_match_ratio(RL3, 900.0), rel=1e-12)
-    assert equations.output_match_ratio_detuned(RL3, 1 / 900.0, 1e-3) < equations.output_match_ratio(RL3, 900.0)
+# OURS: STAGES WITH THE BULK TERMS REDUCE TO THE PAPER'S
+
+def test_input_stage_is_eqs_11_and_12_without_bulk_terms():
+    v_gate, _, _ = equations.input_stage_voltages(1j * OMEGA * CGS, 0.0, GM1, 0.0, 0.0, 1 / (1j * OMEGA * LS),
+                                                  GM2 + 1 / RI, gate=1.0)
+    r_in, x_in = equations.input_impedance(0.0, GM1 / CGS, LS, CGS, OMEGA)
+    assert v_gate == pytest.approx(complex(r_in, x_in), rel=1e-12)
+
+
+def test_common_gate_terms_reduce_to_gm2():
+    load = 1 / 1200.0 + 3e-4j
+    assert equations.cg_input_admittance(GM2, 0.0, 0.0, load) == pytest.approx(GM2, rel=1e-12)
+    assert equations.cg_noise_share(GM2, 0.0, 0.0, 1 / RI, load) == pytest.approx(1 / (1 + GM2 * RI), rel=1e-12)
+    assert equations.cg_output_admittance(GM2, 2e-3, 0.0, 1 / RI) == 0.0
+    # gm / gds near 28 and gmb / gm near 0.12, as on sg13_lv_nmos: the stage takes far less than gm2
+    bulk = equations.cg_input_admittance(GM2, 0.12 * GM2, GM2 / 28, 1 / 1200.0)
+    assert 0.6 * GM2 < abs(bulk) < 0.8 * GM2
+
+
+def test_common_gate_voltages_against_its_admittances():
+    gm, gmb, gds, source, load = GM2, 0.12 * GM2, GM2 / 28, 1 / RI + 2e-3j, 1 / 1200.0 - 1e-4j
+    v_source, v_drain = equations.cg_stage_voltages(gm, gmb, gds, source, load, source=1.0)
+    assert v_source == pytest.approx(1 / (source + equations.cg_input_admittance(gm, gmb, gds, load)), rel=1e-12)
+    v_source, v_drain = equations.cg_stage_voltages(gm, gmb, gds, source, load, drain=1.0)
+    assert v_drain == pytest.approx(1 / (load + equations.cg_output_admittance(gm, gmb, gds, source)), rel=1e-12)
+
+
+def test_coupled_interstage_with_cc_shorted_is_eq_20s_transfer():
+    y_d1, y_s2 = 1 / (2 * RI) + 1e-3j, 1 / (2 * RI) - 1e-3j
+    admittance, share = equations.coupled_interstage(y_d1, 1e9, y_s2, GM2)
+    assert admittance == pytest.approx(1 / RI + GM2, rel=1e-6)
+    assert share == pytest.approx(RI / (RI + 1 / GM2), rel=1e-6)
+
+
+def test_output_match_share_is_the_ratio_for_a_lossless_tap():
+    r_l3, c3, port = 2000.0, 90e-15, 1 / 50 + 1j * OMEGA * 30e-15
+    y_c3 = 1j * OMEGA * c3
+    tap = y_c3 * port / (y_c3 + port)
+    y_load = 1 / r_l3 + tap.real  # susceptance tuned out at resonance
+    assert equations.output_match_share(y_load, y_c3, port, 50.0, r_l3) == pytest.approx(
+        equations.output_match_ratio(r_l3, 1 / tap.real), rel=1e-12)
+
+
+# OURS: IM3 BY THE VOLTERRA SERIES, AGAINST A HAND CALCULATION
+
+@pytest.mark.parametrize("resistance", [0.0, 40.0])
+def test_intermodulation_of_a_degenerated_device(resistance):
+    """A device i = g1 v + g2 v^2 + g3 v^3 with a resistor R in its source, driven by v_in: the
+    series of i in v_in has c1 = g1 / (1 + g1 R) and c3 = (g3 (1 + g1 R) - 2 g2^2 R) / (1 + g1 R)^5,
+    and its IM3 amplitude for two tones of unit amplitude is 3/4 c3."""
+    g1, g2, g3 = 30e-3, 0.2, -0.5
+    loop = 1 + g1 * resistance
+    c1, c3 = g1 / loop, (g3 * loop - 2 * g2 ** 2 * resistance) / loop ** 5
+    second = np.array([[2 * g2, 0.0], [0.0, 0.0]])
+    third = np.zeros((2, 2, 2))
+    third[0, 0, 0] = 6 * g3
+    response = np.array([-resistance / loop, 0.0])  # vgs per unit current from drain to source
+    current = equations.intermodulation_current(second, third, [1 / loop, 0.0], response, response) / loop
+    assert 2 * abs(current) == pytest.approx(3 / 4 * abs(c3), rel=1e-9)
+    amplitude = equations.iip3_amplitude_squared(c1, 8 / 3 * current)
+    assert amplitude == pytest.approx(4 / 3 * abs(c1 / c3), rel=1e-9)
 
 
 # R4: OUTPUT MATCH
@@ -114,8 +185,6 @@ def test_quality_near_infinity_removes_loss_terms():
     share = equations.available_power_ratio(50.0, r_eq, source)
     assert share == pytest.approx(1.0, abs=1e-9)
     assert equations.input_loss_term(share, ls_loss, r_eq) == pytest.approx(0.0, abs=1e-9)
-    assert equations.input_impedance_with_ls_loss(5.0, 2e11, 0.3e-9, 120e-15, OMEGA, ls_loss) == pytest.approx(
-        equations.input_impedance(5.0, 2e11, 0.3e-9, 120e-15, OMEGA), rel=1e-9)
 
 
 def test_quality_11_costs_noise():

@@ -23,9 +23,19 @@ BIAS_CURRENT_PER_FINGER_A = 87.5e-6
 NOISE_FREQUENCY_HZ = 5.4e9
 
 # SWEEP
-# Counts, not times: Vgs and Vds steps of the Id grid.
+# Counts, not times: Vgs and Vds steps of the Id grid. The model has inner nodes (its gate
+# resistance), so each point is a Newton solution: at the default reltol of 1e-3 single points of
+# the grid were off by 5e-4 of their current, which the third derivatives of the spline magnify.
+RELTOL = 1e-8
 SWEEP = dict(vgs_start=0.30, vgs_stop=1.00, vgs_step=0.01, vds_start=0.10, vds_stop=1.30, vds_step=0.05)
-OPERATING_POINT = ("ids", "gm", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "sid", "rg", "vgs", "vds")
+OPERATING_POINT = ("ids", "gm", "gmb", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "sid", "rg", "vgs",
+                   "vds")
+
+# SMALL-SIGNAL TABLE
+# Operating points over Vgs at the corner's supply, so that the equations take gm, gmb, gds and the
+# capacitances at the bias that a sizing chooses rather than at the table's bias.
+TABLE_VGS = tuple(round(0.40 + 0.05 * step, 2) for step in range(12))
+TABLE = ("ids", "gm", "gmb", "gds", "cgs", "cgd", "cgsol", "cgdol")
 
 
 def points(start, stop, step):
@@ -64,6 +74,19 @@ def resistor_prints():
     return "\n".join(lines)
 
 
+def table_name(index, name):
+    return f"sst{index}_{name}"
+
+
+def table_lines(device):
+    lines = []
+    for index, vgs in enumerate(TABLE_VGS):
+        lines += [f"alter vg dc = {vgs:g}", "op"]
+        lines += [f"let {table_name(index, name)} = {device}[{name}]" for name in TABLE]
+        lines.append("print " + " ".join(table_name(index, name) for name in TABLE))
+    return "\n".join(lines)
+
+
 def deck(corner, finger_width_um, sweep=SWEEP):
     device = "@n.x1.nsg13_lv_nmos"
     probes = "\n".join(f"let op_{name} = {device}[{name}]" for name in OPERATING_POINT)
@@ -73,6 +96,7 @@ def deck(corner, finger_width_um, sweep=SWEEP):
 .lib {ngspice.model_file('cornerMOSlv.lib', kit)} mos_{corner['process']}
 .lib {ngspice.model_file('cornerRES.lib', kit)} res_{corner.get('res', 'typ')}
 .temp {corner['temp']:g}
+.options reltol={RELTOL:g} abstol=1e-15 vntol=1e-10
 vg g 0 dc 0.6 ac 1
 vd d 0 dc {vdd:g}
 hsense out 0 vd 1
@@ -89,7 +113,7 @@ meas dc vgs_bias find v(g) when id={BIAS_CURRENT_PER_FINGER_A:g}
 alter vg dc = vgs_bias
 op
 {probes}
-print op_ids op_gm op_gds op_vth op_cgs op_cgd op_cgsol op_cgdol op_cjd op_cjs op_sid op_rg op_vgs op_vds
+print {" ".join(f"op_{name}" for name in OPERATING_POINT)}
 noise v(out) vg lin 1 {NOISE_FREQUENCY_HZ:g} {NOISE_FREQUENCY_HZ:g}
 let sid_noise = onoise_spectrum^2
 print sid_noise
@@ -101,6 +125,9 @@ let gd0 = {device}[gds]
 print gd0
 alter vd dc = {vdd:g}
 {resistor_prints()}
+
+* SMALL-SIGNAL TABLE
+{table_lines(device)}
 
 * ID GRID
 dc vg {sweep['vgs_start']:g} {sweep['vgs_stop']:g} {sweep['vgs_step']:g} vd {sweep['vds_start']:g} {sweep['vds_stop']:g} {sweep['vds_step']:g}
@@ -120,7 +147,7 @@ def model_files(kit=ngspice.KIT):
     return files
 
 
-CACHE_FORMAT = 2  # raised whenever the stored result gains a field
+CACHE_FORMAT = 3  # raised whenever the stored result gains a field
 
 
 def cache_key(text, kit=ngspice.KIT):
@@ -140,8 +167,9 @@ def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
         return json.loads(cached.read_text())
 
     resistances = [f"ohm_{resistor_name(*probe)}" for probe in RESISTOR_PROBES]
+    table_names = [table_name(index, name) for index in range(len(TABLE_VGS)) for name in TABLE]
     values = ngspice.run(text, folder, expect=[f"op_{name}" for name in OPERATING_POINT] + ["sid_noise", "gd0"]
-                         + resistances)
+                         + resistances + table_names)
     rows = points(sweep["vgs_start"], sweep["vgs_stop"], sweep["vgs_step"]) * \
         points(sweep["vds_start"], sweep["vds_stop"], sweep["vds_step"])
     grid = ngspice.table(folder / "grid.txt", ("vgs", "vds", "id"), rows=rows)
@@ -154,6 +182,8 @@ def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
         rppd={f"{width:g}x{length:g}": values[f"ohm_{resistor_name(width, length)}"]
               for width, length in RESISTOR_PROBES},
         grid={key: grid[key].tolist() for key in ("vgs", "vds", "id")},
+        table=dict(vgs=list(TABLE_VGS), **{name: [values[table_name(index, name)] for index in range(len(TABLE_VGS))]
+                                          for name in TABLE}),
     )
     if abs(result["operating_point"]["ids"] / BIAS_CURRENT_PER_FINGER_A - 1) > 0.01:
         raise ngspice.SimulationError(f"{folder}: bias current {result['operating_point']['ids']:.4g} A "

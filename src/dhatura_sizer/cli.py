@@ -8,7 +8,7 @@ from pathlib import Path
 import tomllib
 from dataclasses import replace
 
-from . import characterise, design, device, ngspice, record, sizing
+from . import characterise, compare, design, device, idealised, ngspice, record, sizing, two_tone
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORD = ROOT / "design/lna_core.sizing.toml"
@@ -42,6 +42,9 @@ def run_characterise(arguments):
           f"and Vds at the corner's supply; gamma/alpha from .noise at "
           f"{characterise.NOISE_FREQUENCY_HZ / 1e9:g} GHz")
     print(characterise_table(results, fits, points))
+    for name, fit in fits.items():
+        if fit.at_bound:
+            print(f"{name}: {', '.join(fit.at_bound)} ends at a bound of its range, an undecided fit")
     return 0
 
 
@@ -69,12 +72,16 @@ def fault_lines(inputs, sizes, devices, limits):
         state = design.predict(inputs, half, devices[name])
         lines.append(f"  m1_half_width at {name:7s}: S21 {state['s21_db']:6.2f} dB ({limits['s21'] - state['s21_db']:+.2f}), "
                      f"NF {state['nf_db']:5.2f} dB ({state['nf_db'] - limits['nf']:+.2f})")
-    # As tests/faults/mirror_ratio.patch: M3 alone, 1.5 times narrower
-    ratio = replace(sizes, diode1_width_um=round(sizes.diode1_width_um / 1.5, 2))
+    ratio = replace(sizes, diode1_width_um=fault_diode_width(sizes))
     for name in devices:
         state = design.predict(inputs, ratio, devices[name])
         lines.append(f"  mirror_ratio  at {name:7s}: idd {state['idd_ma']:5.2f} mA ({state['idd_ma'] - limits['idd']:+.2f})")
     return lines
+
+
+def fault_diode_width(sizes):
+    """M3's finger width in tests/faults/mirror_ratio.patch: 1.5 times narrower, M4 left alone."""
+    return round(sizes.diode1_width_um / 1.5, 2)
 
 
 def run_size(arguments):
@@ -87,11 +94,18 @@ def run_size(arguments):
     if "tt" not in table:
         raise ngspice.SimulationError(f"{arguments.spec}: the design corner tt is missing")
     inputs = design.Inputs()
-    results = characterise.characterise(sorted(set(names) | {"tt"}), arguments.folder, inputs.finger_width_um,
-                                        arguments.spec, arguments.workers)
-    devices = {name: design.corner_device(results[name]) for name in results}
-    sizes, chosen = design.design(inputs, devices["tt"])
-    sizes = sizing.snapped(sizes)
+    # Every corner of the specification judges the design; the fault's narrower diode needs its own finger.
+    corners = list(table)
+    results = characterise.characterise(corners, arguments.folder, inputs.finger_width_um, arguments.spec,
+                                        arguments.workers)
+    narrow = characterise.characterise(corners, Path(arguments.folder) / "narrow",
+                                       fault_diode_width(design.Sizes(0, 0, 0, 0, 0, 0, 0, 0, 0)), arguments.spec,
+                                       arguments.workers)
+    devices = {name: design.corner_device(results[name], others=(narrow[name],)) for name in corners}
+    for line in fit_notes(devices):
+        print(line)
+    chosen = design.design(inputs, devices, limits)
+    sizes = sizing.snapped(chosen.sizes)
 
     print("\nsizing:")
     print(f"  M1 {sizes.m1} x {inputs.finger_width_um:g} um, M2 {sizes.m2} x {inputs.finger_width_um:g} um, "
@@ -100,25 +114,61 @@ def run_size(arguments):
           f"L2 {sizes.l2 * 1e9:.2f} nH, L3 {sizes.l3 * 1e9:.2f} nH")
     print(f"  C3 {sizes.c3 * 1e15:.1f} fF, Cm {sizes.cm * 1e15:.1f} fF, Rref1 {sizes.rref1_um:.2f} um, "
           f"Rref2 {sizes.rref2_um:.2f} um")
-    print("\npredicted (Eqs. of the method with our corrections; NF referred to 290 K):")
-    print("  corner    idd (mA)  S21 (dB)  S11 (dB)  NF (dB)  IIP3 (dBm)")
+    print("\npredicted (the method's equations with our corrections; NF referred to 290 K):")
+    print("  corner    idd (mA)  S21 (dB)  S11 (dB)  NF (dB)  IIP3 (dBm)  Eq. 47 (dBm)")
     states = {}
-    for name in names:
+    for name in corners:
         state = design.predict(inputs, sizes, devices[name])
         states[name] = state
-        print(f"  {name:8s}  {state['idd_ma']:8.2f}  {state['s21_db']:8.2f}  {state['s11_db']:8.2f}  "
-              f"{state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}")
+        if name in names:
+            print(f"  {name:8s}  {state['idd_ma']:8.2f}  {state['s21_db']:8.2f}  {state['s11_db']:8.2f}  "
+                  f"{state['nf_db']:7.2f}  {state['iip3_dbm']:10.2f}  {state['iip3_eq47_dbm']:12.2f}")
     for name in names:
         print(f"NF terms at {name} (noise factor over the source's):")
         for term, value in states[name]["nf_terms"].items():
             print(f"  {term:18s} {value:.4f}")
-    print(f"correlation c = {inputs.correlation.imag:g}j (long-channel value; the model's induced gate noise is "
-          f"not extracted)")
+        print(f"IIP3 of each stage alone at {name}: " + ", ".join(
+            f"{stage} {value:.2f} dBm" for stage, value in states[name]["iip3_stages"].items()))
+    print(f"correlation c = {inputs.correlation.imag:g}j, delta and kappa at the long-channel values")
+    rows = design.judge(states, limits, design.Margins())
+    missed = design.misses(rows, limits)
+    print("worst corner of each binding row, against the limit with its margin:")
+    for name, row in rows.items():
+        print(f"  {name:5s} {row.value:8.2f} {design.UNITS[name]:3s} at {row.corner:8s} target {row.target:g} "
+              f"{'met' if row.slack >= 0 else 'MISSED'}")
+    for line in missed:
+        print(f"predicted miss: {line}")
+    print(design.UNJUDGED)
     for line in fault_lines(inputs, sizes, {name: devices[name] for name in names}, limits):
         print(line)
-    sizing.write(arguments.record, sizing.text(inputs, sizes))
+    sizing.write(arguments.record, sizing.text(inputs, sizes, missed))
     print(f"wrote {arguments.record}")
     return 0
+
+
+def fit_notes(devices):
+    notes = []
+    for name, device_data in devices.items():
+        if device_data.fit.at_bound:
+            notes.append(f"Eq. 38 fit at {name}: {', '.join(device_data.fit.at_bound)} at a bound of its range "
+                         "(an undecided fit). It steers only the finger counts of steps 2 and 3; no predicted "
+                         "figure uses Eq. 38, which takes currents, gm, gds and the Taylor coefficients from the kit.")
+    return notes
+
+
+def run_compare(arguments):
+    names = arguments.corner or list(ngspice.corners(arguments.limits))
+    qualities = arguments.quality or list(idealised.QUALITIES)
+    results = compare.run(names, qualities, arguments.folder, arguments.record, arguments.limits, arguments.workers)
+    print(f"the record's equations against ngspice on its idealised netlist; bounds {compare.GAIN_DB:g} dB on gain, "
+          f"{compare.NF_DB:g} dB on NF, {compare.IIP3_DB:g} dB on IIP3")
+    print(compare.table(results))
+    failed = 0
+    for case, result in results.items():
+        for line in compare.misses(result) + compare.term_misses(result):
+            print(f"{compare.case_name(*case)}: {line}")
+            failed = 1
+    return failed
 
 
 def main(argv=None):
@@ -136,12 +186,19 @@ def main(argv=None):
     command.add_argument("--record", default=str(RECORD), help="sizing record to write")
     command.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
     command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
+    command = commands.add_parser("compare", help="hold the record's equations against ngspice")
+    command.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
+    command.add_argument("--quality", action="append", type=float, help="spiral Q (default: 11 and 1e6)")
+    command.add_argument("--record", default=str(RECORD), help="sizing record")
+    command.add_argument("--limits", default=str(ngspice.LIMITS), help="the specification's limits file")
+    command.add_argument("--folder", default=str(ROOT / "build/compare"), help="run folders")
+    command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
     arguments = parser.parse_args(argv)
+    runs = dict(size=run_size, characterise=run_characterise, compare=run_compare)
     try:
-        if arguments.command == "size":
-            return run_size(arguments)
-        return run_characterise(arguments)
-    except (ngspice.SimulationError, device.FitError, record.RecordError, design.DesignError) as error:
+        return runs[arguments.command](arguments)
+    except (ngspice.SimulationError, device.FitError, record.RecordError, design.DesignError,
+            compare.ComparisonError, two_tone.MeasurementError) as error:
         print(f"dhatura-sizer: {error}", file=sys.stderr)
         return 1
 

@@ -8,6 +8,7 @@ import math
 from dataclasses import asdict, dataclass
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 from scipy.optimize import brentq, least_squares
 
 from .characterise import grid_arrays
@@ -24,6 +25,8 @@ VOD_MAX = 0.40
 VDS_MIN = 0.55
 SATURATION_MARGIN = 0.10  # Vds at least Vod plus this
 RESIDUAL_LIMIT = 0.03     # rms of the relative error of the fitted current
+PARAMETERS = ("mu0cox", "theta", "lam", "vth")
+BOUND_TOLERANCE = 1e-6    # of a parameter's range
 MIN_POINTS = 20
 
 
@@ -41,6 +44,7 @@ class Fit:
     points: int
     width_um: float
     length_um: float
+    at_bound: tuple = ()  # parameters that end at a bound of their range: an undecided fit
 
     def as_dict(self):
         return asdict(self)
@@ -100,14 +104,16 @@ def fit(vgs, vds, current, width_um, length_um, vth_start, residual_limit=RESIDU
     # Starting point: square law at the middle of the range, no mobility or length terms.
     middle = np.argmin(abs(vgs - vth_start - 0.2))
     start_mu = 2 * current[middle] * length_um / width_um / (vgs[middle] - vth_start) ** 2
-    solution = least_squares(error, x0=[start_mu, 0.5, 0.05, vth_start],
-                             bounds=([1e-7, 0.0, -1.0, vth_start - 0.3], [1e-1, 20.0, 0.7, vth_start + 0.3]),
+    lower, upper = [1e-7, 0.0, -1.0, vth_start - 0.3], [1e-1, 20.0, 0.7, vth_start + 0.3]
+    solution = least_squares(error, x0=[start_mu, 0.5, 0.05, vth_start], bounds=(lower, upper),
                              x_scale=[start_mu, 1.0, 0.1, 0.1], max_nfev=2000)
     if not solution.success:
         raise FitError(f"least squares did not converge: {solution.message}")
     residual = float(np.sqrt(np.mean(solution.fun ** 2)))
     mu0cox, theta, lam, vth = (float(value) for value in solution.x)
-    result = Fit(mu0cox, theta, lam, vth, residual, len(current), width_um, length_um)
+    at_bound = tuple(name for name, value, low, high in zip(PARAMETERS, solution.x, lower, upper)
+                     if min(value - low, high - value) <= BOUND_TOLERANCE * (high - low))
+    result = Fit(mu0cox, theta, lam, vth, residual, len(current), width_um, length_um, at_bound)
     if residual > residual_limit:
         raise FitError(f"rms error {residual:.2%} exceeds {residual_limit:.2%}")
     return result
@@ -137,10 +143,68 @@ def operating_point(result):
     return dict(
         vgs=point["vgs"], vds=point["vds"], ids=point["ids"],
         cgs=point["cgs"] + point["cgsol"], cgd=point["cgd"] + point["cgdol"],
-        gm=point["gm"], gds=point["gds"],
+        gm=point["gm"], gmb=point["gmb"], gds=point["gds"], rg=point["rg"],
         gamma_alpha=noise_factor(result["sid_noise"] - gate_noise, point["gm"], temp),
         gamma_alpha_model=noise_factor(point["sid"], point["gm"], temp),
     )
+
+
+def small_signal_table(result):
+    """gm, gmb, gds and the capacitances with their overlaps of one finger over Vgs at the corner's supply."""
+    table = result["table"]
+    vgs = np.asarray(table["vgs"], dtype=float)
+    columns = dict(
+        gm=np.asarray(table["gm"]), gmb=np.asarray(table["gmb"]), gds=np.asarray(table["gds"]),
+        cgs=np.asarray(table["cgs"]) + np.asarray(table["cgsol"]),
+        cgd=np.asarray(table["cgd"]) + np.asarray(table["cgdol"]),
+    )
+    if np.any(np.diff(vgs) <= 0) or not all(np.all(np.isfinite(column)) for column in columns.values()):
+        raise FitError("the small-signal table is not a rising, finite sweep")
+    return vgs, columns
+
+
+class DrainSurface:
+    """The kit model's drain current of one finger over the Id grid of the characterisation, as a
+    fifth-order spline, with its derivatives in Vgs and Vds to third order."""
+
+    def __init__(self, result):
+        vgs, vds, current = grid_arrays(result)
+        self.vgs, self.vds = np.unique(vgs), np.unique(vds)
+        if len(self.vgs) * len(self.vds) != len(current) or len(self.vgs) < 6 or len(self.vds) < 6:
+            raise FitError("the Id grid is not a full rectangle of at least 6 by 6 points")
+        order = np.lexsort((vgs, vds))
+        table = np.asarray(current)[order].reshape(len(self.vds), len(self.vgs)).T
+        if not np.allclose(np.asarray(vgs)[order].reshape(len(self.vds), len(self.vgs)).T[:, 0], self.vgs):
+            raise FitError("the Id grid is not ordered by Vds and Vgs")
+        self.spline = RectBivariateSpline(self.vgs, self.vds, table, kx=5, ky=5, s=0)
+
+    @property
+    def range(self):
+        """Vgs from the lowest to the highest of the grid."""
+        return float(self.vgs[0]), float(self.vgs[-1])
+
+    def inside(self, vgs, vds):
+        if not (self.vgs[0] <= vgs <= self.vgs[-1] and self.vds[0] <= vds <= self.vds[-1]):
+            raise FitError(f"Vgs = {vgs:.3f} V, Vds = {vds:.3f} V lies outside the characterised grid")
+
+    def current(self, vgs, vds):
+        self.inside(vgs, vds)
+        return float(self.spline.ev(vgs, vds))
+
+    def taylor(self, vgs, vds):
+        """First, second and third derivatives in (Vgs, Vds) as a vector, a matrix and a 2 x 2 x 2 array."""
+        self.inside(vgs, vds)
+
+        def derivative(in_gate, in_drain):
+            return float(self.spline.ev(vgs, vds, dx=in_gate, dy=in_drain))
+
+        first = np.array([derivative(1, 0), derivative(0, 1)])
+        second = np.array([[derivative(2, 0), derivative(1, 1)], [derivative(1, 1), derivative(0, 2)]])
+        third = np.empty((2, 2, 2))
+        for index in np.ndindex(2, 2, 2):
+            in_drain = sum(index)
+            third[index] = derivative(3 - in_drain, in_drain)
+        return first, second, third
 
 
 def gate_voltage(fit, current, vds, width_um):

@@ -6,8 +6,9 @@ corrections are separate functions marked "ours"; each reduces to the paper's ex
 extra term is zero.
 """
 
-import cmath
 import math
+
+import numpy as np
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -31,13 +32,14 @@ def source_transformation(rs, lg, cp, omega):
     return r_eq, l_eq, source
 
 
-def source_transformation_pad_first(rs, pad_c, pad_r, lg, lg_loss, c_after_lg, cin, c_gate, omega):
+def source_transformation_pad_first(rs, pad_c, pad_r, lg, lg_loss, c_after_lg, cin, c_gate, omega, g_gate=0.0):
     """Ours (R5, R7): the source seen from the gate with the pad before Lg.
 
     The source Rs is shunted by the pad (pad_c in series with pad_r), then comes Lg with its series
-    loss, a shunt c_after_lg, the DC block cin in series and a shunt c_gate at the gate. Returns
-    R_eq, L_eq (from the reactance at omega) and v_s,eq / v_s. With no pad, no loss, cin infinite
-    (0 here), c_after_lg = 0 and c_gate = Cp it is Eqs. 2 to 4.
+    loss, a shunt c_after_lg, the DC block cin in series and a shunt c_gate at the gate, beside the
+    conductance g_gate of the gate feed. Returns R_eq, L_eq (from the reactance at omega) and
+    v_s,eq / v_s. With no pad, no loss, cin infinite (0 here), c_after_lg = 0, no feed and
+    c_gate = Cp it is Eqs. 2 to 4.
     """
     impedance, source = complex(rs), 1.0 + 0j
     if pad_c > 0:
@@ -45,13 +47,12 @@ def source_transformation_pad_first(rs, pad_c, pad_r, lg, lg_loss, c_after_lg, c
         source *= pad / (impedance + pad)
         impedance = impedance * pad / (impedance + pad)
     impedance += lg_loss + 1j * omega * lg
-    for shunt, series in ((c_after_lg, 0.0), (0.0, cin), (c_gate, 0.0)):
+    for shunt, series in ((1j * omega * c_after_lg, 0.0), (0.0, cin), (1j * omega * c_gate + g_gate, 0.0)):
         if series > 0:
             impedance += 1 / (1j * omega * series)
-        if shunt > 0:
-            admittance = 1j * omega * shunt
-            source *= 1 / (1 + impedance * admittance)
-            impedance = impedance / (1 + impedance * admittance)
+        if shunt != 0:
+            source *= 1 / (1 + impedance * shunt)
+            impedance = impedance / (1 + impedance * shunt)
     return impedance.real, impedance.imag / omega, source
 
 
@@ -76,17 +77,6 @@ def effective_input(cgs1, ls, r_nqs, miller, alpha):
     return cgs1 * factor, ls / factor, r_nqs / factor
 
 
-def effective_input_with_cgd(cgs1, cgd1, ls, r_nqs, miller):
-    """Ours (R3): Eqs. 5 to 7 with the whole Miller capacitance, Cgs + (1 + M) Cgd.
-
-    Eq. 5 counts M Cgd; the gate-drain capacitance itself adds Cgd once more. With cgd1 = 0 it is
-    Eqs. 5 to 7 at alpha_gd = 0, and the Cgd term alone is what it adds to Eq. 5.
-    """
-    alpha = cgd1 / cgs1
-    factor = 1 + miller * alpha + alpha
-    return cgs1 * factor, ls / factor, r_nqs / factor
-
-
 def tank_resistance(inductance, series_resistance, omega):
     """Eq. 10."""
     return omega ** 2 * inductance ** 2 / series_resistance
@@ -99,12 +89,6 @@ def spiral_series_resistance(inductance, quality, omega):
 def input_impedance(r_nqs_eff, omega_t1, ls_eff, cgs1_eff, omega):
     """Eqs. 11 and 12."""
     return r_nqs_eff + omega_t1 * ls_eff, omega * ls_eff - 1 / (omega * cgs1_eff)
-
-
-def input_impedance_with_ls_loss(r_nqs_eff, omega_t1, ls_eff, cgs1_eff, omega, ls_loss):
-    """Ours (R5): Eqs. 11 and 12 with the series loss of Ls in the source of M1."""
-    r_in, x_in = input_impedance(r_nqs_eff, omega_t1, ls_eff, cgs1_eff, omega)
-    return r_in + ls_loss, x_in
 
 
 def input_impedance_at_plane1(r_in, x_in, lg, cp, omega):
@@ -138,17 +122,6 @@ def transducer_gain_miller(r_eq, r_in, r_l3, omega_t1, omega, r_i, gm2, miller, 
     return transducer_gain(r_eq, r_in, r_l3, omega_t1, omega, r_i, gm2) / (1 + alpha * miller) ** 2
 
 
-def interstage_transfer(gm2, y_i):
-    """Ours (R3): |i_s2 / i_d1| with the interstage admittance y_i; for a real y_i = 1 / R_I it is the
-    factor R_I / (R_I + 1 / gm2) of Eq. 20."""
-    return abs(gm2 / (gm2 + y_i))
-
-
-def miller_factor_detuned(gm1, gm2, y_i):
-    """Ours (R3): Eq. 8 with a complex interstage admittance; for y_i = 1 / R_I it is Eq. 8."""
-    return gm1 / abs(gm2 + y_i)
-
-
 def transducer_gain_effective(r_eq, r_in, r_l3, gm1, cgs1_eff, omega, transfer, reactance=0.0):
     """Ours (R3): the gain from the transfer of Eq. 24 written with Cgs1,eff, and the reactance
     left in the input loop. With cgs1_eff = (1 + alpha_gd M) Cgs1, a real interstage and no
@@ -157,16 +130,11 @@ def transducer_gain_effective(r_eq, r_in, r_l3, gm1, cgs1_eff, omega, transfer, 
     return 4 * r_eq * r_l3 / loop * (gm1 / (omega * cgs1_eff)) ** 2 * transfer ** 2
 
 
-def output_match_ratio_detuned(r_l3, g_tap, b_total):
-    """Ours (R4): output_match_ratio with the susceptance left at the drain of M2; at b_total = 0
-    and g_tap = 1 / r_tap it is output_match_ratio."""
-    total = complex(1 / r_l3 + g_tap, b_total)
-    return g_tap / (abs(total) ** 2 * r_l3)
-
-
-def interstage_resistance(r_l1, r_l2, gds1):
-    """Ours (R3): R_I of Eq. 8 with the output conductance of M1 beside the two tanks."""
-    return parallel(r_l1, r_l2, 1 / gds1) if gds1 > 0 else parallel(r_l1, r_l2)
+def output_match_share(y_load, y_c3, y_port, r_port, r_l3):
+    """Ours (R4): |v_port / i_d2|^2 / (r_port R_L3), the power that the port receives through C3 over
+    that of Eq. 17, where y_load is all that D2 sees and y_port all that the port node sees. For a
+    lossless tap at resonance it is output_match_ratio."""
+    return abs(y_c3 / ((y_c3 + y_port) * y_load)) ** 2 / (r_port * r_l3)
 
 
 def output_match_ratio(r_l3, r_tap):
@@ -175,6 +143,82 @@ def output_match_ratio(r_l3, r_tap):
     The match presents r_tap in parallel with the tank loss r_l3; at r_tap = r_l3 it is 1/4.
     """
     return r_l3 * r_tap / (r_l3 + r_tap) ** 2
+
+
+# OURS: BULK DEVICE, GATE RESISTANCE AND COUPLING
+# The paper's FD-SOI device has no body effect, and Figs. 4 to 6 leave out gds, the gate resistance
+# and the coupling capacitor Cc. On sg13_lv_nmos at L = 0.13 um gm / gds is near 28 and gmb / gm
+# near 0.12, so the common-gate stage loads the interstage far less than gm2, and the Miller
+# current of Cgd depends on the source voltage that Ls sets. These functions keep those terms.
+
+def input_stage_voltages(y_gs, y_gd, gm, gmb, gds, y_source, y_drain, y_gate=0.0, gate=0.0, source=0.0, drain=0.0):
+    """Ours: node voltages (gate, source, drain) of the input stage of Fig. 4 with Cgd from gate to
+    drain, the body transconductance, gds, the admittance y_source of the source branch and y_drain of
+    the interstage, for currents injected into the three nodes. y_gate is any admittance from the
+    gate to ground. With y_gd = gmb = gds = 0 and y_source = 1 / (j omega Ls) the gate voltage for a
+    unit gate current is R_in + j X_in of Eqs. 11 and 12 at r_nqs = 0."""
+    matrix = np.array([
+        [y_gs + y_gd + y_gate, -y_gs, -y_gd],
+        [-y_gs - gm, y_gs + gm + gmb + gds + y_source, -gds],
+        [gm - y_gd, -gm - gmb - gds, y_gd + gds + y_drain],
+    ], dtype=complex)
+    return np.linalg.solve(matrix, np.array([gate, source, drain], dtype=complex))
+
+
+def cg_input_admittance(gm, gmb, gds, y_load):
+    """Ours: admittance into the source of the common-gate stage whose drain sees y_load; gm alone
+    without the bulk terms, as Eqs. 8 and 20 take it."""
+    return (gm + gmb + gds) / (1 + gds / y_load)
+
+
+def cg_output_admittance(gm, gmb, gds, y_source):
+    """Ours: admittance into the drain of the common-gate stage whose source sees y_source."""
+    return gds * y_source / (y_source + gm + gmb + gds)
+
+
+def cg_noise_share(gm, gmb, gds, y_source, y_load):
+    """Ours: the share of the common-gate stage's drain noise current that reaches its load;
+    1 / (1 + gm2 R_I) of Eq. 29 for y_source = 1 / R_I without the bulk terms."""
+    return 1 / (1 + (gm + gmb + gds) / y_source + gds / y_load)
+
+
+def coupled_interstage(y_d1, y_cc, y_s2, y_cg):
+    """Ours: the admittance that the drain of M1 sees, and the share of the current into it that
+    enters M2, with Cc (y_cc) between D1 and S2. With Cc a short and y_cg = gm2 it is 1 / R_I + gm2
+    and the factor R_I / (R_I + 1 / gm2) of Eq. 20."""
+    inner = y_cc * (y_s2 + y_cg) / (y_cc + y_s2 + y_cg)
+    admittance = y_d1 + inner
+    return admittance, y_cc * y_cg / ((y_cc + y_s2 + y_cg) * admittance)
+
+
+def cg_stage_voltages(gm, gmb, gds, y_source, y_load, source=0.0, drain=0.0):
+    """Ours: node voltages (source, drain) of the common-gate stage with its gate at AC ground, for
+    currents injected into its source and drain nodes."""
+    total = gm + gmb + gds
+    matrix = np.array([[y_source + total, -gds], [-total, y_load + gds]], dtype=complex)
+    return np.linalg.solve(matrix, np.array([source, drain], dtype=complex))
+
+
+def intermodulation_current(second, third, tone, beat, double):
+    """Ours: the component at 2 w1 - w2 of a device's drain current for two tones of unit amplitude,
+    by a Volterra series to third order.
+
+    second and third are the derivatives of the drain current in (Vgs, Vds); tone is (vgs, vds) per
+    unit amplitude at both tones; beat and double are (vgs, vds) per unit current from drain to
+    source through the device's network at w1 - w2 and at 2 w1. With beat and double zero it is the
+    device alone, and 2 |result| is the IM3 amplitude 3/4 a3 of Eq. 33.
+    """
+    tone = np.asarray(tone, dtype=complex)
+    first, conjugate = tone / 2, np.conj(tone) / 2
+    at_beat = np.asarray(beat, dtype=complex) * (first @ second @ conjugate)
+    at_double = np.asarray(double, dtype=complex) * (first @ second @ first) / 2
+    direct = np.einsum("ijk,i,j,k->", third, first, first, conjugate) / 2
+    return complex(direct + first @ second @ at_beat + conjugate @ second @ at_double)
+
+
+def iip3_amplitude_squared(a1, a3):
+    """Eq. 34, A_IIP3^2."""
+    return 4 / 3 * abs(a1 / a3)
 
 
 # SECTION 4.2: NOISE FIGURE
@@ -208,8 +252,10 @@ def noise_terms(p):
     # Ours: the reactance left in the input loop (X_eq + X_in), zero at the match of Eq. 16.
     reactance = p.get("reactance", 0.0)
     loop = (p["r_eq"] + p["r_in"]) ** 2 + reactance ** 2
-    drain_path = (p["r_eq"] + p["r_nqs_eff"]) ** 2 + reactance ** 2
-    x2 = chi2(p["gm2"], p["r_i"], omega, p["omega_t2"], p["alpha2"], p["gamma2"], p["delta2"], p["kappa2"])
+    # Ours, when given: the squared impedance that M1's drain noise sees (input_stage_voltages), and
+    # chi2 with the common-gate stage's bulk terms (cg_noise_share).
+    drain_path = p.get("drain_path", (p["r_eq"] + p["r_nqs_eff"]) ** 2 + reactance ** 2)
+    x2 = p.get("chi2", chi2(p["gm2"], p["r_i"], omega, p["omega_t2"], p["alpha2"], p["gamma2"], p["delta2"], p["kappa2"]))
     common = (omega / p["omega_t1"]) ** 2 * factor ** 2 * loop / split ** 2 / p["r_eq"]
     return {
         "M1": p["gamma1"] * x1 * (omega / p["omega_t1"]) ** 2 * p["gm1"] * factor ** 2
@@ -225,13 +271,15 @@ def noise_factor(terms):
     return 1 + sum(terms.values())
 
 
-def input_loss_term(share, ls_loss, r_eq):
-    """Ours (R5): noise of the losses between the source and the gate, and of Ls, over the source's.
+def input_loss_term(share, series, r_eq):
+    """Ours (R5): noise of the losses between the source and the gate, and of the series resistance
+    in the gate loop, over the source's.
 
     share is the available power ratio of the input network. Referred to the source's own noise, the
-    network adds (1 - share) / share, and the series loss of Ls adds ls_loss / (share r_eq).
+    network adds (1 - share) / share, and a resistance in series with the gate (the gate resistance,
+    and the loss of Ls referred to the gate) adds series / (share r_eq).
     """
-    return (1 - share) / share + ls_loss / (share * r_eq)
+    return (1 - share) / share + series / (share * r_eq)
 
 
 def refer_to_290(terms, temp_c):
@@ -309,7 +357,3 @@ def stage1_voltage_gain_general(gm1, gm2, r_i, c_prime):
 
 def dbm(watts):
     return 10 * math.log10(watts / 1e-3)
-
-
-def phase(value):
-    return cmath.phase(value)

@@ -106,6 +106,10 @@ def load(path):
     _number(lead, "vdd_nh", "[lead]")
     _number(lead, "vss_nh", "[lead]")
     _number(lead, "shared_return_nh", "[lead]")
+    prediction = record.get("prediction", {})
+    misses = prediction.get("misses", []) if isinstance(prediction, dict) else None
+    if not isinstance(misses, list) or not all(isinstance(line, str) for line in misses):
+        raise RecordError(f"{path}: [prediction] misses must be a list of sentences")
     return record
 
 
