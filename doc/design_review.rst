@@ -29,17 +29,22 @@ Review of the architecture (R1 to R11)
      - ngspice refers the ``.sp`` noise figure to the circuit temperature, so a failing NF at 85 C
        can read as passing.
      - high
-     - The tool scales every noise term but the source's by T / 290 (``refer_to_290``). The noise
-       bench, which must print nf_db referred to 290 K, is not built yet.
+     - The tool scales every noise term but the source's by T / 290 (``refer_to_290``). The
+       comparison takes NF from ``.noise`` with noiseless 50 ohm terminations. The noise bench,
+       which must print nf_db referred to 290 K, is not built yet.
      - ``tests/test_equations.py::test_attenuator_at_three_temperatures`` (2.56, 3.09 and 3.49 dB
-       within 0.05 dB); pending ``lna:spec:nf``.
+       within 0.05 dB); ``tests/test_idealised.py::test_noise_referral_on_an_attenuator`` (the
+       comparison's method in ngspice at -40, 27 and 85 C within 0.01 dB of the hand calculation);
+       the comparison at ss_hot and ff_hot (85 C); pending ``lna:spec:nf``.
    * - R3
      - Eq. 20 lacks the Miller factor of Eq. 24 and overstates the gain by about 10 dB.
      - high
-     - The tool takes the gain from the transfer of Eq. 24 with gds1 in R_I, and with the whole
-       Miller capacitance (row D2).
-     - ``tests/test_equations.py::test_gain_against_nodal_solve`` (0.3 dB from the nodal solve,
-       where Eq. 20 as printed is 6.7 dB high) and ``test_miller_gain_is_eq20_without_miller``.
+     - The tool takes the gain from the transfer of Eq. 24, with Cgs1,eff from the input stage
+       solved with Cgd across it (row D2).
+     - ``tests/test_equations.py::test_gain_against_nodal_solve`` (equal to a nodal solve of Fig. 4
+       written in the test, where Eq. 20 as printed is 11 dB high), ``test_gain_against_ngspice``
+       (the same linear elements in ngspice, within 0.05 dB) and
+       ``test_miller_gain_is_eq20_without_miller``.
    * - R4
      - The load tank was taken as the load, so a 50 ohm port behind the match got 6 dB less and S21
        fell short of the 19 dB target.
@@ -47,7 +52,7 @@ Review of the architecture (R1 to R11)
      - The design order has its own load-tank step, which sizes L3, C3 and Cm for the gain into
        50 ohm through the tapped match.
      - ``tests/test_equations.py::test_matched_load_is_6_02_db_under_tank_power``; s21 at the four
-       corners in ``signoff run`` (16.91 dB at ss_hot on the tool's record).
+       corners in ``signoff run`` (16.51 dB at ss_hot on the tool's record).
    * - R5
      - The equations treat Lg and Ls as lossless while the benches use Q = 11, so the NF bound of
        the comparison test fails on a clean design.
@@ -56,7 +61,7 @@ Review of the architecture (R1 to R11)
        in the source transformation, in R_in and as its own NF term.
      - ``tests/test_models.py`` (Q within 2% at 5.4 GHz);
        ``tests/test_equations.py::test_quality_near_infinity_removes_loss_terms`` and
-       ``test_quality_11_costs_noise``; the comparison test is pending ``sizer:vs_ngspice``.
+       ``test_quality_11_costs_noise``; ``tests/test_compare.py`` at Q = 11 and Q = 1e6.
    * - R6
      - signoff simulates RF transistors finger by finger, so an input sized on a single many-finger
        instance resonates low.
@@ -90,20 +95,18 @@ Review of the architecture (R1 to R11)
      - mirror_ratio raises the copy ratio by half (M3 at 1.33 um a finger), and m1_half_width
        leaves the reference alone. ``make size`` prints both faults' predicted figures with their
        catch margins.
-     - ``tests/test_design.py::test_mirror_ratio_fault_is_predicted_past_the_current_limit``. The
-       predicted NF of the half-width fault is 2.90 dB at tt, under 3.0 dB, a listed miss
-       (``test_half_width_fault_is_predicted_past_the_noise_limit``); the fault is caught in
-       sign-off by s21.
+     - ``tests/test_design.py::test_mirror_ratio_fault_is_predicted_past_the_current_limit`` and
+       ``test_half_width_fault_is_predicted_past_the_noise_limit`` (the half-width fault's NF is
+       predicted past 3.0 dB at ss_hot); the fault is caught in sign-off by s21.
    * - R10
      - The supply-current budget had about 1% margin at ff_hot.
      - medium
-     - The tool's record draws 5.56 mA at tt and 7.34 mA at ff_hot after extraction
-       (``signoff run``), and the bias bench prints both copy ratios. The tool predicts the current
-       at all four corners from the fitted lambda and the spirals' DC drop.
+     - The tool's record draws 7.15 mA at ff_hot after extraction (``signoff run``), and the bias
+       bench prints both copy ratios. The tool predicts the current at all four corners from the
+       kit's Id surface and the spirals' DC drop (row M1 below says why not from the fitted lambda).
      - idd at the four corners and idd_mc in ``signoff run``;
        ``tests/test_benches.py::test_copy_ratios_against_device_currents``;
-       ``tests/test_design.py::test_ff_hot_current_against_ngspice`` (7.44 mA predicted against
-       7.30 mA, within 3%).
+       ``tests/test_design.py::test_current_against_ngspice`` at tt and ff_hot, within 3%.
    * - R11
      - An IIP3 check on the FFT alone misses an error in the available-power conversion.
      - medium
@@ -267,9 +270,11 @@ Findings from the characterisation
      - Over the design's bias range Theta of Eq. 38 fits at its lower bound of zero at every corner,
        so the IIP3 terms of Eqs. 45 to 47 lose their mobility part.
      - medium
-     - None in the fit, which reaches 2.1% to 2.9% rms error. The predicted IIP3 (-16.4 dBm at tt)
-       must be held against a two-tone bench before it is trusted.
-     - pending ``sizer:equations``, ``sizer:vs_ngspice``.
+     - None in the fit, which reaches 2.1% to 2.9% rms error. The fit is reported as undecided,
+       and no predicted figure uses it any more: IIP3 takes the kit's Taylor coefficients (rows T3
+       and M1). Eq. 47 with the fit, printed beside, is 6 to 8 dB more pessimistic than ngspice.
+     - ``tests/test_device.py::test_fit_forced_to_a_bound_is_reported_undecided`` and
+       ``test_fit_at_a_bound_is_named_in_the_printout``; ``tests/test_compare.py``.
 
 Findings from the equations and the design order
 ------------------------------------------------
@@ -293,14 +298,18 @@ Findings from the equations and the design order
      - Eq. 5 counts M Cgd in the input capacitance. A nodal solve of Fig. 4 with Cgd = 25 fF and
        M = 1.9 shows the match of the paper's form off resonance, 2 dB under its predicted gain.
      - medium
-     - Ours: Cgs + (1 + M) Cgd, which the nodal solve meets within 0.3 dB.
-     - ``tests/test_equations.py::test_gain_against_nodal_solve``.
+     - Ours: Cgs + (1 + M) Cgd at first. It still put R_in at 136 ohm where a nodal solve of the
+       same elements gave 109 ohm and ngspice 104 ohm, because the Miller current depends on the
+       source voltage that Ls sets. The input stage is now solved with Cgd across it, gmb and gds.
+     - ``tests/test_equations.py::test_gain_against_nodal_solve``, ``test_gain_against_ngspice``;
+       ``tests/test_compare.py``.
    * - D3
      - The tool's first design order took the lowest Vod1 whose NF met its target, for linearity.
        On this kit that gave M1 100 fingers, Lg of 2 nH and a predicted S21 of 15.7 dB at tt.
      - high
-     - Steps 2 and 3 also ask the gain of a first-guess load, and fall back to the highest gain
-       within the NF target. The tool's record then met every measured row after extraction.
+     - Steps 2 and 3 also asked the gain of a first-guess load. The order now judges every
+       candidate at the four corners against the rows with their margins (row T1 of the second
+       review below).
      - ``tests/test_design.py::test_choices_in_both_orders``; ``signoff run``.
    * - D4
      - With the spiral oxide counted at both ends, the interstage and load tanks were sized for
@@ -310,4 +319,223 @@ Findings from the equations and the design order
      - Only the end of each spiral at the RF node counts. A run of the tool's prediction on the
        first-cut record, kept outside the repository, then came within 0.5 dB of the signed-off S21
        at tt and 0.9 dB at ss_hot.
-     - ``signoff run``; the comparison test is pending ``sizer:vs_ngspice``.
+     - ``signoff run``; ``tests/test_compare.py``.
+
+Review of the changes after the first sign-off (T1 to T5)
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - T1
+     - Margins of the design order smaller than the comparison's bounds, and a comparison at tt and
+       ss_hot only, let a prediction 1.9 dB optimistic at ff_hot pass every tool test.
+     - high
+     - The design order judges every candidate at the four corners with margins of 1.5 dB on S21,
+       3 dB on S11, 0.5 dB on NF, 2 dB on IIP3 and 0.5 mA, printed by ``make size``. The comparison
+       runs at the four corners and both spiral Q.
+     - ``tests/test_compare.py`` (eight cases); ``tests/test_design.py::test_candidate_just_past_each_margin``.
+   * - T2
+     - A tool that writes no record when a row is predicted missed leaves the older record standing.
+     - high
+     - The tool writes the best record it found and names each predicted miss under
+       ``[prediction]`` and in its printout, with the rows that only the benches judge.
+     - ``tests/test_design.py::test_impossible_specification_names_its_miss`` and
+       ``test_committed_record_is_the_tools``.
+   * - T3
+     - A fit at a bound was distrusted only for IIP3; Theta at zero gives g3 = 0 in stage one.
+     - medium
+     - The fit reports a parameter at a bound as undecided, and the printout names what it steers
+       (the finger counts of the design order). No predicted figure uses Eq. 38: currents, gm, gds
+       and the Taylor coefficients come from the kit (row M1). The supply current is held against
+       the bias bench at tt and ff_hot within 3%.
+     - ``tests/test_device.py::test_fit_forced_to_a_bound_is_reported_undecided``;
+       ``tests/test_design.py::test_current_against_ngspice``.
+   * - T4
+     - One two-tone card for both Q clips the lossless case.
+     - medium
+     - Each run sets its level from its own gain to D2 (the envelope at 0.9 of a quarter of
+       V(D2) - 0.3 V), checks the slope of both sides and the floor, and repeats the lower level
+       with tighter tolerances.
+     - ``tests/test_two_tone.py`` (slopes of 2.6 and 3.4 refused, 19 dB over the floor refused, the
+       cubic B-source within 0.2 dB); ``tests/test_compare.py`` at both Q.
+   * - T5
+     - The crossings study ran only sp and bias.
+     - low
+     - Not run yet.
+     - pending ``study:crossings``.
+
+Review of the comparison's design (P1 to P12)
+---------------------------------------------
+
+A fresh review of the planned comparison, held before it was built, with probes on a
+common-source stand-in of 16 fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - P1
+     - The floor of a linear B-source shows only the DFT's floor (-170 dBc), while the circuit's IM3
+       moved by 0.8 to 1.7 dB with the solver's tolerance in the probe; both refusals passed.
+     - high
+     - A third run repeats the lower level with reltol, abstol and vntol 10 times tighter and one
+       more period of settling, and is refused beyond 0.2 dB. 128 points a period of the upper tone;
+       at 64 the upper level was 0.35 dB off on the LNA (a probe at tt).
+     - ``tests/test_two_tone.py`` (check run 0.3 dB off refused, 0.1 dB accepted).
+   * - P2
+     - Theta at its bound makes IIP3 and gain unpredicted at every corner under T3.
+     - high
+     - IIP3 and gain take the kit's derivatives and capacitances, not Eq. 38 (row M1).
+     - ``tests/test_device.py::test_fit_forced_to_a_bound_is_reported_undecided``.
+   * - P3
+     - The reported level was unstated; the upper pair's IIP3 was 0.69 dB off at a slope of 2.79.
+     - medium
+     - The lower level's worse side is reported, and levels whose IIP3 differ by more than 0.5 dB
+       are refused. Both tones move together.
+     - ``tests/test_two_tone.py`` (levels 0.6 dB apart refused, 0.4 accepted).
+   * - P4
+     - The NF bound cannot catch a factor of 2 in a term of a third of F - 1.
+     - medium
+     - Each NF term is held against ngspice's own noise generators, grouped alike, within a factor
+       of 2 where either is a tenth of F - 1.
+     - ``tests/test_compare.py::test_noise_terms_against_ngspice`` and
+       ``test_noise_term_off_by_a_factor_of_two``.
+   * - P5
+     - The netlist takes the tool's own MIM values and corner factors, so a swapped bcs and wcs would
+       pass.
+     - medium
+     - The issue asks for ideal capacitors, which are kept. The tool's MIM values are held against
+       the kit's cap_cmim at cap typ, bcs and wcs, which added the kit's perimeter term to the tool.
+     - ``tests/test_idealised.py::test_mim_capacitance_against_the_kit`` (within 1%) and
+       ``test_idealised_netlist_moves_its_mim_with_the_cap_corner``.
+   * - P6
+     - A gate bias at the tool's predicted voltage lets a bias error fail a correct gain equation.
+     - medium
+     - The gates are held at the voltages of the record's own references in an ngspice operating
+       point, and the tool predicts at those voltages. The bias is held by the current test.
+     - ``tests/test_compare.py``; ``tests/test_design.py::test_current_against_ngspice``.
+   * - P7
+     - An xfail passes however far its figure drifts, so a listed NF miss would hide the planted fault.
+     - medium
+     - No case of the comparison is a listed miss. Its fault fails "NF off by" on the patched copy.
+     - fault nf_omega_inverted in ``signoff run``.
+   * - P8
+     - The cubic check's level was unstated, and the cubic's own compression moves the extrapolation.
+     - low
+     - The check runs with IM3 at -66.5 dBc and through the same source card and control lines.
+     - ``tests/test_two_tone.py`` (4.27 dBm measured against 4.26 dBm).
+   * - P9
+     - Raw output points lie off the grid.
+     - low
+     - The outputs are linearised, the step is written in full, and the window's row count, spacing
+       and start are checked.
+     - ``tests/test_two_tone.py`` (a row short, a step 2 ppm long and a start half a period off
+       refused).
+   * - P10
+     - rfmode was unstated.
+     - low
+     - The idealised netlist and the extracted one both use rfmode = 0 (the quasi-static psp103).
+       The tool takes the model's gate resistance, which rfmode = 0 still holds (50 ohm a finger).
+     - ``tests/test_compare.py`` (the input losses term within a factor of 2).
+   * - P11
+     - The settling count was unstated and not checked.
+     - low
+     - One 50 ns grid period of settling; the check run settles one period more. The grid is
+       20 MHz; the ip3 bench takes the same module.
+     - ``tests/test_two_tone.py``; CI time in the closing note.
+   * - P12
+     - The referral was checked at 85 C only.
+     - low
+     - The attenuator runs at -40, 27 and 85 C.
+     - ``tests/test_idealised.py::test_noise_referral_on_an_attenuator``.
+
+Review of the mends of the equations (M1 to M11)
+------------------------------------------------
+
+A fresh review of the planned mends after the first comparison, with probes of the kit's devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - M1
+     - With the bias from the kit's Id surface, a 10 mV error in the mirror solve (8% of current)
+       would pass the comparison; one grid scaled by width is 12% off for a 1 um finger.
+     - high
+     - The plan's sentence that the current comes from the fitted lambda is not followed: on the
+       previous record the fit gave 5.39 mA of branch current at tt where ngspice gave 5.27 mA, and
+       Theta at its bound would otherwise make every figure undecided. The current is held against the bias bench. Each finger width has its
+       own characterisation, and a width without one is refused.
+     - ``tests/test_design.py::test_current_against_ngspice``,
+       ``test_mirror_ratio_fault_is_predicted_past_the_current_limit`` (1.33 um fingers).
+   * - M2
+     - The planted fault could edit a function that the prediction no longer runs.
+     - medium
+     - Eq. 32's common factor is live in the prediction; the patched copy predicts 33 dB of NF at tt.
+     - fault nf_omega_inverted in ``signoff run``.
+   * - M3
+     - Loss ahead of the device needs L (F_dev - 1), or NF is 0.26 dB optimistic.
+     - medium
+     - The device terms are divided by the available power ratio, as the reviewer asks.
+     - ``tests/test_compare.py`` (NF within 0.06 dB in every case).
+   * - M4
+     - X_in has no place in Eqs. 20 to 32.
+     - medium
+     - The loop reactance enters the gain and every NF term.
+     - ``tests/test_equations.py::test_noise_terms_reduce_without_detuning``.
+   * - M5
+     - The Volterra series omits the body effect of M2 and the drain junction's nonlinear charge;
+       one agreeing case cannot show them negligible.
+     - medium
+     - None yet. The comparison at all eight cases shows the tool's IIP3 0.5 to 1.4 dB optimistic,
+       inside its 2 dB bound, and the design order keeps a 2 dB margin on IIP3.
+     - ``tests/test_compare.py``.
+   * - M6
+     - The gate resistance and r_nqs could be missing from both sides.
+     - medium
+     - Both sides use rfmode = 0, as the extracted netlist does, whose gate resistance is 50 ohm a
+       finger; there is no NQS term in that model.
+     - ``tests/test_compare.py`` (the input losses term).
+   * - M7
+     - Points below the table's 0.50 V were clamped.
+     - low
+     - The table starts at 0.40 V, and points outside it or the Id grid are refused.
+     - ``tests/test_device.py::test_table_refuses_a_bias_outside_it`` and
+       ``test_surface_refuses_points_outside_its_grid``.
+   * - M8
+     - The phasor sum of the two stages can report better than either stage.
+     - low
+     - ``make size`` prints each stage's IIP3 alone beside the sum and Eq. 47.
+     - ``make size`` printout.
+   * - M9
+     - chi2 dropped Eq. 29's gate-noise term.
+     - low
+     - The term is kept, carried through the network.
+     - ``tests/test_equations.py::test_common_gate_terms_reduce_to_gm2``.
+   * - M10
+     - A nodal solve held against a nodal solve is a tautology.
+     - low
+     - The gain is also held against ngspice on the same linear elements.
+     - ``tests/test_equations.py::test_gain_against_ngspice``.
+   * - M11
+     - The common-gate admittance of the plan did not close.
+     - low
+     - The admittance is held against ngspice on M2 alone.
+     - ``tests/test_idealised.py::test_common_gate_input_against_ngspice`` (within 5%).

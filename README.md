@@ -36,11 +36,14 @@ the figures of the block after extraction.
     make size    # sizes the LNA on the specification of signoff/lna.limits.toml, writes the record
     make test    # pytest, make netlist layout, signoff run signoff/lna.toml, then the pending list
 
-`make size` prints each step of the design order, the sizing table, and the predicted S21, S11, NF,
-IIP3 and supply current at the four corners with every NF term, and the predicted figures of the
-spec faults. `make test` fails unless the committed record is the one that `make size` writes.
-`dhatura-sizer characterise` prints the characterisation of sg13_lv_nmos and the fit of the
-drain-current model at the four corners.
+`make size` prints each step of the design order with every candidate's worst corner for each
+binding row, the sizing table, the predicted S21, S11, NF, IIP3 and supply current at the four
+corners with every NF term, each row against its limit and margin with the predicted misses, and
+the predicted figures of the spec faults. `make test` fails unless the committed record is the one
+that `make size` writes. `dhatura-sizer characterise` prints the characterisation of sg13_lv_nmos
+and the fit of the drain-current model at the four corners. `dhatura-sizer compare` holds the
+record's gain, NF and IIP3 against ngspice on its idealised netlist at the four corners, and
+`make check-sizer` runs that comparison as a test.
 
 `.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
 `make test`. The netlist and the LEF are built into `build/`, and `make views` copies them over the
@@ -59,7 +62,7 @@ not met or not built yet, which CI prints.
 
 | folder | holds |
 |---|---|
-| `src/dhatura_sizer/` | the sizing tool: record, ngspice runner, characterisation and fit, equations, design order |
+| `src/dhatura_sizer/` | the sizing tool: record, ngspice runner, characterisation and fit, equations, design order, idealised netlist, two-tone measurement, comparison |
 | `design/` | the sizing record and the Tcl sizes generated from it |
 | `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
 | `netlist/` | the netlist exported from xschem by `make netlist` |

@@ -9,46 +9,48 @@ ground conditions, the layout, and the hand calculation of the first cut that th
 
 | device | size |
 |---|---|
-| M1 | 33 fingers of 2 um by 0.13 um, guard ring |
-| M2 | 19 fingers of 2 um by 0.13 um |
+| M1 | 41 fingers of 2 um by 0.13 um, guard ring |
+| M2 | 32 fingers of 2 um by 0.13 um |
 | M3, M4 | 2 and 1 fingers of 2 um, diodes of the mirrors |
-| Rref1, Rref2 | rppd 1 um by 9.04 um and by 23.29 um |
+| Rref1, Rref2 | rppd 1 um by 14.13 um and by 35.58 um |
 | Rb1, Rb2, Rout | rppd 0.5 um by 4.62, 12.17 and 3.85 um |
 | Cin, Cc, Cb2, Cdec | 3, 2, 8 and 8 MIM units of 28.4 to 30 um square |
-| C1, C2, C3, Cm | 68, 95, 91 and 29 fF of MIM |
-| Lg, Ls, L1, L2, L3 | 5.09, 0.67, 5.40, 5.40 and 6.25 nH, stated spirals of Q = 11 |
+| C1, C2, C3, Cm | 69, 96, 82 and 21 fF of MIM |
+| Lg, Ls, L1, L2, L3 | 4.61, 0.64, 4.93, 4.93 and 6.00 nH, stated spirals of Q = 11 |
 
 Rb1, Rb2, Rout, Cin, Cc, Cb2, Cdec, C1 and C2 are stated inputs of the tool, kept from the first
-cut. The rest come from the design order.
+cut. The rest come from the design order, which chose R_in at 0.7 of R_eq (S11 of about -15 dB)
+for gain and NF, as Section 5 (2) of the method allows.
 
 ## Figures after extraction
 
 `signoff run signoff/lna.toml` on this record ended in SIGNOFF OPEN, with only the nf, iip3 and
 startup rows open because their benches are not built yet. It gave:
 
-| corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | S22 (dB) | K min | mu min |
-|---|---|---|---|---|---|---|---|
-| tt | 5.56 | 18.59 | -14.16 | -35.98 | -26.06 | 3.63 | 1.049 |
-| ss_hot | 4.45 | 16.91 | -14.26 | -35.64 | -9.80 | 3.73 | 1.045 |
-| ff_cold | 6.78 | 19.06 | -15.64 | -37.49 | -10.47 | 3.61 | 1.054 |
-| ff_hot | 7.34 | 18.54 | -16.55 | -36.05 | -10.86 | 3.34 | 1.054 |
+| corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | K min | mu min |
+|---|---|---|---|---|---|---|
+| tt | 5.41 | 18.24 | -14.62 | -34.28 | 3.06 | 1.049 |
+| ss_hot | 4.38 | 16.66 | -14.84 | -33.91 | 3.08 | 1.044 |
+| ff_cold | 6.52 | 18.72 | -17.82 | -35.83 | 3.11 | 1.054 |
+| ff_hot | 7.15 | 18.19 | -17.27 | -34.47 | 2.87 | 1.054 |
 
-The bias bench prints copy ratios of 17.7 (M1 to M3, drawn 16.5) and 18.1 (M2 to M4, drawn 19) at
-tt. Over 20 mismatch samples at tt the supply current reached at most 5.83 mA with a relative
-spread of 2.6%, and S21 was at least 18.38 dB with a spread of 0.10 dB. With both ports beyond a
-shared 20 pH ground return (bench sp_shared), S12 is at most -33.9 dB and K at least 2.8.
+Over 20 mismatch samples at tt the supply current reached at most 5.70 mA with a relative spread
+of 2.6%, and S21 was at least 18.11 dB with a spread of 0.07 dB. With both ports beyond a shared
+20 pH ground return (bench sp_shared), S12 is at most -32.7 dB and K at least 2.55.
 
-The tool predicted these figures at tt from its equations (`make size`), beside the signed-off ones:
+The margin of S21 is thin: 0.66 dB at ss_hot, against 0.91 dB on the previous record. The previous
+record was chosen by equations that put its NF near 1.9 dB at tt; the corrected equations put it at
+2.5 dB at tt and 2.9 dB at ss_hot, and the design order now trades a little gain for NF and IIP3
+at the worst corners (doc/sizer.md, Design order).
 
-| figure | predicted | signed off |
-|---|---|---|
-| S21 | 19.20 dB | 18.59 dB |
-| S11 | -47.2 dB | -14.16 dB |
-| idd | 5.64 mA | 5.56 mA |
+The tool predicted these figures (`make size`), beside the signed-off ones:
 
-The predicted S11 is that of a lossless input network tuned exactly by Eqs. 15 and 16. The
-signed-off figure holds the extracted wiring, the pad and the losses that the equations treat only
-in part.
+| figure | corner | predicted | signed off |
+|---|---|---|---|
+| S21 | tt | 18.09 dB | 18.24 dB |
+| S21 | ss_hot | 16.41 dB | 16.66 dB |
+| S11 | tt | -15.27 dB | -14.62 dB |
+| idd | ff_hot | 7.25 mA | 7.15 mA |
 
 ## Supply and ground
 
@@ -59,12 +61,13 @@ exported netlist (no wiring capacitance) in three cases:
 
 | case | S21 (dB) | S12 (dB) | K min |
 |---|---|---|---|
-| the record | 17.71 | -35.9 | 3.79 |
-| Cdec removed, 1 nH VDD lead | 9.82 | -35.4 | 1.30 |
-| ports beyond a shared 0.05 nH ground lead | 16.91 | -31.7 | 2.26 |
+| the record | 16.66 | -34.9 | 3.42 |
+| Cdec removed, 1 nH VDD lead | 7.86 | -37.5 | 1.34 |
+| ports beyond a shared 0.05 nH ground lead | 15.80 | -31.9 | 2.27 |
 
-Without Cdec the circulating current of the load tank flows through the VDD lead and back into the
-interstage, which costs 8 dB of gain. A ground return shared by both ports costs S12 its margin
+The exported netlist has none of the stated wiring that the record is tuned with, so its S21 lies
+under the extracted one. Without Cdec the circulating current of the load tank flows through the
+VDD lead and back into the interstage, which costs 9 dB of gain. A ground return shared by both ports costs S12 its margin
 as it grows, so the block is held, through the sp_shared bench, to a shared return of at most
 20 pH, and the datasheet must state that condition of use.
 
@@ -99,8 +102,8 @@ cannot be removed.
 | VSS | Metal4 | bottom |
 
 In `signoff run signoff/lna.toml` the kit's DRC decks report no violation, and LVS matches 17
-devices and the 8 ports. The extracted netlist holds M1 as 33 single-finger devices of 2 um by
-0.13 um and M2 as 19. Finger widths under 0.75 um are refused by devices.tcl, because the
+devices and the 8 ports. The extracted netlist holds M1 as 41 single-finger devices of 2 um by
+0.13 um and M2 as 32. Finger widths under 0.75 um are refused by devices.tcl, because the
 shortened contacts then break the Metal1 area rule. Antenna and density rules are not run, and
 wire resistance is not extracted, so the series resistance of the shortened source and drain
 contacts is not in the figures above.

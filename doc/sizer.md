@@ -3,149 +3,226 @@
 `dhatura-sizer size` sizes lna_core by the method of "Analytical Expression Based Design of a
 Low-Voltage FD-SOI CMOS Low-Noise Amplifier" (IEICE Trans. Fundamentals, 2007) and writes the
 sizing record. `make size` runs it on the specification of signoff/lna.limits.toml, and
-`make test` fails unless that run gives the committed record. The tool starts from sg13_lv_nmos as
-the extracted netlist of lna_core holds it. `signoff extract
-signoff/lna.toml lna_core` writes M1 and M2 as one instance per finger, 2 um by 0.13 um with no ng,
-the finger's own diffusion (0.38p and 2.38u on inner fingers) and pre_layout=0, so the tool
-characterises exactly one such finger and scales by the finger count.
+`make test` fails unless that run gives the committed record. `dhatura-sizer compare` holds the
+equations of a record against ngspice on its idealised netlist, and `make check-sizer` runs the
+same comparison as a test.
 
-## Runs
+The paper's device is an FD-SOI transistor with no body effect, and its circuit figures leave out
+the output conductance, the gate resistance, the gate feed and the coupling capacitor. On
+sg13_lv_nmos at L = 0.13 um gm / gds is near 28 and gmb / gm near 0.12, and these terms moved the
+first predictions far from ngspice. The tool therefore keeps the paper's expressions as they are
+printed, takes the quantities that they combine from the small-signal network of the block with
+those terms kept, and takes its device data from the kit model rather than from Eq. 38. Each
+correction is its own function in `equations.py`, marked ours, and reduces to the paper's
+expression when its extra term is zero.
 
-`dhatura-sizer characterise [--corner NAME ...]` runs ngspice once per corner of the specification
-(tt, ss_hot, ff_cold and ff_hot, read from signoff/lna.limits.toml). Each run loads the corner's
-section of cornerMOSlv.lib once and does every sweep in its control script:
+## Device data
 
-- a Vgs sweep at the corner's supply that finds the gate voltage of the table's bias (87.5 uA a
-  finger, the current of M1 in the first cut),
-- the operating point there, from the model's own figures (ids, gm, gds, vth, the intrinsic and
-  overlap capacitances, sid and rg),
-- `.noise` at 5.4 GHz, with the drain current read through a zero-volt source and a unit
-  transresistance,
-- an Id grid over Vgs from 0.30 V to 1.00 V and Vds from 0.10 V to 1.30 V (71 by 25 points).
+`dhatura-sizer characterise [--corner NAME ...]` runs ngspice once per corner of the specification,
+on one finger of 2 um by 0.13 um in the form of the extracted netlist (one instance a finger, the
+inner finger's diffusion, pre_layout=0). Each run loads the corner's section of cornerMOSlv.lib
+once and does every sweep in its control script:
 
-Each corner runs in its own folder under build/characterise with one ngspice thread, the
-kit's OSDI models and a fixed seed. The result is kept there as JSON, keyed by a hash of the deck
-and of the model files, so a second call starts no simulator.
+- a Vgs sweep at the corner's supply that finds the gate voltage of 87.5 uA a finger, and the
+  operating point there (ids, gm, gmb, gds, vth, the capacitances with their overlaps, sid, rg),
+- `.noise` at 5.4 GHz, with the drain current read through a zero-volt source,
+- operating points at Vgs from 0.40 V to 0.95 V by 0.05 V at the supply (gm, gmb, gds, Cgs, Cgd),
+- an Id grid over Vgs from 0.30 V to 1.00 V by 10 mV and Vds from 0.10 V to 1.30 V by 50 mV.
 
-## Drain-current fit
+The runs use reltol = 1e-8. The model has an inner gate node, so each grid point is a Newton
+solution, and at the default reltol single points were off by 5e-4 of their current, which the
+third derivatives below magnify into nonsense. The result is kept as JSON in the run folder, keyed
+by a hash of the deck and of the model files.
 
-Eq. 38 of "Analytical Expression Based Design of a Low-Voltage FD-SOI CMOS Low-Noise Amplifier"
-(Section 4.3) is fitted by least squares on the relative error of the current, with mu0Cox, Theta,
-lambda and the threshold all free. The fit uses overdrives of 0.12 V to 0.40 V above the model's
-threshold at the table's bias and Vds from 0.55 V, with at least 0.1 V of saturation margin. This
-range holds M1 and M2 from tt to ff_hot and the mirror diodes at Vds = Vgs. A fit with more than
-3% rms error fails. gm follows from Eq. 48.
+The equations take:
 
-Over this range Theta comes out at its lower bound of zero at every corner, and the fitted
-threshold lies about 0.05 V under the model's. The curvature of moderate inversion outweighs the
-mobility reduction here, so Eq. 38 becomes a square law with channel-length modulation. Note that
-the IIP3 terms of Eqs. 45 to 47 then rest on lambda alone, which the equations work must weigh.
+| quantity | source |
+|---|---|
+| drain currents, gm, gds, and the second and third derivatives of Id in Vgs and Vds | a fifth-order spline of the Id grid at each device's own Vgs and Vds |
+| Cgs and Cgd with their overlaps, gmb / gm | the operating points over Vgs, interpolated |
+| junction capacitances, gate resistance (50 ohm a finger) | the operating point of the table's bias |
+| gamma / alpha | Sid / (4 k T gm), with the gate resistance's share taken out |
+| rppd and cap_cmim | two lengths of rppd at each width, and the kit's area and perimeter terms of cap_cmim |
 
-## Noise factor
+A point outside the grid or the table is refused, never extrapolated. The kit's sg13_lv_nmos is the
+quasi-static psp103 at rfmode = 0, as in the extracted netlist, so there is no r_nqs. The model's
+gate resistance stands in its place, in series with the gate.
 
-gamma/alpha is Sid / (4 k T gm) with Sid from `.noise`. The model's gate resistance (about 50 ohm a
-finger) adds 4 k T rg gm^2 to the drain noise, about 4% at this bias, and that term is taken out
-because it is not channel noise. What remains agrees with the model's own sid within 0.5% at tt.
+Eq. 38 is still fitted, with mu0Cox, Theta, lambda and the threshold free, on overdrives of 0.12 V
+to 0.40 V and Vds from 0.55 V. A fit with more than 3% rms error fails. Over this range Theta ends
+at its lower bound of zero at every corner, an undecided fit, which both commands print. Eq. 38
+and Eq. 48 steer only the finger counts of the design order (the finger count that carries a
+current at an overdrive). No predicted figure uses the fit, so none is undecided by it.
 
-## Results
+| corner | mu0Cox (uA/V2) | Theta (1/V) | lambda (1/V) | Vth (V) | rms error | gm (mS) | gds (uS) | gamma/alpha |
+|---|---|---|---|---|---|---|---|---|
+| tt | 133.5 | 0.000 | 0.245 | 0.409 | 2.48% | 0.6806 | 24.12 | 0.857 |
+| ss_hot | 110.0 | 0.000 | 0.241 | 0.418 | 2.06% | 0.6238 | 24.36 | 0.884 |
+| ff_cold | 156.0 | 0.000 | 0.240 | 0.400 | 2.90% | 0.7354 | 22.32 | 0.818 |
+| ff_hot | 119.4 | 0.000 | 0.251 | 0.310 | 2.34% | 0.6397 | 24.37 | 0.892 |
 
-`dhatura-sizer characterise` on the first-cut record printed:
-
-| corner | mu0Cox (uA/V2) | Theta (1/V) | lambda (1/V) | Vth (V) | rms error | Vgs (V) | Cgs (fF) | Cgd (fF) | gm (mS) | gds (uS) | gamma/alpha |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 133.3 | 0.000 | 0.245 | 0.409 | 2.47% | 0.6560 | 1.462 | 0.915 | 0.6806 | 24.12 | 0.857 |
-| ss_hot | 109.9 | 0.000 | 0.241 | 0.418 | 2.06% | 0.6923 | 1.427 | 0.906 | 0.6238 | 24.36 | 0.884 |
-| ff_cold | 155.9 | 0.000 | 0.240 | 0.400 | 2.89% | 0.6287 | 1.527 | 0.925 | 0.7354 | 22.32 | 0.818 |
-| ff_hot | 119.3 | 0.000 | 0.251 | 0.309 | 2.33% | 0.5668 | 1.454 | 0.912 | 0.6397 | 24.37 | 0.892 |
-
-The capacitances, gm and gds are those of one finger at 87.5 uA with the drain at the corner's
-supply, and Cgs and Cgd include the overlaps.
+These are the figures that `dhatura-sizer characterise` printed; gm and gds are those of one finger
+at 87.5 uA.
 
 ## Equations
 
-`equations.py` holds the expressions of Sections 3 and 4 and the Appendix, each a function named
-for what it computes: the source transformation (Eqs. 2 to 4), the Miller factor and effective
-input (Eqs. 5 to 9), the tank resistance (Eq. 10), the input impedance and match (Eqs. 11 to 16),
-the gain (Eq. 20), the noise figure with drain noise, induced gate noise and their correlation
-(Eqs. 21 to 32, Appendix), and IIP3 (Eqs. 33 to 47). delta and kappa take the long-channel values
-(4/3 and 5) and c = j0.395, because the model's induced gate noise is not extracted, and the tool
-prints which it used. gamma is gamma/alpha from the characterisation times alpha = gm / gd0, and
-r_nqs is 1 / (5 gd0).
-
-Our own corrections are separate functions. Each reduces to the paper's expression when its extra
-term is zero:
+`equations.py` holds the expressions of Sections 3 and 4 and the Appendix as printed: the source
+transformation (Eqs. 2 to 4), the effective input (Eqs. 5 to 9), the tank resistance (Eq. 10), the
+input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to 32), and IIP3
+(Eqs. 33 to 47). The corrections:
 
 | correction | what it adds |
 |---|---|
-| gain from Eq. 24 | the Miller factor in the gain, gds1 in R_I, the reactance left in the input loop and a complex interstage admittance |
-| whole Miller capacitance | Cgs + (1 + M) Cgd, where Eq. 5 counts M Cgd |
-| output match | the share of the tank power that a tapped match delivers (1/4 at the matched tap), with the susceptance left at the drain of M2 |
-| spiral loss | the series loss of Lg and Ls in the source transformation, in R_in and as its own NF term |
-| pad before Lg | the pad before the on-chip Lg, the wiring at RFIN, Cin in series and the wiring at the gate |
+| gain from Eq. 24 | the Miller factor in the gain, with Cgs1,eff = gm1 / (omega \|i_d1 / i_g\|) from the input stage |
+| input stage | Cgd from gate to drain, gmb, gds and the source branch of Ls, solved as a three-node network; R_in and X_in, the Miller factor and the drain noise's path follow from it |
+| common-gate stage | the input admittance (gm2 + gmb2 + gds2) / (1 + gds2 Z_L), its output admittance and the share of its drain noise that reaches the load |
+| coupled interstage | D1 and S2 apart, joined by Cc |
+| output match | the power that the port receives through C3, with Rout and the pad |
+| spiral loss | the spiral model's own series resistance, in the source transformation, the tanks and as noise |
+| pad before Lg, gate feed | the pad before Lg, the wiring, Cin in series and Rb1 at the gate, whose noise enters through the available power ratio |
 | noise temperature | every NF term but the source's scaled by T / 290 K |
-| Eq. 39 series | A_IIP3^2 from the Taylor coefficients of Eq. 39, whose last factor carries c'^2 c4 where Eq. 47 as printed has c' c4 |
+| IIP3 | each transistor's IM3 current by a Volterra series to third order with the kit's Taylor coefficients in Vgs and Vds, with the products at 2 f0 and at the tone spacing fed back through its stage, carried to the load and added as phasors (Eqs. 34 and 35) |
+
+Eq. 32 itself combines the corrected quantities. Its common factor (omega0 / omegaT1)^2
+(1 + alpha_gd M)^2 (R_eq + R_in)^2 (1 + 1 / gm2 R_I)^2 / R_eq is computed as printed, with the
+Cgs1,eff, loop and interstage transfer of the network. delta and kappa take the long-channel
+values (4/3 and 5) and c = j0.395, which the tool prints. The kit's induced gate noise is smaller
+than the long-channel value, and the comparison below shows the difference to be under 0.1 dB.
+Eq. 47 with the fit is still computed and printed beside the tool's IIP3, and it is 6 to 8 dB more
+pessimistic, because it has no feedback through the stages and rests on lambda alone.
 
 ## Design order
 
-The steps of Section 5 run in order at tt and print the figures they chose from.
+`make size` judges every choice at the four corners of the specification against the binding rows
+that the equations give (S21, S11, NF, IIP3 and the supply current), with margins no smaller than
+the comparison's bounds: 1.5 dB on S21, 3 dB on S11, 0.5 dB on NF, 2 dB on IIP3 and 0.5 mA on the
+supply current. The margins are inputs of the tool and are printed. Among the candidates that meet
+every row with its margin the one of highest worst-corner S21 is chosen; where none meets, the one
+whose worst row lies least far past its margin, measured in units of that margin. S12, K, mu and
+start-up have no equation here, and the benches alone judge them.
 
-1. Current split. I1 + I2 = 5.30 mA (near 5.6 mA of supply with the references) is split for the
-   highest gain at finite gm2, with Vod1 = Vod2 = 0.20 V.
-2. Overdrive of M1. The lowest Vod1 whose NF meets 2.3 dB at tt and whose gain with a first-guess
-   load meets 19.5 dB, for linearity. Where none meets both, the one of highest gain within the NF
-   target. The finger count follows from Eq. 38.
-3. Overdrive of M2. The highest Vod2 that meets the same targets, with the same fallback.
-4. Lg and Ls from Eqs. 15 and 16 with the extended source transformation.
-5. L1 = L2 resonate the interstage node with device, MIM, spiral and stated wiring capacitance.
-6. Ours: L3 and the tapped match. For each L3, C3 resonates the drain of M2 for a range of Cm, and
-   the smallest L3 whose gain reaches 19 dB is kept, else the one of highest gain.
-7. Rref1 and Rref2 set I1 and I2 through the mirrors, with the DC drop of the spirals.
+Each candidate is a whole sizing: fingers from Eq. 38 at its overdrive, L1 = L2 resonating the
+interstage node, Lg and Ls from Eqs. 15 and 16 with the extended source transformation, C3 and Cm
+for the highest gain at the present L3 (the load moves the input through gds2, so the match is
+taken again after it), and Rref1 and Rref2 from the kit's Id surface. The steps follow Section 5:
 
-Every size then snaps to the record's grids: whole fingers, 10 nm of resistor length and MIM side,
-10 pH of spiral, and MIM units of at most 30 um.
+1. Current split of I1 + I2 = 5.30 mA at tt.
+2. Overdrive of M1, 0.10 V to 0.30 V.
+3. Overdrive of M2, 0.10 V to 0.30 V.
+4. Lg and Ls with R_in set to 1.0 down to 0.6 times R_eq. Section 5 (2) notes that R_in below R_s
+   raises both the gain and the NF, and sets it equal only for simplicity. S11 bounds the ratio.
+5. L3 from 3 nH to 8 nH, then Cm of the tapped match at that L3.
 
-On the specification of signoff/lna.limits.toml, `make size` chose I1 = 3.71 mA and I2 = 1.59 mA,
-Vod1 = 0.28 V and Vod2 = 0.24 V (no point met both targets, so the fallback chose), and L3 =
-6.25 nH (19 dB was not reached, so the highest gain was kept). It predicted:
+The order runs twice, the second pass from the first pass's choices, because steps 1 to 3 are
+judged with a first guess of the match and the load. Every step prints each candidate's worst
+corner for each row and the rows it meets with its margin. Where no candidate meets every row, the
+record names each predicted miss under `[prediction]`, and `make size` prints them, so that the
+sign-off measures the record and a missed row reaches signoff/pending with a measured figure.
 
-| corner | idd (mA) | S21 (dB) | S11 (dB) | NF (dB) | IIP3 (dBm) |
-|---|---|---|---|---|---|
-| tt | 5.64 | 19.20 | -47.2 | 1.90 | -16.4 |
-| ss_hot | 4.45 | 17.66 | -20.4 | 2.31 | -14.7 |
-| ff_cold | 6.98 | 19.36 | -21.3 | 1.48 | -17.6 |
-| ff_hot | 7.54 | 18.93 | -23.9 | 2.17 | -17.7 |
+On the specification of signoff/lna.limits.toml `make size` chose I1 = 3.45 mA, Vod1 = 0.24 V
+(41 fingers), Vod2 = 0.20 V (32 fingers), R_in = 0.7 R_eq, L3 = 6.00 nH and Cm at its least
+(20 fF). No candidate met every row with its margin. It predicted:
 
-doc/lna_core.md gives the figures of the same record after extraction. The predicted IIP3 lies under
-the specification's -12 dBm at every corner. It rests on lambda alone (Theta fits at zero), and no
-two-tone bench has measured it yet, so it is not trusted either way.
+| corner | idd (mA) | S21 (dB) | S11 (dB) | NF (dB) | IIP3 (dBm) | Eq. 47 (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 5.48 | 18.09 | -15.27 | 2.32 | -9.71 | -16.41 |
+| ss_hot | 4.42 | 16.41 | -16.07 | 2.76 | -7.30 | -14.56 |
+| ff_cold | 6.62 | 18.85 | -14.70 | 1.87 | -11.09 | -18.30 |
+| ff_hot | 7.25 | 18.31 | -12.44 | 2.67 | -10.77 | -18.39 |
 
-It also predicts the spec faults. M1 at half its fingers with the reference left alone gives S21
-of 17.1 dB at tt and 14.9 dB at ss_hot, and NF of 2.90 dB at tt. The copy ratio of M1 raised by
-half (M3 alone made 1.5 times narrower) gives 9.11 mA at ff_hot, where the
-sign-off run of that fault measured 9.03 mA.
+Every limit is predicted met, and the margins of S21 (16.41 dB at ss_hot against 17.5 dB), S11
+(-12.44 dB at ff_hot against -13 dB), NF (2.76 dB at ss_hot against 2.5 dB) and IIP3 (-11.09 dBm at
+ff_cold against -10 dBm) are predicted missed. The gate feed Rb1 (2.5 kohm, a stated input) cost
+0.25 of the noise factor at tt on the previous record's idealised netlist (made noiseless in a probe). A larger Rb1 helps NF, but at 21 um (10 kohm) K fell below
+1 under 0.5 GHz in the sp bench at tt and ff_cold (a probe outside the repository, on the previous
+record), so it stays an input.
+
+## Comparison with ngspice
+
+`dhatura-sizer compare` writes an idealised netlist of the record for each corner and for the stated
+spiral Q = 11 and Q = 1e6 (`idealised.py`): the topology of lna_core with the kit's sg13_lv_nmos in
+finger form (no m=, no ng), ideal capacitors and resistors of exactly the values that the
+equations take (MIM, Rb1, Rb2, Rout, the stated wiring), the stated spiral and pad models, an ideal
+supply, and the gates held by ideal sources at the voltages of the record's own mirror references
+(Rref and diode, kit devices) from an ngspice operating point. The tool predicts at the same gate
+voltages, so the comparison holds the small-signal equations, and the current test below holds the
+bias.
+
+- Gain: S21 from `.sp` with 50 ohm ports.
+- NF: `.noise` with noiseless 50 ohm terminations (noisy=0), F = 1 + Svin / (4 k 290 K 50 ohm).
+  Every other source is at the corner's temperature. ngspice's own noise generators, grouped as the
+  tool's NF terms, are held against each term within a factor of 2 where either is a tenth of F - 1.
+- IIP3: the two-tone measurement of `two_tone.py`, which the ip3 bench will use too. Tones at 5.40
+  and 5.42 GHz from a 50 ohm source, IM3 at 5.38 and 5.44 GHz. The run starts from the operating
+  point; an `.ac` run gives the gain from the source to D2, and the upper level puts the two-tone
+  envelope at D2 at 0.9 of a quarter of its headroom (V(D2) - 0.3 V), the lower level 5 dB under.
+  Each transient takes a fixed step of 1/128 of the upper tone's period, settles for one 50 ns grid
+  period and records one, and a third run repeats the lower level with tolerances 10 times tighter
+  and one more period of settling. The post script refuses the figure for an IM3 slope outside
+  3 +/- 0.3, IM3 less than 20 dB above the floor (a linear B-source fed by the same source card in
+  the same run), levels whose IIP3 differ by more than 0.5 dB, a check run more than 0.2 dB off, a
+  missing tone or a garbled file. It reports the worse side of the lower level.
+
+The bounds are 1.5 dB on gain, 0.5 dB on NF and 2 dB on IIP3. `python3 -m dhatura_sizer.cli compare
+--workers 8` on the committed record printed:
+
+| case | S21 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
+|---|---|---|---|
+| tt, Q 11 | 18.08 / 17.82 | 2.32 / 2.36 | -9.71 / -10.21 |
+| tt, Q 1e6 | 25.01 / 24.75 | 1.23 / 1.26 | -18.63 / -19.17 |
+| ss_hot, Q 11 | 16.41 / 16.17 | 2.76 / 2.81 | -7.30 / -7.78 |
+| ss_hot, Q 1e6 | 21.78 / 21.59 | 1.50 / 1.55 | -13.73 / -14.36 |
+| ff_cold, Q 11 | 18.85 / 18.60 | 1.87 / 1.89 | -11.09 / -12.12 |
+| ff_cold, Q 1e6 | 26.44 / 26.26 | 0.97 / 0.99 | -21.10 / -22.51 |
+| ff_hot, Q 11 | 18.31 / 18.05 | 2.67 / 2.70 | -10.77 / -11.59 |
+| ff_hot, Q 1e6 | 25.94 / 25.75 | 1.46 / 1.48 | -20.98 / -22.01 |
+
+It took 3 min 43 s with 8 workers on this machine. `make test` runs the same eight cases two at a
+time. Every case meets its bounds, and every NF term lies within its factor of 2. The IIP3 of the
+tool is 0.5 to 1.4 dB optimistic, most at the fast corners. The Volterra series takes the drain
+current in Vgs and Vds only, so the body effect of M2, whose source moves, and the nonlinear drain
+junction capacitance of M2 are not in it (design review M5). The 2 dB margin on IIP3 in the design
+order covers this, and the idealised IIP3 at ff_cold with Q = 11 (-12.12 dBm) already lies just
+under the specification's -12 dBm.
+
+Before the corrections, the same kind of run on the previous record gave S21 0.95 dB, NF 0.62 dB and
+IIP3 6.6 dB off at tt with Q = 11, and NF up to 1.1 dB off at Q = 1e6. The causes were found one by
+one with ngspice probes: Rb1 noiseless moved NF from 2.52 to 1.85 dB; the common-gate stage took
+10.5 mS into D1 where the tool had 15.7 mS; the Miller treatment of Eqs. 5 to 7 put R_in at 136 ohm
+where a nodal solve of the same elements gave 109 ohm; lambda of the fit gave gds 40 to 60% high;
+and with M1 made linear the IIP3 stayed at -9.8 dBm while with M2 made linear it rose to +3 to +5
+dBm, so M2's drain swing sets the IIP3, where Eq. 47 looks at stage 1.
 
 ## Checks
 
-- The fit recovers known parameters within 1% from Eq. 38 data, and a residual 1% past its
-  limit fails (`tests/test_device.py`).
-- The mirror copy of M1 (33 fingers copied from 2 at 155 uA, drain at the supply) is predicted by
-  Eq. 38 at 3.035 mA against 3.061 mA in ngspice at tt, and 3.198 mA against 3.247 mA at ff_hot.
-- The supply current of the record at ff_hot is predicted at 7.44 mA against 7.30 mA from the
-  bias bench on the finger form of the netlist (`tests/test_design.py`), within 3%.
-- 33 times the tool's Cgs + Cgd of a finger is 78.4 fF at tt. An `.ac` run on the 33 fingers of M1
-  taken from a fresh `signoff extract` gives 79.9 fF. 33 single-finger instances with the kit's
-  pre-layout estimate give 105.2 fF and are told apart. One 33-finger instance gives 79.7 fF and is
-  not, so that case stands as a listed miss.
-- `tests/test_equations.py` holds the hand calculations. The gain of a matched input stage is
-  within 0.3 dB of a nodal solve of Fig. 4, where Eq. 20 as printed is 6.7 dB high. The matched tap
-  is 6.02 dB under the tank power. With no pad and no loss the extended source transformation is
-  Eqs. 2 to 4, and with the pad it equals a nodal solve. A 3 dB attenuator reads 2.56, 3.09 and
-  3.49 dB at -40, 27 and 85 C. The series of Eq. 39 gives the corrected IIP3 exactly.
-- `tests/test_design.py` sweeps the overdrives. With lossless spirals NF falls and IIP3 worsens as
-  Vod1 rises from 0.12 V to 0.32 V, and the reverse holds for Vod2. At Q = 11 the Vod1 trend holds
-  from 0.12 V to 0.24 V, beyond which the loss of a larger Lg raises NF. The Vod2 trend at Q = 11
-  is a listed miss, because NF falls by 0.008 dB from 0.16 V to 0.22 V before it rises.
-- The predicted NF of the half-width fault (2.90 dB at tt) stays under 3.0 dB, a listed miss. The
-  sign-off fault m1_half_width_gain is caught by s21 (14.6 dB at ss_hot) all the same.
-- A garbled or incomplete specification, the kit name nokit, a corner outside the specification
-  and a missing ngspice each stop `dhatura-sizer size` with a message and leave the record as it was.
+- `tests/test_compare.py` holds the eight cases, each bound just inside and just past in both
+  senses, a missing figure, an NF term off by a factor of 2 in both directions, and a noise
+  generator with no term. `tests/faults/nf_omega_inverted.patch` inverts omega0 / omegaT1 in the
+  common factor of Eq. 32; the [[fault]] nf_omega_inverted runs `make check-sizer` on the patched
+  copy, whose NF at tt then reads 33 dB, and expects "NF off by".
+- `tests/test_two_tone.py` holds the post script against a cubic B-source of known IIP3 through the
+  same source card (4.27 dBm measured against 4.26 dBm in closed form), shows that the power of the
+  EMF amplitude into 50 ohm taken as the available power is 6 dB off, and refuses slopes of 2.6 and
+  3.4, a floor margin of 19 dB, levels 0.6 dB apart, a check run 0.3 dB off, a missing tone, a
+  missing or garbled file and a short window.
+- `tests/test_idealised.py` holds the NF method on a 3 dB attenuator at -40, 27 and 85 C against
+  1 + (L - 1) T / 290 K within 0.01 dB, every MIM of the record against the kit's cap_cmim at cap
+  typ, bcs and wcs within 1%, the common-gate input admittance against an ngspice run of M2 alone
+  within 5% (gm2 alone is 10% or more off), and the netlist's finger counts and values.
+- `tests/test_equations.py` holds each correction against the paper's expression with its extra
+  term at zero, the gain against a nodal solve of Fig. 4 written in the test and against an ngspice
+  `.ac` run of the same linear elements, the matched tap at 6.02 dB under the tank power, the
+  attenuator at three temperatures, and the Volterra series against the closed form of a degenerated
+  device with a cubic law.
+- `tests/test_device.py` holds the fit on known parameters, a fit forced to its bound reported as
+  undecided, the spline's gm and gds against the operating point, and the refusal of points outside
+  the grid and the table.
+- `tests/test_design.py` holds the supply current against the bias bench at tt and ff_hot within
+  3%, the spec faults' predicted figures, the choices with unequal candidates in both orders and a
+  candidate just past each margin, and a specification with NF at most 0.5 dB, whose record names
+  the miss while the committed record stays as it was.
+- The trend tests of Section 5 are listed misses. With Rb1 in the circuit NF rises with Vod1
+  instead of falling, because Rb1's noise grows as Cgs shrinks; without the feed (Rb1 made 1 m long)
+  the paper's trend holds at Q = 1e6 (NF from 0.80 to 0.50 dB and IIP3 from -4.3 to -14.1 dBm over
+  Vod1 = 0.12 to 0.32 V). The Vod2 trend does not hold either way with the first-guess load of the
+  sweep.
