@@ -90,8 +90,9 @@ def test_command_line_fails_on_unknown_kit(tmp_path):
 def test_command_line_prints_every_corner(tmp_path, capsys):
     assert cli.main(["characterise", "--folder", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split()[0] for line in lines[2:]] == CORNERS
+    assert [line.split()[0] for line in lines[2:2 + len(CORNERS)]] == CORNERS
     assert "gamma/alpha" in lines[1]
+    assert all(line.startswith("Eq. 38 fit at ") for line in lines[2 + len(CORNERS):])
 
 
 # BROKEN OUTPUT

@@ -13,22 +13,22 @@ WORKERS = int(os.environ.get("COMPARE_WORKERS", "2"))
 # The small-signal cases run first and the two-tone cases only when a test asks for them, so that
 # `make check-sizer` (with -x) stops on a broken NF before the long transients.
 
-@pytest.fixture(scope="module")
-def small_signal(tmp_path_factory):
+def run(tmp_path_factory, part):
     found = compare.run(CORNERS, idealised.QUALITIES, tmp_path_factory.mktemp("compare"), workers=WORKERS,
-                        parts=("small-signal",))
+                        parts=(part,))
     print()
     print(compare.table(found))
     return found
+
+
+@pytest.fixture(scope="module")
+def small_signal(tmp_path_factory):
+    return run(tmp_path_factory, "small-signal")
 
 
 @pytest.fixture(scope="module")
 def two_tones(tmp_path_factory):
-    found = compare.run(CORNERS, idealised.QUALITIES, tmp_path_factory.mktemp("compare"), workers=WORKERS,
-                        parts=("two tones",))
-    print()
-    print(compare.table(found))
-    return found
+    return run(tmp_path_factory, "two tones")
 
 
 IDS = [compare.case_name(*case) for case in CASES]
@@ -42,9 +42,9 @@ def report(case, keys, label):
 # THE EQUATIONS AGAINST NGSPICE ON THE IDEALISED NETLIST
 
 @pytest.mark.parametrize("corner, quality", CASES, ids=IDS)
-def test_gain_and_nf_against_ngspice(small_signal, corner, quality):
+def test_gain_s11_and_nf_against_ngspice(small_signal, corner, quality):
     case = small_signal[(corner, quality)]
-    report(case, ("s21_db", "nf_db"), compare.case_name(corner, quality))
+    report(case, ("s21_db", "s11_db", "nf_db"), compare.case_name(corner, quality))
     assert compare.misses(case) == []
 
 
@@ -66,14 +66,15 @@ def test_iip3_against_ngspice(two_tones, corner, quality):
 
 # BOUNDS, JUST INSIDE AND JUST PAST
 
-def synthetic(s21=(18.0, 18.0), nf=(2.5, 2.5), iip3=(-10.0, -10.0), terms=None):
+def synthetic(s21=(18.0, 18.0), s11=(-15.0, -15.0), nf=(2.5, 2.5), iip3=(-10.0, -10.0), terms=None):
     terms = terms or ({"M1": 0.2, "M2": 0.05}, {"M1": 0.2, "M2": 0.05, "output side": 0.001})
-    return dict(predicted=dict(s21_db=s21[0], nf_db=nf[0], iip3_dbm=iip3[0], nf_terms=terms[0]),
-                simulated=dict(s21_db=s21[1], nf_db=nf[1], iip3_dbm=iip3[1], nf_terms=terms[1]))
+    return dict(predicted=dict(s21_db=s21[0], s11_db=s11[0], nf_db=nf[0], iip3_dbm=iip3[0], nf_terms=terms[0]),
+                simulated=dict(s21_db=s21[1], s11_db=s11[1], nf_db=nf[1], iip3_dbm=iip3[1], nf_terms=terms[1]))
 
 
 @pytest.mark.parametrize("figure, inside, past, label", [
     ("s21", (18.0, 16.51), (18.0, 16.49), "gain"),
+    ("s11", (-15.0, -12.01), (-15.0, -11.99), "S11"),
     ("nf", (2.5, 2.01), (2.5, 1.99), "NF"),
     ("iip3", (-10.0, -11.99), (-10.0, -12.01), "IIP3"),
 ])

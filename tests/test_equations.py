@@ -218,6 +218,29 @@ def test_extended_transformation_against_nodal_solve():
     assert source == pytest.approx(opened, rel=1e-9)
 
 
+def test_port_impedance_is_eq_13_without_pad_or_loss():
+    cp, lg, z_gate = 80e-15, 3e-9, complex(45.0, -160.0)
+    printed = equations.input_impedance_at_plane1(z_gate.real, z_gate.imag, lg, cp, OMEGA)
+    assert equations.port_impedance(0.0, 0.0, lg, 0.0, 0.0, 0.0, cp, OMEGA, z_gate) == pytest.approx(printed, rel=1e-12)
+
+
+def test_port_impedance_against_nodal_solve():
+    pad_c, pad_r, lg, loss, c_rfin, cin, c_gate, feed = 50e-15, 30.0, 4.2e-9, 12.9, 31e-15, 3.6e-12, 13e-15, 1 / 2500
+    z_gate = complex(40.0, -170.0)
+    # nodes: port, RFIN, gate; a unit current into the port
+    pad = 1 / (pad_r + 1 / (1j * OMEGA * pad_c))
+    series_lg = 1 / (loss + 1j * OMEGA * lg)
+    series_cin = 1j * OMEGA * cin
+    matrix = np.array([
+        [pad + series_lg, -series_lg, 0],
+        [-series_lg, series_lg + 1j * OMEGA * c_rfin + series_cin, -series_cin],
+        [0, -series_cin, series_cin + 1j * OMEGA * c_gate + feed + 1 / z_gate],
+    ])
+    nodal = np.linalg.solve(matrix, np.array([1.0, 0, 0]))[0]
+    assert equations.port_impedance(pad_c, pad_r, lg, loss, c_rfin, cin, c_gate, OMEGA, z_gate, feed) == \
+        pytest.approx(nodal, rel=1e-9)
+
+
 # R2: NOISE FIGURE REFERRED TO 290 K
 
 @pytest.mark.parametrize("temp, expected", [(-40.0, 2.56), (27.0, 3.09), (85.0, 3.49)])

@@ -44,7 +44,7 @@ def run_characterise(arguments):
     print(characterise_table(results, fits, points))
     for name, fit in fits.items():
         if fit.at_bound:
-            print(f"{name}: {', '.join(fit.at_bound)} ends at a bound of its range, an undecided fit")
+            print(f"Eq. 38 fit at {name}: {', '.join(fit.at_bound)} ends at a bound of its range, an undecided fit")
     return 0
 
 
@@ -161,7 +161,7 @@ def run_compare(arguments):
     qualities = arguments.quality or list(idealised.QUALITIES)
     results = compare.run(names, qualities, arguments.folder, arguments.record, arguments.limits, arguments.workers)
     print(f"the record's equations against ngspice on its idealised netlist; bounds {compare.GAIN_DB:g} dB on gain, "
-          f"{compare.NF_DB:g} dB on NF, {compare.IIP3_DB:g} dB on IIP3")
+          f"{compare.S11_DB:g} dB on S11, {compare.NF_DB:g} dB on NF, {compare.IIP3_DB:g} dB on IIP3")
     print(compare.table(results))
     failed = 0
     for case, result in results.items():

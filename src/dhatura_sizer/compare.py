@@ -13,6 +13,7 @@ T0 = 290.0
 
 # BOUNDS
 GAIN_DB = 1.5
+S11_DB = 3.0
 NF_DB = 0.5
 IIP3_DB = 2.0
 TERM_FACTOR = 2.0   # each NF term within this factor of ngspice's
@@ -81,7 +82,7 @@ def noise_terms(values):
 
 def predicted(inputs, sizes, device, gates):
     state = design.predict(inputs, sizes, device, gates)
-    return dict(s21_db=state["s21_db"], nf_db=state["nf_db"], iip3_dbm=state["iip3_dbm"],
+    return dict(s21_db=state["s21_db"], s11_db=state["s11_db"], nf_db=state["nf_db"], iip3_dbm=state["iip3_dbm"],
                 nf_terms=dict(state["nf_terms"]), idd_ma=state["id1_ma"] + state["id2_ma"])
 
 
@@ -129,7 +130,8 @@ def simulate(name, quality, folder, record=sizing.RECORD_PATH, limits=ngspice.LI
 def misses(case):
     """Every bound that a case misses, as sentences; a figure that ngspice did not give is left out."""
     found = []
-    for key, bound, label in (("s21_db", GAIN_DB, "gain"), ("nf_db", NF_DB, "NF"), ("iip3_dbm", IIP3_DB, "IIP3")):
+    for key, bound, label in (("s21_db", GAIN_DB, "gain"), ("s11_db", S11_DB, "S11"), ("nf_db", NF_DB, "NF"),
+                              ("iip3_dbm", IIP3_DB, "IIP3")):
         if key not in case["simulated"]:
             continue
         error = case["predicted"][key] - case["simulated"][key]
@@ -171,11 +173,12 @@ def run(names, qualities, folder, record=sizing.RECORD_PATH, limits=ngspice.LIMI
 
 
 def table(results):
-    lines = ["case              S21 (dB)            NF (dB)             IIP3 (dBm)",
-             "                  tool   ngspice      tool   ngspice      tool   ngspice"]
+    keys = ("s21_db", "s11_db", "nf_db", "iip3_dbm")
+    lines = ["case              S21 (dB)          S11 (dB)          NF (dB)           IIP3 (dBm)",
+             "                  " + "tool   ngspice    " * len(keys)]
     for (name, quality), case in results.items():
         ours, theirs = case["predicted"], case["simulated"]
         lines.append(f"{case_name(name, quality):16s}" + "".join(
-            f"  {ours[key]:7.2f}  {theirs[key]:7.2f}  " if key in theirs else f"  {ours[key]:7.2f}  {'':7s}  "
-            for key in ("s21_db", "nf_db", "iip3_dbm")))
+            f"  {ours[key]:6.2f}  {theirs[key]:7.2f}" if key in theirs else f"  {ours[key]:6.2f}  {'':7s}"
+            for key in keys))
     return "\n".join(lines)

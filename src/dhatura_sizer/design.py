@@ -375,7 +375,7 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     im3 = {
         "M1": equations.intermodulation_current(
             *first_taylor, [phasors["vgs1"], phasors["vds1"]], responses["beat"].m1_response(),
-            responses["double"].m1_response()) * y_d * net.stage(y_gate=y_gate, source=1.0, drain=-1.0)[2] * to_load,
+            responses["double"].m1_response()) * into["drain"] * to_load,
         "M2": equations.intermodulation_current(
             *second_taylor, [phasors["vgs2"], phasors["vds2"]], responses["beat"].m2_response(),
             responses["double"].m2_response()) * y_load * net.cg(source=1.0, drain=-1.0)[1],
@@ -384,6 +384,13 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     def iip3_dbm(current):
         amplitude = equations.iip3_amplitude_squared(load_current, 8 / 3 * current)
         return equations.dbm(equations.iip3_watts(amplitude, inputs.source))
+
+    # S11 AT THE PORT
+    mim = MIM_CORNER[corner.cap]
+    port = equations.port_impedance(
+        inputs.pad_c, inputs.pad_r, sizes.lg, spiral_resistance(inputs, sizes.lg),
+        inputs.wiring["rfin"] + SPIRAL_OXIDE * sizes.lg, inputs.cin * mim, inputs.wiring["gate"], omega, z_in,
+        g_gate=1 / feed_resistance(inputs, corner))
 
     # Eqs. 36 to 47 as printed, with the fit of Eq. 38, for comparison only
     r_i = transfer ** 2 / tanks
@@ -405,7 +412,7 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     return dict(
         s21_db=10 * math.log10(gain), nf_db=equations.nf_db(noise), nf_terms=terms,
         iip3_dbm=iip3_dbm(im3["M1"] + im3["M2"]), iip3_stages={name: iip3_dbm(value) for name, value in im3.items()},
-        iip3_eq47_dbm=eq47, s11_db=20 * math.log10(max(equations.reflection(r_eq, x_eq, r_in, x_in), 1e-6)),
+        iip3_eq47_dbm=eq47, s11_db=20 * math.log10(max(abs((port - inputs.source) / (port + inputs.source)), 1e-6)),
         r_eq=r_eq, x_eq=x_eq, r_in=r_in, x_in=x_in, miller=miller, alpha_gd=cgd1 / cgs1, share=share,
         gm1=gm1, gm2=gm2, r_i=r_i, r_l3=r_l3, r_tap=r_tap, av1=av1, y_cg=net.y_cg, phasors=phasors)
 

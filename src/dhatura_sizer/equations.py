@@ -56,6 +56,21 @@ def source_transformation_pad_first(rs, pad_c, pad_r, lg, lg_loss, c_after_lg, c
     return impedance.real, impedance.imag / omega, source
 
 
+def port_impedance(pad_c, pad_r, lg, lg_loss, c_after_lg, cin, c_gate, omega, z_gate, g_gate=0.0):
+    """Ours (R7): the impedance at the input port of the network of source_transformation_pad_first,
+    loaded at the gate by z_gate. With no pad, no loss, no feed, cin infinite (0 here) and
+    c_after_lg = 0 it is R'_in of Eq. 13 with Cp = c_gate."""
+    admittance = 1 / z_gate + 1j * omega * c_gate + g_gate
+    impedance = 1 / admittance
+    if cin > 0:
+        impedance += 1 / (1j * omega * cin)
+    impedance = 1 / (1 / impedance + 1j * omega * c_after_lg)
+    impedance += lg_loss + 1j * omega * lg
+    if pad_c > 0:
+        impedance = 1 / (1 / impedance + 1 / (pad_r + 1 / (1j * omega * pad_c)))
+    return impedance
+
+
 def available_power_ratio(rs, r_eq, source):
     """Ours (R5): the share of the source's available power that reaches the gate plane."""
     return abs(source) ** 2 * rs / r_eq

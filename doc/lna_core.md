@@ -19,7 +19,7 @@ ground conditions, the layout, and the hand calculation of the first cut that th
 | Lg, Ls, L1, L2, L3 | 4.61, 0.64, 4.93, 4.93 and 6.00 nH, stated spirals of Q = 11 |
 
 Rb1, Rb2, Rout, Cin, Cc, Cb2, Cdec, C1 and C2 are stated inputs of the tool, kept from the first
-cut. The rest come from the design order, which chose R_in at 0.7 of R_eq (S11 of about -15 dB)
+cut. The rest come from the design order, which chose R_in at 0.7 of R_eq (S11 of about -13 dB)
 for gain and NF, as Section 5 (2) of the method allows.
 
 ## Figures after extraction
@@ -49,7 +49,7 @@ The tool predicted these figures (`make size`), beside the signed-off ones:
 |---|---|---|---|
 | S21 | tt | 18.09 dB | 18.24 dB |
 | S21 | ss_hot | 16.41 dB | 16.66 dB |
-| S11 | tt | -15.27 dB | -14.62 dB |
+| S11 | tt | -13.01 dB | -14.62 dB |
 | idd | ff_hot | 7.25 mA | 7.15 mA |
 
 ## Supply and ground

@@ -78,6 +78,7 @@ input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to
 | common-gate stage | the input admittance (gm2 + gmb2 + gds2) / (1 + gds2 Z_L), its output admittance and the share of its drain noise that reaches the load |
 | coupled interstage | D1 and S2 apart, joined by Cc |
 | output match | the power that the port receives through C3, with Rout and the pad |
+| S11 at the port | the input impedance at the port through the pad, Lg, Cin and the gate feed (Eq. 13 with its pad and losses), where the reflection at the gate plane was 2 dB off |
 | spiral loss | the spiral model's own series resistance, in the source transformation, the tanks and as noise |
 | pad before Lg, gate feed | the pad before Lg, the wiring, Cin in series and Rb1 at the gate, whose noise enters through the available power ratio |
 | noise temperature | every NF term but the source's scaled by T / 290 K |
@@ -125,14 +126,14 @@ On the specification of signoff/lna.limits.toml `make size` chose I1 = 3.45 mA, 
 
 | corner | idd (mA) | S21 (dB) | S11 (dB) | NF (dB) | IIP3 (dBm) | Eq. 47 (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 5.48 | 18.09 | -15.27 | 2.32 | -9.71 | -16.41 |
-| ss_hot | 4.42 | 16.41 | -16.07 | 2.76 | -7.30 | -14.56 |
-| ff_cold | 6.62 | 18.85 | -14.70 | 1.87 | -11.09 | -18.30 |
-| ff_hot | 7.25 | 18.31 | -12.44 | 2.67 | -10.77 | -18.39 |
+| tt | 5.48 | 18.09 | -13.01 | 2.32 | -9.71 | -16.41 |
+| ss_hot | 4.42 | 16.41 | -14.11 | 2.76 | -7.30 | -14.56 |
+| ff_cold | 6.62 | 18.85 | -13.57 | 1.87 | -11.09 | -18.30 |
+| ff_hot | 7.25 | 18.31 | -14.26 | 2.67 | -10.77 | -18.39 |
 
-Every limit is predicted met, and the margins of S21 (16.41 dB at ss_hot against 17.5 dB), S11
-(-12.44 dB at ff_hot against -13 dB), NF (2.76 dB at ss_hot against 2.5 dB) and IIP3 (-11.09 dBm at
-ff_cold against -10 dBm) are predicted missed. The gate feed Rb1 (2.5 kohm, a stated input) cost
+Every limit is predicted met, S11 (-13.01 dB at tt) and the supply current with their margins, and
+the margins of S21 (16.41 dB at ss_hot against 17.5 dB), NF (2.76 dB at ss_hot against 2.5 dB) and
+IIP3 (-11.09 dBm at ff_cold against -10 dBm) are predicted missed. The gate feed Rb1 (2.5 kohm, a stated input) cost
 0.25 of the noise factor at tt on the previous record's idealised netlist (made noiseless in a probe). A larger Rb1 helps NF, but at 21 um (10 kohm) K fell below
 1 under 0.5 GHz in the sp bench at tt and ff_cold (a probe outside the repository, on the previous
 record), so it stays an input.
@@ -163,21 +164,21 @@ bias.
   the same run), levels whose IIP3 differ by more than 0.5 dB, a check run more than 0.2 dB off, a
   missing tone or a garbled file. It reports the worse side of the lower level.
 
-The bounds are 1.5 dB on gain, 0.5 dB on NF and 2 dB on IIP3. `python3 -m dhatura_sizer.cli compare
---workers 8` on the committed record printed:
+The bounds are 1.5 dB on gain, 3 dB on S11, 0.5 dB on NF and 2 dB on IIP3. `python3 -m
+dhatura_sizer.cli compare --workers 6` on the committed record printed:
 
-| case | S21 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
-|---|---|---|---|
-| tt, Q 11 | 18.08 / 17.82 | 2.32 / 2.36 | -9.71 / -10.21 |
-| tt, Q 1e6 | 25.01 / 24.75 | 1.23 / 1.26 | -18.63 / -19.17 |
-| ss_hot, Q 11 | 16.41 / 16.17 | 2.76 / 2.81 | -7.30 / -7.78 |
-| ss_hot, Q 1e6 | 21.78 / 21.59 | 1.50 / 1.55 | -13.73 / -14.36 |
-| ff_cold, Q 11 | 18.85 / 18.60 | 1.87 / 1.89 | -11.09 / -12.12 |
-| ff_cold, Q 1e6 | 26.44 / 26.26 | 0.97 / 0.99 | -21.10 / -22.51 |
-| ff_hot, Q 11 | 18.31 / 18.05 | 2.67 / 2.70 | -10.77 / -11.59 |
-| ff_hot, Q 1e6 | 25.94 / 25.75 | 1.46 / 1.48 | -20.98 / -22.01 |
+| case | S21 tool / ngspice (dB) | S11 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
+|---|---|---|---|---|
+| tt, Q 11 | 18.08 / 17.82 | -13.01 / -12.99 | 2.32 / 2.36 | -9.71 / -10.21 |
+| tt, Q 1e6 | 25.01 / 24.75 | -8.04 / -7.77 | 1.23 / 1.26 | -18.63 / -19.17 |
+| ss_hot, Q 11 | 16.41 / 16.17 | -14.10 / -14.17 | 2.76 / 2.81 | -7.30 / -7.78 |
+| ss_hot, Q 1e6 | 21.78 / 21.59 | -10.75 / -10.61 | 1.50 / 1.55 | -13.73 / -14.36 |
+| ff_cold, Q 11 | 18.85 / 18.60 | -13.57 / -13.63 | 1.87 / 1.89 | -11.09 / -12.12 |
+| ff_cold, Q 1e6 | 26.44 / 26.26 | -10.11 / -9.26 | 0.97 / 0.99 | -21.10 / -22.51 |
+| ff_hot, Q 11 | 18.31 / 18.05 | -14.26 / -14.08 | 2.67 / 2.70 | -10.77 / -11.59 |
+| ff_hot, Q 1e6 | 25.94 / 25.75 | -8.27 / -7.58 | 1.46 / 1.48 | -20.98 / -22.01 |
 
-It took 3 min 43 s with 8 workers on this machine. `make test` runs the same eight cases two at a
+It took 6 min 5 s with 6 workers on six cores of this machine. `make test` runs the same eight cases two at a
 time. Every case meets its bounds, and every NF term lies within its factor of 2. The IIP3 of the
 tool is 0.5 to 1.4 dB optimistic, most at the fast corners. The Volterra series takes the drain
 current in Vgs and Vds only, so the body effect of M2, whose source moves, and the nonlinear drain
