@@ -30,12 +30,13 @@ Review of the architecture (R1 to R11)
        can read as passing.
      - high
      - The tool scales every noise term but the source's by T / 290 (``refer_to_290``). The
-       comparison takes NF from ``.noise`` with noiseless 50 ohm terminations. The noise bench,
-       which must print nf_db referred to 290 K, is not built yet.
+       comparison and the noise bench take NF from ``.noise`` with noiseless 50 ohm terminations
+       and the same line, referred to 290 K.
      - ``tests/test_equations.py::test_attenuator_at_three_temperatures`` (2.56, 3.09 and 3.49 dB
        within 0.05 dB); ``tests/test_idealised.py::test_noise_referral_on_an_attenuator`` (the
        comparison's method in ngspice at -40, 27 and 85 C within 0.01 dB of the hand calculation);
-       the comparison at ss_hot and ff_hot (85 C); pending ``lna:spec:nf``.
+       the comparison at ss_hot and ff_hot (85 C); ``tests/test_measurements.py::test_noise_bench_takes_the_comparisons_method``;
+       nf in ``signoff run`` (2.66 dB at ss_hot).
    * - R3
      - Eq. 20 lacks the Miller factor of Eq. 24 and overstates the gain by about 10 dB.
      - high
@@ -110,9 +111,10 @@ Review of the architecture (R1 to R11)
    * - R11
      - An IIP3 check on the FFT alone misses an error in the available-power conversion.
      - medium
-     - Not built yet. The two-tone bench is checked through its own source card and post script on
-       a cubic B-source of known IIP3.
-     - pending ``lna:spec:iip3``.
+     - The two-tone measurement is checked through its own source card, control lines and post
+       script on a cubic B-source of known IIP3; the ip3 bench is generated from the same module.
+     - ``tests/test_two_tone.py`` (4.27 dBm against 4.26 dBm, and the EMF's power taken as the
+       available power 6 dB off); ``tests/test_measurements.py::test_ip3_bench_is_the_generated_one``.
 
 Second review of the plan
 -------------------------
@@ -188,14 +190,15 @@ F4 are the reviewer's, from its rebuild, and were not run again here.
      - None in this cut. K min is above 1.8 at the four corners in the tuning run and NF is
        2.62 dB at ss_hot. A separate RC feed for L1 would let Rb1 return to 10 kohm but adds a port
        to lna_core, so it is left to the sizer's design order.
-     - k_min and mu_min in ``signoff run``; NF pending ``lna:spec:nf``.
+     - k_min and mu_min in ``signoff run``; nf in ``signoff run`` (2.66 dB at ss_hot).
    * - F3
      - Rb2 Cb2 sets the start-up time. With Cb2 near 10 pF, 50 kohm of Rb2 settles in 2.3 us and
        fails the startup row.
      - medium
      - Rb2 is in the record at 0.5 um by 12.17 um (about 6.3 kohm), so Rb2 Cb2 is about 60 ns. The
-       startup bench must state the time origin of settle_us.
-     - pending ``lna:spec:startup``.
+       startup bench states its origin, the end of a 1 us supply ramp.
+     - startup in ``signoff run`` (at most 0.10 us, at ss_hot);
+       ``tests/test_measurements.py::test_startup_against_an_rc_in_closed_form``.
    * - F4
      - Nothing checks that a bench returns its spirals, pads and ports to the die ground. Ls and L2
        returned to node 0 through the lead cost 3.3 dB of S21 and make K negative.
@@ -390,9 +393,13 @@ common-source stand-in of 16 fingers.
      - The floor of a linear B-source shows only the DFT's floor (-170 dBc), while the circuit's IM3
        moved by 0.8 to 1.7 dB with the solver's tolerance in the probe; both refusals passed.
      - high
-     - A third run repeats the lower level with reltol, abstol and vntol 10 times tighter and one
-       more period of settling, and is refused beyond 0.2 dB. 128 points a period of the upper tone;
-       at 64 the upper level was 0.35 dB off on the LNA (a probe at tt).
+     - A third run repeats the lower level at another tolerance and one more period of settling,
+       and is refused beyond 0.2 dB. On the first extracted run it refused a figure: at the default
+       reltol the lower level's IIP3 moved by 0.5 dB between reltol 1e-3 and 1e-4, and tighter
+       tolerances took the steps off the grid (floor margin 10 dB). The levels now run at reltol
+       1e-6 with trtol raised so that the fixed step holds, and the check run at 1e-5; the two agree
+       within 0.1 dB at tt. 128 points a period of the upper tone; at 64 the upper level was 0.35 dB
+       off on the LNA (a probe at tt).
      - ``tests/test_two_tone.py`` (check run 0.3 dB off refused, 0.1 dB accepted).
    * - P2
      - Theta at its bound makes IIP3 and gain unpredicted at every corner under T3.

@@ -135,14 +135,18 @@ REPLICAS = {"vrep1", "xrep1", "vrep2", "xrep2"}  # bias: the reference replicas 
 
 def ground_touches(text):
     touches = []
+    control = False
     for line in text.splitlines()[1:]:
         words = line.split()
-        if not words or words[0][0] in "*.+" or words[0].startswith("."):
+        if words and words[0].lower() in (".control", ".endc"):
+            control = words[0].lower() == ".control"
+            continue
+        if control or not words or words[0][0] in "*.+" or words[0].startswith("."):
             continue
         nodes = [word for word in words[1:] if "=" not in word and not word.startswith("{")]
         if words[0][0].lower() == "x":
             nodes = nodes[:-1]
-        elif words[0][0].lower() in "vrlcie":
+        elif words[0][0].lower() in "vrlcieb":
             nodes = nodes[:2]
         if "0" in nodes or "gnd" in [node.lower() for node in nodes]:
             touches.append(words[0].lower())

@@ -48,7 +48,7 @@ def write_run(path, emf, iip3=(5.0, 5.0), gain=20.0, margin=60.0, periods=1, ton
         floor += tone(number, 0.1 * 10 ** ((im3 - fundamental - margin) / 20))
 
     seconds = periods * two_tone.PERIOD_S + index * (step or two_tone.STEP_S)
-    np.savetxt(path, np.column_stack([seconds, output, floor]), fmt="%.15e", header="time v(out) v(fout)", comments="")
+    np.savetxt(path, np.column_stack([seconds, output, floor]), fmt="%.15e", header="time two_tone_out two_tone_floor", comments="")
 
 
 def write_folder(folder, high=None, low=None, check=None):

@@ -35,6 +35,8 @@ GENERATOR = re.compile(r"_(thermal|1overf|idid|ididedge|igig|igs|igd|ibs|ibd|fli
                        r"rwell|rjund|rjuns)$")
 
 FREQUENCY = "5.4e9"
+# The noise bench holds this same line.
+NF_LINE = f"let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * {BOLTZMANN:.7g} * {T0:g} * 50))"
 
 
 class ComparisonError(Exception):
@@ -53,8 +55,7 @@ def sp_control():
 def noise_control():
     # Noiseless 50 ohm terminations: everything but the source is at the corner's temperature,
     # and the source is referred to 290 K by F = 1 + Svin / (4 k 290 K 50 ohm).
-    return [f"noise v(out) vsource lin 1 {FREQUENCY} {FREQUENCY} 1",
-            f"let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * {BOLTZMANN:.7g} * {T0:g} * 50))",
+    return [f"noise v(out) vsource lin 1 {FREQUENCY} {FREQUENCY} 1", NF_LINE,
             "let noise_gain = onoise_spectrum / inoise_spectrum",
             "print nf_db noise_gain", "setplot noise1", "print all"]
 

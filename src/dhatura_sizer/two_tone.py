@@ -38,13 +38,18 @@ CHECK_AGREE_DB = 0.2
 TONE_MIN_V = 1e-9
 TONES_AGREE_DB = 3.0
 
-# CHECK RUN TOLERANCES
+# SOLVER TOLERANCES
 
-TIGHTER = 10
-DEFAULT_TOLERANCES = {"reltol": 1e-3, "abstol": 1e-12, "vntol": 1e-6}
+# The IM3 of the lower level lies near -80 dBc, where Newton's default reltol of 1e-3 moved the IIP3
+# of the extracted netlist by 0.5 dB. The two levels run at reltol 1e-6 and the check run at 1e-5.
+# trtol is set far up so that the truncation error never shortens the fixed step: tighter reltol
+# alone took the steps off the grid and raised the floor to within 10 dB of the IM3.
+LEVEL_TOLERANCES = {"reltol": 1e-6, "abstol": 1e-15, "vntol": 1e-9, "trtol": 1e6}
+CHECK_TOLERANCES = {"reltol": 1e-5, "abstol": 1e-14, "vntol": 1e-8, "trtol": 1e6}
 
 RUNS = {"high": "two_tone_high.txt", "low": "two_tone_low.txt", "check": "two_tone_check.txt"}
-FLOOR_COLUMN = "v(fout)"
+OUTPUT_COLUMN = "two_tone_out"
+FLOOR_COLUMN = "two_tone_floor"
 ECHOED = re.compile(r"^\s*two_tone_emf_(high|low)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -60,23 +65,29 @@ def _number(value):
 
 # DECK TEXT
 
-def source_card(node_in):
-    """Two tones in series behind 50 ohm into node_in, and a linear path that shows the numerical floor."""
+def source_card(node_in, ground="0"):
+    """Two tones in series behind 50 ohm into node_in, and a linear path that shows the numerical floor,
+    both returned to ground."""
     ohm = _number(SOURCE_OHM)
     return [
         f"vtone1 emf tmid dc 0 ac 1 sin(0 1m {_number(F1_HZ)})",
-        f"vtone2 tmid 0 dc 0 sin(0 1m {_number(F2_HZ)})",
+        f"vtone2 tmid {ground} dc 0 sin(0 1m {_number(F2_HZ)})",
         f"rsource emf {node_in} {ohm}",
         f"vfloor1 femf fmid dc 0 sin(0 1m {_number(F1_HZ)})",
-        f"vfloor2 fmid 0 dc 0 sin(0 1m {_number(F2_HZ)})",
+        f"vfloor2 fmid {ground} dc 0 sin(0 1m {_number(F2_HZ)})",
         f"rfloorsource femf fin {ohm}",
-        f"rfloorterm fin 0 {ohm}",
-        "bfloor fout 0 v = 10 * v(fin) + 0 * v(fin) * v(fin) * v(fin)",
-        f"rfloorload fout 0 {ohm}",
+        f"rfloorterm fin {ground} {ohm}",
+        f"bfloor fout {ground} v = 10 * v(fin, {ground}) + 0 * v(fin, {ground}) * v(fin, {ground}) * v(fin, {ground})"
+        if ground != "0" else "bfloor fout 0 v = 10 * v(fin) + 0 * v(fin) * v(fin) * v(fin)",
+        f"rfloorload fout {ground} {ohm}",
     ]
 
 
-def _window(name, level, node_out, first_period):
+def _voltage(node, ground):
+    return f"v({node})" if ground == "0" else f"(v({node}) - v({ground}))"
+
+
+def _window(name, level, node_out, first_period, ground):
     start = first_period / GRID_HZ
     stop = (first_period + 1) / GRID_HZ
     lines = []
@@ -84,24 +95,27 @@ def _window(name, level, node_out, first_period):
         lines.append(f"alter @{source}[sin] = [ 0 ${level} {_number(frequency)} ]")
     lines += [
         f"tran {_number(STEP_S)} {_number(stop)} {_number(start)} {_number(STEP_S)}",
-        f"linearize v({node_out}) {FLOOR_COLUMN}",
-        f"wrdata {RUNS[name]} v({node_out}) {FLOOR_COLUMN}",
+        f"let {OUTPUT_COLUMN} = {_voltage(node_out, ground)}",
+        f"let {FLOOR_COLUMN} = {_voltage('fout', ground)}",
+        f"linearize {OUTPUT_COLUMN} {FLOOR_COLUMN}",
+        f"wrdata {RUNS[name]} {OUTPUT_COLUMN} {FLOOR_COLUMN}",
     ]
     return lines
 
 
-def control_lines(node_out, watched="d2", headroom=None, settle_periods=1):
+def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, ground="0"):
     """Control lines (without .control and .endc) for the high, low and check runs.
 
     The headroom expression is evaluated at the operating point and defaults to
     v(watched) less the knee voltage.
     """
     if headroom is None:
-        headroom = f"v({watched}) - {KNEE_V}"
+        headroom = f"{_voltage(watched, ground)} - {KNEE_V}"
     if not isinstance(settle_periods, int) or settle_periods < 1:
         raise ValueError(f"settle_periods must be a whole number of at least 1, not {settle_periods!r}")
     lower = 10 ** (-LEVEL_STEP_DB / 20)
-    tight = " ".join(f"{name}={_number(value / TIGHTER)}" for name, value in DEFAULT_TOLERANCES.items())
+    levels, check = (" ".join(f"{name}={_number(value)}" for name, value in tolerances.items())
+                     for tolerances in (LEVEL_TOLERANCES, CHECK_TOLERANCES))
 
     # wrdata prints nine digits unless told otherwise, too coarse for the spacing check.
     lines = ["set wr_vecnames", "set wr_singlescale", "set numdgt=15"]
@@ -113,7 +127,7 @@ def control_lines(node_out, watched="d2", headroom=None, settle_periods=1):
         f"let two_tone_headroom = {headroom}",
         'set two_tone_headroom = "$&two_tone_headroom"',
         f"ac lin 1 {_number(F1_HZ)} {_number(F1_HZ)}",
-        f"let two_tone_emf_high = {ENVELOPE_SHARE} * $two_tone_headroom / 4 / (2 * mag(v({watched})))",
+        f"let two_tone_emf_high = {ENVELOPE_SHARE} * $two_tone_headroom / 4 / (2 * mag({_voltage(watched, ground)}))",
         f"let two_tone_emf_low = two_tone_emf_high * {_number(lower)}",
         'set two_tone_emf_high = "$&two_tone_emf_high"',
         'set two_tone_emf_low = "$&two_tone_emf_low"',
@@ -122,10 +136,11 @@ def control_lines(node_out, watched="d2", headroom=None, settle_periods=1):
     ]
 
     # RUNS
-    lines += _window("high", "two_tone_emf_high", node_out, settle_periods)
-    lines += _window("low", "two_tone_emf_low", node_out, settle_periods)
-    lines.append(f"option {tight}")
-    lines += _window("check", "two_tone_emf_low", node_out, settle_periods + 1)
+    lines.append(f"option {levels}")
+    lines += _window("high", "two_tone_emf_high", node_out, settle_periods, ground)
+    lines += _window("low", "two_tone_emf_low", node_out, settle_periods, ground)
+    lines.append(f"option {check}")
+    lines += _window("check", "two_tone_emf_low", node_out, settle_periods + 1, ground)
     return lines
 
 
@@ -133,12 +148,12 @@ def control_lines(node_out, watched="d2", headroom=None, settle_periods=1):
 
 def _read(path):
     try:
-        columns = ngspice.table(path, ("time", FLOOR_COLUMN), rows=STEPS + 1)
+        columns = ngspice.table(path, ("time", OUTPUT_COLUMN, FLOOR_COLUMN), rows=STEPS + 1)
     except ngspice.SimulationError as error:
         raise MeasurementError(str(error)) from None
     if len(columns) != 3:
-        raise MeasurementError(f"{path}: {len(columns)} columns, expected time, the output and {FLOOR_COLUMN}")
-    output = next(values for name, values in columns.items() if name not in ("time", FLOOR_COLUMN))
+        raise MeasurementError(f"{path}: {len(columns)} columns, expected time, {OUTPUT_COLUMN} and {FLOOR_COLUMN}")
+    output = columns[OUTPUT_COLUMN]
     time = columns["time"]
 
     worst = np.max(np.abs(np.diff(time) - STEP_S))
@@ -246,6 +261,49 @@ def analyse(folder, emf_high, emf_low):
     )
 
 
+# BENCH
+
+BENCH_ELEMENTS = """vsupply supply 0 {vdd}
+xwirevdd supply vdd bondwire l={lead_vdd}
+xwirevss vss 0 bondwire l={lead_vss}
+
+* INPUT
+xpadin in vss pad
+xlg in rfin vss spiral l={lg}
+
+* TANKS AND DEGENERATION
+xls s1 vss vss spiral l={ls}
+xl1 vdd d1 vss spiral l={l1}
+xl2 s2 vss vss spiral l={l2}
+xl3 vdd d2 vss spiral l={l3}
+
+* OUTPUT
+xpadout out vss pad
+rload out vss 50
+
+xdut rfin s1 d1 s2 d2 out vdd vss lna_core"""
+
+
+def bench_text():
+    """benches/ip3.sp: the elements of the sp bench with the source card and control lines above."""
+    return "\n".join([
+        "lna_core two-tone IIP3 with 50 ohm terminations, spirals, pads and bond wires",
+        "* Generated by 'python3 -m dhatura_sizer.two_tone --write-bench benches/ip3.sp'; do not edit.",
+        "* The post script 'python3 -m dhatura_sizer.two_tone' reads the three runs and prints iip3_dbm.",
+        "",
+        BENCH_ELEMENTS,
+        "",
+        "* TWO TONES",
+        *source_card("in", ground="vss"),
+        "",
+        ".control",
+        "set num_threads=1",
+        *control_lines("out", ground="vss"),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 # COMMAND LINE
 
 def levels(folder):
@@ -271,7 +329,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhatura_sizer.two_tone")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR") or ".",
                         help="run folder with run.log and the two_tone_*.txt files (default $SIGNOFF_DIR, else .)")
+    parser.add_argument("--write-bench", metavar="PATH", help="write the ip3 bench deck here and stop")
     args = parser.parse_args(argv)
+    if args.write_bench:
+        Path(args.write_bench).write_text(bench_text())
+        return 0
     try:
         result = analyse(args.folder, *levels(args.folder))
     except MeasurementError as error:

@@ -158,33 +158,36 @@ bias.
   point; an `.ac` run gives the gain from the source to D2, and the upper level puts the two-tone
   envelope at D2 at 0.9 of a quarter of its headroom (V(D2) - 0.3 V), the lower level 5 dB under.
   Each transient takes a fixed step of 1/128 of the upper tone's period, settles for one 50 ns grid
-  period and records one, and a third run repeats the lower level with tolerances 10 times tighter
-  and one more period of settling. The post script refuses the figure for an IM3 slope outside
+  period and records one, at reltol 1e-6 with the truncation check set aside so that the step stays
+  on the grid. A third run repeats the lower level at reltol 1e-5 and one more period of settling.
+  At the default reltol of 1e-3 the IIP3 of the extracted netlist moved by 0.5 dB with the
+  tolerance, because the lower level's IM3 lies near -80 dBc. The post script refuses the figure for an IM3 slope outside
   3 +/- 0.3, IM3 less than 20 dB above the floor (a linear B-source fed by the same source card in
   the same run), levels whose IIP3 differ by more than 0.5 dB, a check run more than 0.2 dB off, a
   missing tone or a garbled file. It reports the worse side of the lower level.
 
 The bounds are 1.5 dB on gain, 3 dB on S11, 0.5 dB on NF and 2 dB on IIP3. `python3 -m
-dhatura_sizer.cli compare --workers 6` on the committed record printed:
+dhatura_sizer.cli compare --workers 4` on the committed record printed:
 
 | case | S21 tool / ngspice (dB) | S11 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
 |---|---|---|---|---|
-| tt, Q 11 | 18.08 / 17.82 | -13.01 / -12.99 | 2.32 / 2.36 | -9.71 / -10.21 |
-| tt, Q 1e6 | 25.01 / 24.75 | -8.04 / -7.77 | 1.23 / 1.26 | -18.63 / -19.17 |
-| ss_hot, Q 11 | 16.41 / 16.17 | -14.10 / -14.17 | 2.76 / 2.81 | -7.30 / -7.78 |
-| ss_hot, Q 1e6 | 21.78 / 21.59 | -10.75 / -10.61 | 1.50 / 1.55 | -13.73 / -14.36 |
-| ff_cold, Q 11 | 18.85 / 18.60 | -13.57 / -13.63 | 1.87 / 1.89 | -11.09 / -12.12 |
-| ff_cold, Q 1e6 | 26.44 / 26.26 | -10.11 / -9.26 | 0.97 / 0.99 | -21.10 / -22.51 |
-| ff_hot, Q 11 | 18.31 / 18.05 | -14.26 / -14.08 | 2.67 / 2.70 | -10.77 / -11.59 |
+| tt, Q 11 | 18.08 / 17.82 | -13.01 / -12.99 | 2.32 / 2.36 | -9.71 / -10.19 |
+| tt, Q 1e6 | 25.01 / 24.75 | -8.04 / -7.77 | 1.23 / 1.26 | -18.63 / -19.19 |
+| ss_hot, Q 11 | 16.41 / 16.17 | -14.10 / -14.17 | 2.76 / 2.81 | -7.30 / -7.83 |
+| ss_hot, Q 1e6 | 21.78 / 21.59 | -10.75 / -10.61 | 1.50 / 1.55 | -13.73 / -14.38 |
+| ff_cold, Q 11 | 18.85 / 18.60 | -13.57 / -13.63 | 1.87 / 1.89 | -11.09 / -12.08 |
+| ff_cold, Q 1e6 | 26.44 / 26.26 | -10.11 / -9.26 | 0.97 / 0.99 | -21.10 / -22.46 |
+| ff_hot, Q 11 | 18.31 / 18.05 | -14.26 / -14.08 | 2.67 / 2.70 | -10.77 / -11.57 |
 | ff_hot, Q 1e6 | 25.94 / 25.75 | -8.27 / -7.58 | 1.46 / 1.48 | -20.98 / -22.01 |
 
-It took 6 min 5 s with 6 workers on six cores of this machine. `make test` runs the same eight cases two at a
+It took 8 min 26 s with 4 workers while a sign-off run shared the machine. `make test` runs the same eight cases two at a
 time. Every case meets its bounds, and every NF term lies within its factor of 2. The IIP3 of the
 tool is 0.5 to 1.4 dB optimistic, most at the fast corners. The Volterra series takes the drain
 current in Vgs and Vds only, so the body effect of M2, whose source moves, and the nonlinear drain
 junction capacitance of M2 are not in it (design review M5). The 2 dB margin on IIP3 in the design
 order covers this, and the idealised IIP3 at ff_cold with Q = 11 (-12.12 dBm) already lies just
-under the specification's -12 dBm.
+under the specification's -12 dBm, and after extraction the ip3 bench measures -12.33 dBm there
+(doc/lna_core.md).
 
 Before the corrections, the same kind of run on the previous record gave S21 0.95 dB, NF 0.62 dB and
 IIP3 6.6 dB off at tt with Q = 11, and NF up to 1.1 dB off at Q = 1e6. The causes were found one by
