@@ -8,7 +8,7 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout lef views install test check-sizer clean
+.PHONY: all size sizes netlist layout lef views install test check-sizer check-sizer-small-signal clean
 
 all: netlist layout lef
 
@@ -65,6 +65,10 @@ views: netlist lef
 # It takes the package from src so that a patched copy of the tree tests its own equations.
 check-sizer:
 	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py
+
+# Gain, S11, NF and the NF terms alone, without the two-tone transients, for the NF fault.
+check-sizer-small-signal:
+	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py -k "not iip3"
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
