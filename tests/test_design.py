@@ -53,7 +53,7 @@ def without_feed(inputs):
 
 
 FEED_MISS = ("listed miss: the gate feed Rb1 (2.5 kohm) adds noise that grows as Cgs shrinks, so with it NF "
-             "rises with Vod1 (Q = 11: 2.09, 1.89, 2.09, 2.45 dB from 0.12 to 0.24 V; Q = 1e6: 0.91 to 1.67 dB "
+             "rises with Vod1 (Q = 11: 2.11, 1.90, 2.09, 2.45 dB from 0.12 to 0.24 V; Q = 1e6: 0.91 to 1.67 dB "
              "from 0.12 to 0.32 V)")
 
 
@@ -75,8 +75,8 @@ def test_vod1_trades_noise_for_linearity_without_the_feed(devices):
 
 
 VOD2_MISS = ("listed miss: M2 sets the IIP3 through its drain swing, which the first-guess load of the sweep "
-             "leaves high, so IIP3 does not rise with Vod2 everywhere (Q = 1e6: -4.4, -10.1, -11.3, -10.7, "
-             "-10.0 dBm from 0.16 to 0.40 V), and NF falls from 1.32 to 1.22 dB with Rb1's noise")
+             "leaves high, so IIP3 does not rise with Vod2 everywhere (Q = 1e6: -4.8, -10.4, -11.6, -11.1, "
+             "-10.4 dBm from 0.16 to 0.40 V), and NF falls from 1.32 to 1.22 dB with Rb1's noise")
 
 
 @pytest.mark.parametrize("quality", [pytest.param(11.0, marks=pytest.mark.xfail(strict=False, reason=VOD2_MISS)),
@@ -192,6 +192,13 @@ def test_broken_spec_fails(tmp_path, old, new, message):
     result, kept = size(tmp_path, "--spec", spec_copy(tmp_path, old, new))
     assert result.returncode != 0
     assert message in result.stderr
+    assert kept == "old record\n"
+
+
+def test_missing_spec_fails(tmp_path):
+    result, kept = size(tmp_path, "--spec", str(tmp_path / "absent.limits.toml"))
+    assert result.returncode != 0
+    assert "absent.limits.toml" in result.stderr
     assert kept == "old record\n"
 
 

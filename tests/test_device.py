@@ -211,17 +211,37 @@ def test_surface_derivatives_against_the_operating_point(corners):
     result = corners["tt"]
     point = result["operating_point"]
     first, _, _ = device.DrainSurface(result).taylor(point["vgs"], point["vds"])
-    print(f"gm {first[0]:.5g} against {point['gm']:.5g}, gds {first[1]:.5g} against {point['gds']:.5g}")
+    print(f"gm {first[0]:.5g} against {point['gm']:.5g}, gds {first[1]:.5g} against {point['gds']:.5g}, "
+          f"gmb {first[2]:.5g} against {point['gmb']:.5g}")
     assert first[0] == pytest.approx(point["gm"], rel=0.01)
     assert first[1] == pytest.approx(point["gds"], rel=0.02)
+    assert first[2] == pytest.approx(point["gmb"], rel=0.02)
+
+
+def test_surface_body_derivatives_against_finite_differences(corners):
+    surface = device.DrainSurface(corners["tt"])
+    step = 0.01
+    vgs, vds, vbs = 0.65, 1.1, -0.03
+    first, second, _ = surface.taylor(vgs, vds, vbs)
+    slope = (surface.current(vgs, vds, vbs + step) - surface.current(vgs, vds, vbs - step)) / (2 * step)
+    assert first[2] == pytest.approx(slope, rel=1e-3)
+    curvature = (surface.taylor(vgs, vds, vbs + step)[0][2] - surface.taylor(vgs, vds, vbs - step)[0][2]) / (2 * step)
+    assert second[2, 2] == pytest.approx(curvature, rel=1e-2)
+
+
+def test_surface_needs_its_body_planes(corners):
+    short = dict(corners["tt"], body_grids=corners["tt"]["body_grids"][:3])
+    with pytest.raises(device.FitError, match="planes of Vbs"):
+        device.DrainSurface(short)
 
 
 def test_surface_refuses_points_outside_its_grid(corners):
     surface = device.DrainSurface(corners["tt"])
     surface.current(0.7, 1.2)
-    for vgs, vds in ((0.29, 1.2), (1.01, 1.2), (0.7, 0.09), (0.7, 1.31)):
+    for vgs, vds, vbs in ((0.29, 1.2, 0.0), (1.01, 1.2, 0.0), (0.7, 0.09, 0.0), (0.7, 1.31, 0.0), (0.7, 1.2, -0.31),
+                          (0.7, 1.2, 0.06)):
         with pytest.raises(device.FitError, match="outside"):
-            surface.current(vgs, vds)
+            surface.current(vgs, vds, vbs)
 
 
 def test_surface_refuses_a_broken_grid(corners):

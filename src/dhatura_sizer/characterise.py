@@ -27,6 +27,9 @@ NOISE_FREQUENCY_HZ = 5.4e9
 # resistance), so each point is a Newton solution: at the default reltol of 1e-3 single points of
 # the grid were off by 5e-4 of their current, which the third derivatives of the spline magnify.
 RELTOL = 1e-8
+# Bulk-source voltages of further Id grids, for the body effect's share of the Taylor coefficients
+# (M2's source sits above its bulk and moves with the signal).
+BODY_PLANES = (-0.30, -0.20, -0.10, -0.05, 0.05)
 SWEEP = dict(vgs_start=0.30, vgs_stop=1.00, vgs_step=0.01, vds_start=0.10, vds_stop=1.30, vds_step=0.05)
 OPERATING_POINT = ("ids", "gm", "gmb", "gds", "vth", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs", "sid", "rg", "vgs",
                    "vds")
@@ -87,6 +90,16 @@ def table_lines(device):
     return "\n".join(lines)
 
 
+def body_lines(sweep):
+    lines = []
+    for index, vbs in enumerate(BODY_PLANES):
+        lines += [f"alter vb dc = {vbs:g}",
+                  f"dc vg {sweep['vgs_start']:g} {sweep['vgs_stop']:g} {sweep['vgs_step']:g} "
+                  f"vd {sweep['vds_start']:g} {sweep['vds_stop']:g} {sweep['vds_step']:g}",
+                  "let vgs = v(g)", "let vds = v(d)", "let id = -i(vd)", f"wrdata grid_body{index}.txt vgs vds id"]
+    return "\n".join(lines + ["alter vb dc = 0"])
+
+
 def deck(corner, finger_width_um, sweep=SWEEP):
     device = "@n.x1.nsg13_lv_nmos"
     probes = "\n".join(f"let op_{name} = {device}[{name}]" for name in OPERATING_POINT)
@@ -99,8 +112,9 @@ def deck(corner, finger_width_um, sweep=SWEEP):
 .options reltol={RELTOL:g} abstol=1e-15 vntol=1e-10
 vg g 0 dc 0.6 ac 1
 vd d 0 dc {vdd:g}
+vb b 0 dc 0
 hsense out 0 vd 1
-{instance(finger_width_um)}
+{instance(finger_width_um).replace("x1 d g 0 0", "x1 d g 0 b")}
 {resistors()}
 .control
 set wr_vecnames
@@ -135,6 +149,7 @@ let vgs = v(g)
 let vds = v(d)
 let id = -i(vd)
 wrdata grid.txt vgs vds id
+{body_lines(sweep)}
 .endc
 .end
 """
@@ -147,7 +162,7 @@ def model_files(kit=ngspice.KIT):
     return files
 
 
-CACHE_FORMAT = 3  # raised whenever the stored result gains a field
+CACHE_FORMAT = 4  # raised whenever the stored result gains a field
 
 
 def cache_key(text, kit=ngspice.KIT):
@@ -173,6 +188,8 @@ def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
     rows = points(sweep["vgs_start"], sweep["vgs_stop"], sweep["vgs_step"]) * \
         points(sweep["vds_start"], sweep["vds_stop"], sweep["vds_step"])
     grid = ngspice.table(folder / "grid.txt", ("vgs", "vds", "id"), rows=rows)
+    body = [ngspice.table(folder / f"grid_body{index}.txt", ("vgs", "vds", "id"), rows=rows)
+            for index in range(len(BODY_PLANES))]
     result = dict(
         corner=name, temp=corner["temp"], vdd=corner["vdd"], process=corner["process"],
         res=corner.get("res", "typ"), cap=corner.get("cap", "typ"),
@@ -182,6 +199,8 @@ def corner_run(name, corner, folder, finger_width_um, sweep=SWEEP):
         rppd={f"{width:g}x{length:g}": values[f"ohm_{resistor_name(width, length)}"]
               for width, length in RESISTOR_PROBES},
         grid={key: grid[key].tolist() for key in ("vgs", "vds", "id")},
+        body_grids=[dict(vbs=vbs, **{key: plane[key].tolist() for key in ("vgs", "vds", "id")})
+                    for vbs, plane in zip(BODY_PLANES, body)],
         table=dict(vgs=list(TABLE_VGS), **{name: [values[table_name(index, name)] for index in range(len(TABLE_VGS))]
                                           for name in TABLE}),
     )

@@ -42,7 +42,7 @@ class Inputs:
     diode_fingers_1: int = 2
     diode_fingers_2: int = 1
     reference_width_um: float = 1.0
-    branch_budget: float = 5.30e-3      # I1 + I2 at tt, which puts the supply near 5.6 mA
+    branch_budget: float = 5.30e-3      # first guess of I1 + I2 at tt, which puts the supply near 5.6 mA
     tone_spacing: float = 20e6          # of the two tones whose IIP3 is predicted
     c1: float = 68e-15                  # MIM trims of the internal tanks
     c2: float = 95e-15
@@ -111,7 +111,7 @@ class CornerDevice:
     surfaces: dict   # finger width -> the kit's Id surface of one finger
     rppd: dict       # width -> (end ohm, ohm per um of length)
 
-    def current(self, width_um, vgs, vds, finger_um=None):
+    def current(self, width_um, vgs, vds, finger_um=None, vbs=0.0):
         """The kit model's drain current of a device of fingers finger_um wide (default: the
         characterised finger of M1)."""
         finger = self.finger_width_um if finger_um is None else finger_um
@@ -120,7 +120,7 @@ class CornerDevice:
             raise DesignError(f"no characterisation of a {finger:g} um finger at {self.name}; "
                               f"known: {', '.join(f'{width:g} um' for width in self.surfaces)}")
         try:
-            return width_um / finger * surface.current(vgs, vds)
+            return width_um / finger * surface.current(vgs, vds, vbs)
         except device.FitError as error:
             raise DesignError(f"{self.name}: {error}") from None
 
@@ -133,14 +133,14 @@ class CornerDevice:
     def surface(self):
         return self.surfaces[round(self.finger_width_um, 3)]
 
-    def small_signal(self, width_um, vgs, vds=None):
-        """gm, gmb, gds, Cgs and Cgd of a device at this bias, and the derivatives of its drain current
-        (taylor). gm, gds and the derivatives come from the kit's Id surface at (Vgs, Vds); gmb / gm and
-        the capacitances from the kit's operating points at the supply."""
+    def small_signal(self, width_um, vgs, vds, vbs=0.0):
+        """gm, gds, gmb, Cgs and Cgd of a device at this bias, and the second and third derivatives of
+        its drain current in (Vgs, Vds, Vbs) (taylor). The currents' figures come from the kit's Id
+        surface, the capacitances from the kit's operating points at the supply."""
         per_um = self.per_um(vgs)
         scale = width_um / self.finger_width_um
-        first, second, third = self.surface.taylor(vgs, self.vdd if vds is None else vds)
-        return dict(gm=scale * first[0], gds=scale * first[1], gmb=scale * first[0] * per_um["gmb"] / per_um["gm"],
+        first, second, third = self.surface.taylor(vgs, vds, vbs)
+        return dict(gm=scale * first[0], gds=scale * first[1], gmb=scale * first[2],
                     cgs=width_um * per_um["cgs"], cgd=width_um * per_um["cgd"], taylor=(scale * second, scale * third))
 
     def per_um(self, vgs):
@@ -234,14 +234,14 @@ class Network:
                                            **injections)
 
     def m1_response(self):
-        """(vgs, vds) of M1 per unit current from its drain to its source."""
+        """(vgs, vds, vbs) of M1 per unit current from its drain to its source."""
         gate, source, drain = self.stage(y_gate=self.y_gate, source=1.0, drain=-1.0)
-        return np.array([gate - source, drain - source])
+        return np.array([gate - source, drain - source, -source])
 
     def m2_response(self):
-        """(vgs, vds) of M2 per unit current from its drain to its source."""
+        """(vgs, vds, vbs) of M2 per unit current from its drain to its source."""
         source, drain = self.cg(source=1.0, drain=-1.0)
-        return np.array([-source, drain - source])
+        return np.array([-source, drain - source, -source])
 
 
 def spiral_admittance(inputs, inductance, omega):
@@ -249,18 +249,18 @@ def spiral_admittance(inputs, inductance, omega):
 
 
 def drain_voltages(inputs, sizes, corner, id1, id2):
-    """Vds of M1 and M2 with the DC drops of their spirals."""
+    """Vds and Vbs of M1 and M2 with the DC drops of their spirals."""
     ls, l1, l2, l3 = (spiral_resistance(inputs, value) for value in (sizes.ls, sizes.l1, sizes.l2, sizes.l3))
-    return corner.vdd - id1 * (ls + l1), corner.vdd - id2 * (l2 + l3)
+    return corner.vdd - id1 * (ls + l1), -id1 * ls, corner.vdd - id2 * (l2 + l3), -id2 * l2
 
 
 def network(inputs, sizes, corner, bias_point, omega):
-    """The network at omega for the bias (vgs1, vds1, vgs2, vds2)."""
-    vgs1, vds1, vgs2, vds2 = bias_point
+    """The network at omega for the bias (vgs1, vds1, vbs1, vgs2, vds2, vbs2)."""
+    vgs1, vds1, vbs1, vgs2, vds2, vbs2 = bias_point
     mim = MIM_CORNER[corner.cap]
     w1 = sizes.m1 * inputs.finger_width_um
     w2 = sizes.m2 * inputs.finger_width_um
-    first, second = corner.small_signal(w1, vgs1, vds1), corner.small_signal(w2, vgs2, vds2)
+    first, second = corner.small_signal(w1, vgs1, vds1, vbs1), corner.small_signal(w2, vgs2, vds2, vbs2)
 
     # LOAD OF M2: L3, the drain capacitance and the tapped match
     y_c3 = 1j * omega * sizes.c3 * mim
@@ -300,8 +300,8 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     resistance, Cc and the gate feed (ours); the expressions then combine them as printed.
     """
     omega = 2 * math.pi * inputs.frequency
-    vds1, vds2 = drain_voltages(inputs, sizes, corner, id1, id2)
-    bias_point = (vgs1, vds1, vgs2, vds2)
+    vds1, vbs1, vds2, vbs2 = drain_voltages(inputs, sizes, corner, id1, id2)
+    bias_point = (vgs1, vds1, vbs1, vgs2, vds2, vbs2)
     net = network(inputs, sizes, corner, bias_point, omega)
     first, second = net.devices
     gm1, cgs1, cgd1 = first["gm"], first["cgs"], first["cgd"]
@@ -363,7 +363,7 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     v_s2 = v_drain * gate_current * net.y_cc / (net.y_cc + net.y_s2 + net.y_cg)
     v_d2 = net.y_cg * v_s2 / y_load
     phasors = dict(vgs1=(v_gate - v_source) * gate_current, vds1=(v_drain - v_source) * gate_current,
-                   vgs2=-v_s2, vds2=v_d2 - v_s2)
+                   vbs1=-v_source * gate_current, vgs2=-v_s2, vds2=v_d2 - v_s2, vbs2=-v_s2)
 
     # IIP3 (ours): each device's IM3 current by a Volterra series with the kit's Taylor coefficients,
     # carried to the load, and the two added as phasors (Eqs. 34 and 35)
@@ -374,10 +374,10 @@ def figures(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     first_taylor, second_taylor = first["taylor"], second["taylor"]
     im3 = {
         "M1": equations.intermodulation_current(
-            *first_taylor, [phasors["vgs1"], phasors["vds1"]], responses["beat"].m1_response(),
+            *first_taylor, [phasors["vgs1"], phasors["vds1"], phasors["vbs1"]], responses["beat"].m1_response(),
             responses["double"].m1_response()) * into["drain"] * to_load,
         "M2": equations.intermodulation_current(
-            *second_taylor, [phasors["vgs2"], phasors["vds2"]], responses["beat"].m2_response(),
+            *second_taylor, [phasors["vgs2"], phasors["vds2"], phasors["vbs2"]], responses["beat"].m2_response(),
             responses["double"].m2_response()) * y_load * net.cg(source=1.0, drain=-1.0)[1],
     }
 
@@ -464,7 +464,7 @@ def copy_current(corner, width_um, vgs, source_ohm, drain_ohm):
     """Drain current with the DC drops of the source and drain spirals."""
     def gap(current):
         return corner.current(width_um, vgs - current * source_ohm,
-                              corner.vdd - current * (source_ohm + drain_ohm)) - current
+                              corner.vdd - current * (source_ohm + drain_ohm), vbs=-current * source_ohm) - current
 
     # the drain keeps at least the grid's least Vds
     highest = (corner.vdd - corner.surface.vds[0]) / max(source_ohm + drain_ohm, 1e-9)
@@ -509,8 +509,8 @@ def fingers(corner, inputs, current, vod):
 def input_impedances(inputs, sizes, corner, id1, id2, vgs1, vgs2):
     """R_eq + j X_eq of the source side and R_in + j X_in into the gate, as figures() takes them."""
     omega = 2 * math.pi * inputs.frequency
-    net = network(inputs, sizes, corner, (vgs1, *drain_voltages(inputs, sizes, corner, id1, id2)[:1], vgs2,
-                                          drain_voltages(inputs, sizes, corner, id1, id2)[1]), omega)
+    vds1, vbs1, vds2, vbs2 = drain_voltages(inputs, sizes, corner, id1, id2)
+    net = network(inputs, sizes, corner, (vgs1, vds1, vbs1, vgs2, vds2, vbs2), omega)
     return complex(net.r_eq, net.x_eq), net.gate_ohm + net.stage(gate=1.0)[0]
 
 
@@ -713,9 +713,9 @@ def design(inputs, devices, limits, margins=None, report=print):
         lg, ls = match(inputs, sizes, corner, id1, id2, vgs1, vgs2, ratio)
         return replace(sizes, lg=lg, ls=ls)
 
-    def complete(value, split, vod1, vod2, ratio, l3, tap):
+    def complete(value, total, split, vod1, vod2, ratio, l3, tap):
         """A whole sizing for one choice: fingers from Eq. 38, tanks, match, load and mirrors."""
-        id1, id2 = inputs.branch_budget * split, inputs.branch_budget * (1 - split)
+        id1, id2 = total * split, total * (1 - split)
         sizes = replace(first_guess, m1=fingers(corner, inputs, id1, vod1), m2=fingers(corner, inputs, id2, vod2),
                         l3=l3)
         vgs1, vgs2 = vth + vod1, vth + vod2
@@ -753,7 +753,7 @@ def design(inputs, devices, limits, margins=None, report=print):
 
     report(f"margins: S21 {margins.s21:g} dB, S11 {margins.s11:g} dB, NF {margins.nf:g} dB, IIP3 {margins.iip3:g} dB, "
            f"supply current {margins.idd:g} mA, judged at {', '.join(devices)}; {UNJUDGED}")
-    choice = dict(split=0.70, vod1=0.20, vod2=0.20, ratio=1.0, l3=first_guess.l3, tap=None)
+    choice = dict(total=inputs.branch_budget, split=0.70, vod1=0.20, vod2=0.20, ratio=1.0, l3=first_guess.l3, tap=None)
 
     def sweep(number, title, key, values, label, show):
         chosen = step(f"step {number}: {title}", label, values,
@@ -766,28 +766,30 @@ def design(inputs, devices, limits, margins=None, report=print):
     for round_number in (1, 2):
         report(f"pass {round_number}")
 
-        # 1. CURRENT SPLIT, at finite gm2
-        sweep(1, f"current split of I1 + I2 = {inputs.branch_budget * 1e3:.2f} mA at tt", "split",
+        # 1. CURRENTS: I1 + I2 against the supply row, then the split at finite gm2
+        sweep("1a", "I1 + I2 at tt", "total", np.round(np.arange(4.8, 5.81, 0.1), 2) * 1e-3, "I1+I2 (mA)",
+              lambda value, _: f"{value * 1e3:10.2f}")
+        sweep("1b", f"current split of I1 + I2 = {choice['total'] * 1e3:.2f} mA at tt", "split",
               np.round(np.arange(0.50, 0.86, 0.05), 2), "I1 (mA)",
-              lambda value, _: f"{inputs.branch_budget * value * 1e3:7.2f}")
+              lambda value, _: f"{choice['total'] * value * 1e3:7.2f}")
 
         # 2. OVERDRIVE OF M1
-        sweep(2, "overdrive of M1", "vod1", np.round(np.arange(0.10, 0.301, 0.02), 2), "Vod1 (V) fingers",
+        sweep("2", "overdrive of M1", "vod1", np.round(np.arange(0.10, 0.301, 0.02), 2), "Vod1 (V) fingers",
               lambda value, candidate: f"{value:8.2f} {candidate.sizes.m1 if candidate else '':>7}")
 
         # 3. OVERDRIVE OF M2
-        sweep(3, "overdrive of M2", "vod2", np.round(np.arange(0.10, 0.301, 0.02), 2), "Vod2 (V) fingers",
+        sweep("3", "overdrive of M2", "vod2", np.round(np.arange(0.10, 0.301, 0.02), 2), "Vod2 (V) fingers",
               lambda value, candidate: f"{value:8.2f} {candidate.sizes.m2 if candidate else '':>7}")
 
-        # 4 AND 5. LG AND LS, WITH R_IN AT OR BELOW R_EQ, AND THE INTERNAL TANKS
-        sweep(4, "Lg and Ls for R_in = ratio x R_eq (Section 5 (2)), L1 = L2 resonating the interstage", "ratio",
+        # 4 AND 5 (ONE STEP). LG AND LS, WITH R_IN AT OR BELOW R_EQ, AND THE INTERNAL TANKS
+        sweep("4 and 5", "Lg and Ls for R_in = ratio x R_eq (Section 5 (2)), L1 = L2 resonating the interstage", "ratio",
               (1.0, 0.9, 0.8, 0.7, 0.6), "ratio", lambda value, _: f"{value:5.2f}")
 
         # 6. LOAD TANK AND OUTPUT MATCH (ours)
         choice["tap"] = None
-        sweep(6, "L3, with C3 and Cm for the highest gain", "l3", np.round(np.arange(3.0, 8.01, 0.25), 2) * 1e-9,
+        sweep("6a", "L3, with C3 and Cm for the highest gain", "l3", np.round(np.arange(3.0, 8.01, 0.25), 2) * 1e-9,
               "L3 (nH)", lambda value, _: f"{value * 1e9:7.2f}")
-        chosen = sweep(6, "Cm of the tapped match at that L3, C3 resonating the drain of M2", "tap", TAPS,
+        chosen = sweep("6b", "Cm of the tapped match at that L3, C3 resonating the drain of M2", "tap", TAPS,
                        "Cm (fF)", lambda value, _: f"{value * 1e15:7.1f}")
 
     # 7. MIRRORS

@@ -163,48 +163,81 @@ def small_signal_table(result):
     return vgs, columns
 
 
+def plane_spline(vgs, vds, current):
+    """A fifth-order spline of one Id grid over Vgs and Vds, and its axes."""
+    vgs, vds, current = (np.asarray(values, dtype=float) for values in (vgs, vds, current))
+    axes = np.unique(vgs), np.unique(vds)
+    if len(axes[0]) * len(axes[1]) != len(current) or len(axes[0]) < 6 or len(axes[1]) < 6:
+        raise FitError("the Id grid is not a full rectangle of at least 6 by 6 points")
+    order = np.lexsort((vgs, vds))
+    table = current[order].reshape(len(axes[1]), len(axes[0])).T
+    if not np.allclose(vgs[order].reshape(len(axes[1]), len(axes[0])).T[:, 0], axes[0]):
+        raise FitError("the Id grid is not ordered by Vds and Vgs")
+    return axes, RectBivariateSpline(*axes, table, kx=5, ky=5, s=0)
+
+
 class DrainSurface:
-    """The kit model's drain current of one finger over the Id grid of the characterisation, as a
-    fifth-order spline, with its derivatives in Vgs and Vds to third order."""
+    """The kit model's drain current of one finger over the Id grids of the characterisation: a
+    fifth-order spline in Vgs and Vds on each plane of Vbs, and across the planes a polynomial
+    through all of them. Derivatives in (Vgs, Vds, Vbs) to third order."""
 
     def __init__(self, result):
-        vgs, vds, current = grid_arrays(result)
-        self.vgs, self.vds = np.unique(vgs), np.unique(vds)
-        if len(self.vgs) * len(self.vds) != len(current) or len(self.vgs) < 6 or len(self.vds) < 6:
-            raise FitError("the Id grid is not a full rectangle of at least 6 by 6 points")
-        order = np.lexsort((vgs, vds))
-        table = np.asarray(current)[order].reshape(len(self.vds), len(self.vgs)).T
-        if not np.allclose(np.asarray(vgs)[order].reshape(len(self.vds), len(self.vgs)).T[:, 0], self.vgs):
-            raise FitError("the Id grid is not ordered by Vds and Vgs")
-        self.spline = RectBivariateSpline(self.vgs, self.vds, table, kx=5, ky=5, s=0)
+        (self.vgs, self.vds), spline = plane_spline(*grid_arrays(result))
+        planes = {0.0: spline}
+        for plane in result.get("body_grids", []):
+            axes, spline = plane_spline(plane["vgs"], plane["vds"], plane["id"])
+            if not (np.array_equal(axes[0], self.vgs) and np.array_equal(axes[1], self.vds)):
+                raise FitError(f"the Id grid at Vbs = {plane['vbs']:g} V has other axes")
+            planes[float(plane["vbs"])] = spline
+        if len(planes) < 5:
+            raise FitError(f"{len(planes)} planes of Vbs, at least 5 needed for third derivatives in Vbs")
+        self.vbs = np.array(sorted(planes))
+        self.planes = [planes[value] for value in self.vbs]
+        self.inverse = np.linalg.inv(np.vander(self.vbs, increasing=True))
+        self.known = {}  # taylor() by its bias: the network asks it three times for each prediction
 
     @property
     def range(self):
         """Vgs from the lowest to the highest of the grid."""
         return float(self.vgs[0]), float(self.vgs[-1])
 
-    def inside(self, vgs, vds):
-        if not (self.vgs[0] <= vgs <= self.vgs[-1] and self.vds[0] <= vds <= self.vds[-1]):
-            raise FitError(f"Vgs = {vgs:.3f} V, Vds = {vds:.3f} V lies outside the characterised grid")
+    def inside(self, vgs, vds, vbs):
+        if not (self.vgs[0] <= vgs <= self.vgs[-1] and self.vds[0] <= vds <= self.vds[-1]
+                and self.vbs[0] <= vbs <= self.vbs[-1]):
+            raise FitError(f"Vgs = {vgs:.3f} V, Vds = {vds:.3f} V, Vbs = {vbs:.3f} V lies outside the characterised grid")
 
-    def current(self, vgs, vds):
-        self.inside(vgs, vds)
-        return float(self.spline.ev(vgs, vds))
+    def derivative(self, vgs, vds, vbs, in_gate, in_drain, in_bulk):
+        values = np.array([float(spline.ev(vgs, vds, dx=in_gate, dy=in_drain)) for spline in self.planes])
+        # the polynomial through every plane, differentiated in_bulk times at vbs
+        powers = np.arange(len(self.vbs))
+        factors = np.array([math.perm(power, in_bulk) for power in powers], dtype=float)
+        row = factors * np.where(powers >= in_bulk, float(vbs) ** np.maximum(powers - in_bulk, 0), 0.0)
+        return float(row @ self.inverse @ values)
 
-    def taylor(self, vgs, vds):
-        """First, second and third derivatives in (Vgs, Vds) as a vector, a matrix and a 2 x 2 x 2 array."""
-        self.inside(vgs, vds)
+    def current(self, vgs, vds, vbs=0.0):
+        self.inside(vgs, vds, vbs)
+        return float(self.planes[list(self.vbs).index(0.0)].ev(vgs, vds)) if vbs == 0 else \
+            self.derivative(vgs, vds, vbs, 0, 0, 0)
 
-        def derivative(in_gate, in_drain):
-            return float(self.spline.ev(vgs, vds, dx=in_gate, dy=in_drain))
+    def taylor(self, vgs, vds, vbs=0.0):
+        """First, second and third derivatives in (Vgs, Vds, Vbs) as a vector, a matrix and an array."""
+        self.inside(vgs, vds, vbs)
+        key = (float(vgs), float(vds), float(vbs))
+        if key in self.known:
+            return self.known[key]
+        found = {}
 
-        first = np.array([derivative(1, 0), derivative(0, 1)])
-        second = np.array([[derivative(2, 0), derivative(1, 1)], [derivative(1, 1), derivative(0, 2)]])
-        third = np.empty((2, 2, 2))
-        for index in np.ndindex(2, 2, 2):
-            in_drain = sum(index)
-            third[index] = derivative(3 - in_drain, in_drain)
-        return first, second, third
+        def part(index):
+            counts = tuple(index.count(axis) for axis in range(3))
+            if counts not in found:
+                found[counts] = self.derivative(vgs, vds, vbs, *counts)
+            return found[counts]
+
+        first = np.array([part((axis,)) for axis in range(3)])
+        second = np.array([[part((a, b)) for b in range(3)] for a in range(3)])
+        third = np.array([[[part((a, b, c)) for c in range(3)] for b in range(3)] for a in range(3)])
+        self.known[key] = (first, second, third)
+        return self.known[key]
 
 
 def gate_voltage(fit, current, vds, width_um):

@@ -44,8 +44,8 @@ TONES_AGREE_DB = 3.0
 # of the extracted netlist by 0.5 dB. The two levels run at reltol 1e-6 and the check run at 1e-5.
 # trtol is set far up so that the truncation error never shortens the fixed step: tighter reltol
 # alone took the steps off the grid and raised the floor to within 10 dB of the IM3.
-LEVEL_TOLERANCES = {"reltol": 1e-6, "abstol": 1e-15, "vntol": 1e-9, "trtol": 1e6}
-CHECK_TOLERANCES = {"reltol": 1e-5, "abstol": 1e-14, "vntol": 1e-8, "trtol": 1e6}
+LEVEL_TOLERANCES = {"reltol": 1e-6, "abstol": 1e-14, "vntol": 1e-8, "trtol": 1e6}
+CHECK_TOLERANCES = {"reltol": 1e-5, "abstol": 1e-13, "vntol": 1e-7, "trtol": 1e6}
 
 RUNS = {"high": "two_tone_high.txt", "low": "two_tone_low.txt", "check": "two_tone_check.txt"}
 OUTPUT_COLUMN = "two_tone_out"
