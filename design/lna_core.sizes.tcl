@@ -1,12 +1,12 @@
 # Generated from design/lna_core.sizing.toml by 'make sizes' (python3 -m dhatura_sizer.record); do not edit.
 set sizes(M1,wf) 2u
-set sizes(M1,w) 82u
+set sizes(M1,w) 86u
 set sizes(M1,l) 0.13u
-set sizes(M1,ng) 41
+set sizes(M1,ng) 43
 set sizes(M2,wf) 2u
-set sizes(M2,w) 64u
+set sizes(M2,w) 56u
 set sizes(M2,l) 0.13u
-set sizes(M2,ng) 32
+set sizes(M2,ng) 28
 set sizes(M3,wf) 2u
 set sizes(M3,w) 4u
 set sizes(M3,l) 0.13u
@@ -16,9 +16,9 @@ set sizes(M4,w) 2u
 set sizes(M4,l) 0.13u
 set sizes(M4,ng) 1
 set sizes(Rref1,w) 1u
-set sizes(Rref1,l) 14.13u
+set sizes(Rref1,l) 13.99u
 set sizes(Rref2,w) 1u
-set sizes(Rref2,l) 35.58u
+set sizes(Rref2,l) 27.21u
 set sizes(Rb1,w) 0.5u
 set sizes(Rb1,l) 4.62u
 set sizes(Rb2,w) 0.5u
@@ -40,8 +40,8 @@ set sizes(C2,m) 1
 set sizes(Cb2,w) 28.68u
 set sizes(Cb2,l) 28.68u
 set sizes(Cb2,m) 8
-set sizes(C3,w) 7.28u
-set sizes(C3,l) 7.28u
+set sizes(C3,w) 7.52u
+set sizes(C3,l) 7.52u
 set sizes(C3,m) 1
 set sizes(Cm,w) 3.6u
 set sizes(Cm,l) 3.6u
