@@ -371,8 +371,10 @@ Review of the changes after the first sign-off (T1 to T5)
    * - T5
      - The crossings study ran only sp and bias.
      - low
-     - Not run yet.
-     - pending ``study:crossings``.
+     - sp and bias ran at four crossings (ss_cold, ff_hot_low, ss_bcs, ff_wcs), noise at ss_cold,
+       ss_bcs and ff_wcs, and ip3 at ff_hot_low, on the extracted netlist of the record. Every row
+       that was run is met, so no crossing joins the project's corners. The runs are outside CI.
+     - ``signoff sim signoff/crossings.toml`` (doc/crossings.md).
 
 Review of the comparison's design (P1 to P12)
 ---------------------------------------------
@@ -511,9 +513,13 @@ A fresh review of the planned mends after the first comparison, with probes of t
      - The Volterra series omits the body effect of M2 and the drain junction's nonlinear charge;
        one agreeing case cannot show them negligible.
      - medium
-     - None yet. The comparison at all eight cases shows the tool's IIP3 0.5 to 1.4 dB optimistic,
-       inside its 2 dB bound, and the design order keeps a 2 dB margin on IIP3.
-     - ``tests/test_compare.py``.
+     - Partly mended: the kit's Id is now characterised on six planes of Vbs, and the Volterra
+       series takes its derivatives in Vgs, Vds and Vbs, so the body effect of both transistors is
+       in it. The drain junction's nonlinear charge is still left out. The comparison at all eight
+       cases shows the tool's IIP3 0.1 to 1.1 dB optimistic, inside its 2 dB bound, and the
+       design order keeps a 2 dB margin on IIP3.
+     - ``tests/test_device.py`` (the body derivatives against the kit's gmb and a finite
+       difference); ``tests/test_compare.py``.
    * - M6
      - The gate resistance and r_nqs could be missing from both sides.
      - medium

@@ -27,7 +27,8 @@ once and does every sweep in its control script:
   operating point there (ids, gm, gmb, gds, vth, the capacitances with their overlaps, sid, rg),
 - `.noise` at 5.4 GHz, with the drain current read through a zero-volt source,
 - operating points at Vgs from 0.40 V to 0.95 V by 0.05 V at the supply (gm, gmb, gds, Cgs, Cgd),
-- an Id grid over Vgs from 0.30 V to 1.00 V by 10 mV and Vds from 0.10 V to 1.30 V by 50 mV.
+- an Id grid over Vgs from 0.30 V to 1.00 V by 10 mV and Vds from 0.10 V to 1.30 V by 50 mV, at
+  a bulk-source voltage of zero and again at -0.30, -0.20, -0.10, -0.05 and +0.05 V.
 
 The runs use reltol = 1e-8. The model has an inner gate node, so each grid point is a Newton
 solution, and at the default reltol single points were off by 5e-4 of their current, which the
@@ -38,7 +39,7 @@ The equations take:
 
 | quantity | source |
 |---|---|
-| drain currents, gm, gds, and the second and third derivatives of Id in Vgs and Vds | a fifth-order spline of the Id grid at each device's own Vgs and Vds |
+| drain currents, gm, gds, gmb, and the second and third derivatives of Id in Vgs, Vds and Vbs | a fifth-order spline of the Id grid in Vgs and Vds on each plane of Vbs, and a polynomial through the six planes, at each device's own Vgs, Vds and Vbs |
 | Cgs and Cgd with their overlaps, gmb / gm | the operating points over Vgs, interpolated |
 | junction capacitances, gate resistance (50 ohm a finger) | the operating point of the table's bias |
 | gamma / alpha | Sid / (4 k T gm), with the gate resistance's share taken out |
@@ -82,7 +83,7 @@ input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to
 | spiral loss | the spiral model's own series resistance, in the source transformation, the tanks and as noise |
 | pad before Lg, gate feed | the pad before Lg, the wiring, Cin in series and Rb1 at the gate, whose noise enters through the available power ratio |
 | noise temperature | every NF term but the source's scaled by T / 290 K |
-| IIP3 | each transistor's IM3 current by a Volterra series to third order with the kit's Taylor coefficients in Vgs and Vds, with the products at 2 f0 and at the tone spacing fed back through its stage, carried to the load and added as phasors (Eqs. 34 and 35) |
+| IIP3 | each transistor's IM3 current by a Volterra series to third order with the kit's Taylor coefficients in Vgs, Vds and Vbs (the source of M2 moves against its bulk, and M1's source moves over Ls), with the products at 2 f0 and at the tone spacing fed back through its stage, carried to the load and added as phasors (Eqs. 34 and 35) |
 
 Eq. 32 itself combines the corrected quantities. Its common factor (omega0 / omegaT1)^2
 (1 + alpha_gd M)^2 (R_eq + R_in)^2 (1 + 1 / gm2 R_I)^2 / R_eq is computed as printed, with the
@@ -107,36 +108,50 @@ interstage node, Lg and Ls from Eqs. 15 and 16 with the extended source transfor
 for the highest gain at the present L3 (the load moves the input through gds2, so the match is
 taken again after it), and Rref1 and Rref2 from the kit's Id surface. The steps follow Section 5:
 
-1. Current split of I1 + I2 = 5.30 mA at tt.
-2. Overdrive of M1, 0.10 V to 0.30 V.
-3. Overdrive of M2, 0.10 V to 0.30 V.
-4. Lg and Ls with R_in set to 1.0 down to 0.6 times R_eq. Section 5 (2) notes that R_in below R_s
-   raises both the gain and the NF, and sets it equal only for simplicity. S11 bounds the ratio.
-5. L3 from 3 nH to 8 nH, then Cm of the tapped match at that L3.
+- Step 1a: I1 + I2 at tt, from 4.80 mA to 5.80 mA by 0.1 mA. The supply current at ff_hot bounds it from
+  above, gain and NF at ss_hot from below.
+- Step 1b: Current split of that total, I1 from 0.50 to 0.85 of it.
+- Step 2: Overdrive of M1, 0.10 V to 0.30 V.
+- Step 3: Overdrive of M2, 0.10 V to 0.30 V.
+- Steps 4 and 5: Lg and Ls with R_in set to 1.0 down to 0.6 times R_eq, and L1 = L2 resonating the
+  interstage node. Section 5 (2) notes that R_in below R_s raises both the gain and the NF, and
+  sets it equal only for simplicity. S11 bounds the ratio.
+- Step 6a: L3 from 3 nH to 8 nH, with C3 and Cm for the highest gain at each.
+- Step 6b: Cm of the tapped match at that L3, C3 resonating the drain of M2.
+- Step 7: Rref1 and Rref2 that set I1 and I2 at tt.
 
-The order runs twice, the second pass from the first pass's choices, because steps 1 to 3 are
+The order runs twice, the second pass from the first pass's choices, because steps 1a to 3 are
 judged with a first guess of the match and the load. Every step prints each candidate's worst
-corner for each row and the rows it meets with its margin. Where no candidate meets every row, the
-record names each predicted miss under `[prediction]`, and `make size` prints them, so that the
-sign-off measures the record and a missed row reaches signoff/pending with a measured figure.
+corner for each row and the rows it meets with its margin, and a candidate whose operating point
+lies outside the characterised grid is printed as left out with that point. Where no candidate
+meets every row, the record names each predicted miss under `[prediction]`, and `make size` prints
+them, so that the sign-off measures the record and a missed row reaches signoff/pending with a
+measured figure.
 
-On the specification of signoff/lna.limits.toml `make size` chose I1 = 3.45 mA, Vod1 = 0.24 V
-(41 fingers), Vod2 = 0.20 V (32 fingers), R_in = 0.7 R_eq, L3 = 6.00 nH and Cm at its least
-(20 fF). No candidate met every row with its margin. It predicted:
+On the specification of signoff/lna.limits.toml `make size` chose, in its second pass,
+I1 + I2 = 5.60 mA with I1 = 3.64 mA, Vod1 = 0.24 V (43 fingers), Vod2 = 0.22 V (28 fingers),
+R_in = 0.7 R_eq, L3 = 6.00 nH and Cm at its least (20 fF). No candidate of any step met every row
+with its margin. It predicted:
 
 | corner | idd (mA) | S21 (dB) | S11 (dB) | NF (dB) | IIP3 (dBm) | Eq. 47 (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 5.48 | 18.09 | -13.01 | 2.32 | -9.71 | -16.41 |
-| ss_hot | 4.42 | 16.41 | -14.11 | 2.76 | -7.30 | -14.56 |
-| ff_cold | 6.62 | 18.85 | -13.57 | 1.87 | -11.09 | -18.30 |
-| ff_hot | 7.25 | 18.31 | -14.26 | 2.67 | -10.77 | -18.39 |
+| tt | 5.74 | 18.30 | -13.71 | 2.25 | -9.86 | -16.04 |
+| ss_hot | 4.64 | 16.61 | -14.91 | 2.68 | -7.70 | -14.16 |
+| ff_cold | 6.93 | 19.09 | -14.22 | 1.80 | -11.12 | -17.96 |
+| ff_hot | 7.58 | 18.56 | -14.97 | 2.58 | -10.87 | -18.04 |
 
-Every limit is predicted met, S11 (-13.01 dB at tt) and the supply current with their margins, and
-the margins of S21 (16.41 dB at ss_hot against 17.5 dB), NF (2.76 dB at ss_hot against 2.5 dB) and
-IIP3 (-11.09 dBm at ff_cold against -10 dBm) are predicted missed. The gate feed Rb1 (2.5 kohm, a stated input) cost
-0.25 of the noise factor at tt on the previous record's idealised netlist (made noiseless in a probe). A larger Rb1 helps NF, but at 21 um (10 kohm) K fell below
-1 under 0.5 GHz in the sp bench at tt and ff_cold (a probe outside the repository, on the previous
-record), so it stays an input.
+Every limit is predicted met, and S11 (-13.71 dB at tt) with its margin. The margins of S21
+(16.61 dB at ss_hot against 17.5 dB), NF (2.68 dB at ss_hot against 2.5 dB), IIP3 (-11.12 dBm at
+ff_cold against -10 dBm) and the supply current (7.58 mA at ff_hot against 7.5 mA) are predicted
+missed, and the record names these four. The rows pull against each other across the corners: more
+current raises S21 and lowers NF at ss_hot but pushes the supply current at ff_hot past its margin,
+and a larger Vod2 or a lower load raises IIP3 at ff_cold and costs S21 at ss_hot. The sign-off
+measures every row met after extraction (doc/lna_core.md, with the margins there).
+
+The gate feed Rb1 (2.5 kohm, a stated input) cost 0.25 of the noise factor at tt on an earlier
+record's idealised netlist (made noiseless in a probe). A larger Rb1 helps NF, but at 21 um
+(10 kohm) K fell below 1 under 0.5 GHz in the sp bench at tt and ff_cold (a probe outside the
+repository, on an earlier record), so it stays an input.
 
 ## Comparison with ngspice
 
@@ -171,22 +186,24 @@ dhatura_sizer.cli compare --workers 4` on the committed record printed:
 
 | case | S21 tool / ngspice (dB) | S11 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
 |---|---|---|---|---|
-| tt, Q 11 | 18.08 / 17.82 | -13.01 / -12.99 | 2.32 / 2.36 | -9.71 / -10.19 |
-| tt, Q 1e6 | 25.01 / 24.75 | -8.04 / -7.77 | 1.23 / 1.26 | -18.63 / -19.19 |
-| ss_hot, Q 11 | 16.41 / 16.17 | -14.10 / -14.17 | 2.76 / 2.81 | -7.30 / -7.83 |
-| ss_hot, Q 1e6 | 21.78 / 21.59 | -10.75 / -10.61 | 1.50 / 1.55 | -13.73 / -14.38 |
-| ff_cold, Q 11 | 18.85 / 18.60 | -13.57 / -13.63 | 1.87 / 1.89 | -11.09 / -12.08 |
-| ff_cold, Q 1e6 | 26.44 / 26.26 | -10.11 / -9.26 | 0.97 / 0.99 | -21.10 / -22.46 |
-| ff_hot, Q 11 | 18.31 / 18.05 | -14.26 / -14.08 | 2.67 / 2.70 | -10.77 / -11.57 |
-| ff_hot, Q 1e6 | 25.94 / 25.75 | -8.27 / -7.58 | 1.46 / 1.48 | -20.98 / -22.01 |
+| tt, Q 11 | 18.30 / 18.12 | -13.70 / -13.79 | 2.25 / 2.28 | -9.86 / -10.03 |
+| tt, Q 1e6 | 24.94 / 24.73 | -8.93 / -8.70 | 1.18 / 1.21 | -18.07 / -18.38 |
+| ss_hot, Q 11 | 16.60 / 16.44 | -14.90 / -15.06 | 2.68 / 2.73 | -7.70 / -7.81 |
+| ss_hot, Q 1e6 | 21.84 / 21.68 | -11.61 / -11.51 | 1.45 / 1.50 | -13.48 / -13.80 |
+| ff_cold, Q 11 | 19.09 / 18.93 | -14.22 / -14.40 | 1.80 / 1.82 | -11.12 / -11.79 |
+| ff_cold, Q 1e6 | 26.33 / 26.20 | -10.98 / -10.20 | 0.92 / 0.94 | -20.49 / -21.54 |
+| ff_hot, Q 11 | 18.56 / 18.39 | -14.96 / -14.93 | 2.58 / 2.61 | -10.87 / -11.45 |
+| ff_hot, Q 1e6 | 25.84 / 25.69 | -9.11 / -8.46 | 1.39 / 1.42 | -20.39 / -21.20 |
 
-It took 8 min 26 s with 4 workers while a sign-off run shared the machine. `make test` runs the same eight cases two at a
-time. Every case meets its bounds, and every NF term lies within its factor of 2. The IIP3 of the
-tool is 0.5 to 1.4 dB optimistic, most at the fast corners. The Volterra series takes the drain
-current in Vgs and Vds only, so the body effect of M2, whose source moves, and the nonlinear drain
-junction capacitance of M2 are not in it (design review M5). The 2 dB margin on IIP3 in the design
-order covers this, and the idealised IIP3 at ff_cold with Q = 11 (-12.12 dBm) already lies just
-under the specification's -12 dBm, and after extraction the ip3 bench measures -12.33 dBm there
+It took about 7 min with 4 workers while pytest shared the machine. `make test` runs the same eight
+cases two at a time. Every case meets its bounds, and every NF term lies within its factor of 2. The
+IIP3 of the tool is 0.1 to 1.1 dB optimistic, most at the fast corners. The Volterra series now
+takes the body effect of M2, whose source moves with the signal. On the previous record, without
+it, the same run showed 0.5 to 1.4 dB. The two records differ, so that change is not the body
+effect alone. The nonlinear drain junction capacitance of M2 is still not in the series (design
+review M5). The 2 dB margin on IIP3 in the design order is meant to cover this. The
+record misses that margin at ff_cold, where the idealised IIP3 with Q = 11 (-11.79 dBm) lies 0.21
+dB inside the specification's -12 dBm, and after extraction the ip3 bench measures -11.89 dBm
 (doc/lna_core.md).
 
 Before the corrections, the same kind of run on the previous record gave S21 0.95 dB, NF 0.62 dB and
@@ -219,14 +236,16 @@ dBm, so M2's drain swing sets the IIP3, where Eq. 47 looks at stage 1.
   attenuator at three temperatures, and the Volterra series against the closed form of a degenerated
   device with a cubic law.
 - `tests/test_device.py` holds the fit on known parameters, a fit forced to its bound reported as
-  undecided, the spline's gm and gds against the operating point, and the refusal of points outside
-  the grid and the table.
+  undecided, the surface's gm, gds and gmb against the kit's operating point, its first and second
+  derivatives in Vbs against finite differences of its own current and slope, a surface with too
+  few planes of Vbs refused, and the refusal of points outside the grid and the table.
 - `tests/test_design.py` holds the supply current against the bias bench at tt and ff_hot within
   3%, the spec faults' predicted figures, the choices with unequal candidates in both orders and a
-  candidate just past each margin, and a specification with NF at most 0.5 dB, whose record names
-  the miss while the committed record stays as it was.
+  candidate just past each margin, a missing, garbled or wrong-kit limits file (each refused with
+  the committed record left as it was), and a specification with NF at most 0.5 dB, whose record
+  names the miss while the committed record stays as it was.
 - The trend tests of Section 5 are listed misses. With Rb1 in the circuit NF rises with Vod1
   instead of falling, because Rb1's noise grows as Cgs shrinks; without the feed (Rb1 made 1 m long)
-  the paper's trend holds at Q = 1e6 (NF from 0.80 to 0.50 dB and IIP3 from -4.3 to -14.1 dBm over
-  Vod1 = 0.12 to 0.32 V). The Vod2 trend does not hold either way with the first-guess load of the
+  the paper's trend holds at Q = 1e6 (NF from 0.80 to 0.50 dB and IIP3 from -4.6 to -14.5 dBm over
+  Vod1 = 0.12 to 0.32 V, as `pytest -s tests/test_design.py` printed on this record). The Vod2 trend does not hold either way with the first-guess load of the
   sweep.
