@@ -8,7 +8,8 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout lef views install test check-sizer check-sizer-small-signal clean
+.PHONY: all size sizes netlist layout lef views install test check-sizer check-sizer-small-signal \
+	check-layout check-guard-ring clean
 
 all: netlist layout lef
 
@@ -70,12 +71,27 @@ check-sizer:
 check-sizer-small-signal:
 	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py -k "not iip3"
 
+# OWN LAYOUT CHECKS
+# They judge the GDS that 'make layout' built, and build nothing themselves.
+GDS := build/gds/lna_core.gds
+LAYOUT_CHECKS := guard_ring latchup wide_space
+
+check-layout:
+	@status=0; for check in $(LAYOUT_CHECKS); do \
+	  $(KLAYOUT_PYTHON) layout/checks/$$check.py $(GDS) || status=1; \
+	done; exit $$status
+
+# The guard ring alone, for the no_guard_ring fault.
+check-guard-ring:
+	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(GDS)
+
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) netlist layout lef
+	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/lna.toml; status=$$?; \
 	echo "Open rows of signoff/pending:"; grep -Ev '^\s*(#|$$)' signoff/pending; \
 	exit $$status

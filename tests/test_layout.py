@@ -87,6 +87,22 @@ def test_device_cells_follow_the_sizes(built):
         assert channels.count() == int(sizes[f"{name},ng"]), name
 
 
+def test_layout_checks_pass_on_the_built_block(built, tmp_path):
+    result = make(built, tmp_path / "home", "check-layout")
+    assert result.returncode == 0, result.stdout + result.stderr
+    for check in ("guard_ring", "latchup", "wide_space"):
+        assert f"{check}: PASS" in result.stdout
+    assert "guard_ring: guard ring of M1: net VSS" in result.stdout
+
+
+def test_layout_checks_fail_without_a_gds(tmp_path):
+    project = copy_project(tmp_path / "project")
+    result = make(project, tmp_path / "home", "check-layout")
+    assert result.returncode != 0
+    for check in ("guard_ring", "latchup", "wide_space"):
+        assert f"{check}: FAIL, cannot run" in result.stdout
+
+
 def test_missing_sizes_file_fails(tmp_path):
     project = copy_project(tmp_path / "project")
     (project / SIZES).unlink()
