@@ -265,7 +265,7 @@ class Transistor(Device):
                 any(pad.center().y > inner.center().y for pad in self.sources):
             raise LayoutError(f"{self.name}: drain pads are not all above the source pads")
 
-    def hook_up(self, canvas, bus_height, bus_gap, bus_top, gate_top, gate_width, gate_gap, taps=None):
+    def hook_up(self, canvas, bus_height, bus_gap, bus_top, gate_top, gate_width, gate_gap, taps=None, feed=False):
         """Strap sources to a bus below and drains to a bus above, bring the gate strap out on the
         left and tie the guard ring on the right. taps names, for S and D, the end of the bus
         ('west', 'centre' or 'east') where a square of the bus is stacked up to TopMetal2.
@@ -320,7 +320,9 @@ class Transistor(Device):
             canvas.stack(self.g(bus), "Metal3", bus_top)
             buses[kind] = self.g(bus)
             if kind in taps:
-                side = nm(bus_height)
+                # Three squares long, for two TopVia2 and a dozen TopVia1 where one square held
+                # one TopVia2 (1.1 ohm) and four TopVia1.
+                side = min(3 * nm(bus_height), bus.width())
                 start = {"west": bus.left, "centre": bus.center().x - side // 2, "east": bus.right - side}[taps[kind]]
                 tap = db.Box(start, bus.bottom, start + side, bus.top)
                 canvas.stack(self.g(tap), bus_top, "TopMetal2")
@@ -333,24 +335,39 @@ class Transistor(Device):
             strap = strap + other
         middle = (strap.bottom + strap.top) // 2
         landing = db.Box(strap.left - nm(0.24), middle - nm(0.145), strap.left + nm(0.05), middle + nm(0.145))
-        canvas.rect("Metal1", self.g(landing))
-        canvas.cuts(CUTS[0], self.g(landing))
         connector = db.Box(ring.left - nm(gate_gap) - nm(gate_width), landing.bottom, ring.left - nm(gate_gap), landing.top)
-        canvas.rect("Metal2", self.g(db.Box(connector.left, landing.bottom, landing.right, landing.top)))
         half = nm(gate_width) // 2
         gate = db.Box(connector.left, middle - half, connector.right, middle + half)
 
-        # The gate rises in a column just wide enough for one TopVia1, and only the top metals take
-        # the full square, which keeps the gate's lower metal small over the substrate.
-        if METALS.index(gate_top) >= METALS.index("TopMetal1"):
-            side = nm(CUTS[4].size + 2 * CUTS[4].above + 0.04) // 2
-            centre = gate.center()
-            column = db.Box(centre.x - side, middle - side, centre.x + side, middle + side)
-            canvas.stack(self.g(column), "Metal2", "Metal5")
-            canvas.cuts(CUTS[4], self.g(column))
-            canvas.stack(self.g(gate), "TopMetal1", gate_top)
-        else:
+        if feed:
+            # The generator's 0.16 um Metal1 strap and a single Via1 put about 20 ohm in series with
+            # the gate. A Metal2 strap over its whole length with a Via1 every 0.48 um, a 1 um
+            # connector and full via arrays up the gate stack take most of it out. The Metal2 stays
+            # 0.21 um (M2.b) below the source pads, taken as lengthened for M2.d.
+            feed_metal1 = db.Box(landing.left, landing.bottom, strap.right, landing.top)
+            canvas.rect("Metal1", self.g(feed_metal1))
+            canvas.cuts(CUTS[0], self.g(feed_metal1))
+            lowest = [min(pad.bottom, pad.top - nm(0.15 / um(pad.width()))) for pad in self.sources]
+            ceiling = min([landing.top] + [bottom - nm(0.21) for bottom in lowest])
+            if ceiling - landing.bottom < nm(0.2) or ceiling < middle + nm(CUTS[0].size / 2 + 0.005):
+                raise LayoutError(f"{self.name}: no room for the Metal2 gate strap below the source pads")
+            canvas.rect("Metal2", self.g(db.Box(landing.left, landing.bottom, strap.right, ceiling)))
+            canvas.rect("Metal2", self.g(db.Box(connector.left, ceiling - nm(1.0), landing.right, ceiling)))
             canvas.stack(self.g(gate), "Metal2", gate_top)
+        else:
+            canvas.rect("Metal1", self.g(landing))
+            canvas.cuts(CUTS[0], self.g(landing))
+            canvas.rect("Metal2", self.g(db.Box(connector.left, landing.bottom, landing.right, landing.top)))
+            if METALS.index(gate_top) >= METALS.index("TopMetal1"):
+                # A column just wide enough for one TopVia1 keeps the lower gate metal small.
+                side = nm(CUTS[4].size + 2 * CUTS[4].above + 0.04) // 2
+                centre = gate.center()
+                column = db.Box(centre.x - side, middle - side, centre.x + side, middle + side)
+                canvas.stack(self.g(column), "Metal2", "Metal5")
+                canvas.cuts(CUTS[4], self.g(column))
+                canvas.stack(self.g(gate), "TopMetal1", gate_top)
+            else:
+                canvas.stack(self.g(gate), "Metal2", gate_top)
         buses["G"] = self.g(gate)
 
         # GUARD RING TIE
@@ -421,6 +438,50 @@ class Capacitor(Device):
         row = [unit for unit in self.units_global() if unit.bottom == self.units_global()[0].bottom]
         return min(row, key=lambda unit: unit.left) if side == "west" else max(row, key=lambda unit: unit.right)
 
+    def last_unit(self, side):
+        """The unit of the top row at the west or east end."""
+        row = [unit for unit in self.units_global() if unit.top == self.units_global()[-1].top]
+        return min(row, key=lambda unit: unit.left) if side == "west" else max(row, key=lambda unit: unit.right)
+
+    def join_rows(self, canvas):
+        """Metal5 across the gaps between the rows' bottom plates, so that a column's bottom plate
+        is one sheet and not joined through its 1.64 um TopMetal1 strip alone."""
+        for first in self.metal5:
+            for second in self.metal5:
+                if second.bottom > first.top and second.bottom - first.top < nm(3.0):
+                    left, right = max(first.left, second.left), min(first.right, second.right)
+                    if right > left:
+                        canvas.rect("Metal5", self.g(db.Box(left, first.top, right, second.bottom)))
+
+    def metal5_global(self):
+        return [self.g(shape) for shape in self.metal5]
+
+    def bridge(self, canvas, other):
+        """Metal5 from the east column's bottom plates to the west edge of other, a Capacitor to
+        the east or a box (nm), over the height that both share."""
+        mine = self.metal5_global()
+        east = max(shape.right for shape in mine)
+        bottom, top = min(shape.bottom for shape in mine), max(shape.top for shape in mine)
+        if isinstance(other, Capacitor):
+            theirs = other.metal5_global()
+            west = min(shape.left for shape in theirs)
+            bottom = max(bottom, min(shape.bottom for shape in theirs))
+            top = min(top, max(shape.top for shape in theirs))
+        else:
+            west = other.left + nm(1.0)
+            bottom, top = max(bottom, other.bottom), min(top, other.top)
+        if west <= east or top <= bottom:
+            raise LayoutError(f"{self.name}: nothing to bridge to on Metal5")
+        canvas.rect("Metal5", db.Box(east - nm(0.5), bottom, west, top))
+
+    def ground(self, canvas, rail_top_um):
+        """Bottom plates and bottom-plate strips straight down to the VSS rail (a cap whose bottom
+        plate is VSS)."""
+        for shape in self.metal5_global():
+            canvas.rect("Metal5", db.Box(shape.left, nm(rail_top_um) - nm(0.5), shape.right, shape.bottom + nm(0.5)))
+        for strip in self.strips_global():
+            canvas.rect("TopMetal1", db.Box(strip.left, nm(rail_top_um) - nm(0.5), strip.right, strip.bottom + nm(0.5)))
+
     def join_columns(self, canvas):
         """Metal5 across the gaps between the columns' bottom plates; the plates meet on TopMetal2 (join_plates)."""
         for first in self.metal5:
@@ -430,10 +491,11 @@ class Capacitor(Device):
                     if top > bottom:
                         canvas.rect("Metal5", self.g(db.Box(first.right, bottom, second.left, top)))
 
-    def plate_pad(self, canvas, x_um, y_um):
+    def plate_pad(self, canvas, x_um, y_um, size=None):
         """TopVia2 on a top plate at (x, y), with a TopMetal2 pad. The pad must lie on a plate.
         A pad that overlaps one drawn before shares its vias, which would otherwise break TV2.b."""
-        pad = box(x_um - PAD / 2, y_um - PAD / 2, x_um + PAD / 2, y_um + PAD / 2)
+        size = size or PLATE
+        pad = box(x_um - size / 2, y_um - size / 2, x_um + size / 2, y_um + size / 2)
         if (db.Region(self.trans.inverted() * pad) - self.plate_region).count():
             raise LayoutError(f"{self.name}: the pad at ({x_um:.2f}, {y_um:.2f}) is not on a top plate")
         canvas.rect("TopMetal2", pad)
@@ -445,12 +507,13 @@ class Capacitor(Device):
     def corner_pad(self, canvas, side, y_um=None):
         """A plate pad in the bottom row, near the west or east edge, at y (default: low in the unit)."""
         unit = self.first_unit(side)
-        inset = 0.2 + PAD / 2 + 0.3
-        if unit.width() >= nm(2 * inset) and unit.height() >= nm(2 * inset):
-            x = um(unit.left) + inset if side == "west" else um(unit.right) - inset
-            low, high = um(unit.bottom) + inset, um(unit.top) - inset
-            y = low if y_um is None else min(max(y_um, low), high)
-            return self.plate_pad(canvas, x, y)
+        for size in (PLATE, PAD):
+            inset = 0.2 + size / 2 + 0.3
+            if unit.width() >= nm(2 * inset) and unit.height() >= nm(2 * inset):
+                x = um(unit.left) + inset if side == "west" else um(unit.right) - inset
+                low, high = um(unit.bottom) + inset, um(unit.top) - inset
+                y = low if y_um is None else min(max(y_um, low), high)
+                return self.plate_pad(canvas, x, y, size)
 
         # A plate too small for TopVia2 is brought out on a TopMetal1 tab, as the generator's own
         # straps between rows are, to a landing 0.7 um clear of the MIM (MIM.e asks 0.6).
@@ -477,17 +540,19 @@ class Capacitor(Device):
         near = min(self.units_global(), key=lambda unit: min(abs(unit.left - strip.right), abs(unit.right - strip.left)))
         return [unit for unit in self.units_global() if unit.left == near.left]
 
-    def strip_pad(self, canvas, side, y_um):
-        """TopVia2 on the west or east strip, widened away from its column, with a TopMetal2 pad."""
+    def strip_pad(self, canvas, side, y_um, length=None):
+        """TopVia2 on the west or east strip, widened away from its column, with a TopMetal2 pad
+        length um long (default PAD)."""
+        length = length or PAD
         strip = self.strips_global()[0 if side == "west" else -1]
         units = self.column_units(strip)
         outward = 1 if strip.center().x > units[0].center().x else -1
-        y = min(max(nm(y_um), strip.bottom + nm(PAD / 2)), strip.top - nm(PAD / 2))
+        y = min(max(nm(y_um), strip.bottom + nm(length / 2)), strip.top - nm(length / 2))
         widened = nm(0.6)
         if outward > 0:
-            metal = db.Box(strip.left, y - nm(PAD / 2), strip.right + widened, y + nm(PAD / 2))
+            metal = db.Box(strip.left, y - nm(length / 2), strip.right + widened, y + nm(length / 2))
         else:
-            metal = db.Box(strip.left - widened, y - nm(PAD / 2), strip.right, y + nm(PAD / 2))
+            metal = db.Box(strip.left - widened, y - nm(length / 2), strip.right, y + nm(length / 2))
         canvas.rect("TopMetal1", metal)
         canvas.rect("TopMetal2", metal)
         canvas.cuts(CUTS[5], metal)
@@ -567,12 +632,17 @@ def main():
 EDGE = 2.0        # um, block edge to the first drawn shape
 RF_WIDTH = 3.0    # um, TopMetal2 of the RF nets; TM2.bR starts at 5 um
 PAD = 2.4         # um, side of a TopVia2 landing
+SUPPLY = 6.0      # um, TopMetal2 from the VDD port to Cdec
+PLATE = 4.4       # um, side of a TopMetal2 pad on a MIM plate, four TopVia2
+GATE = 4.4        # um, side of the gate stack of M1
 RF_BUS = 2.4      # um, height of the source and drain buses of M1 and M2
 BUS_GAP = 0.6     # um, guard ring to bus
 BIAS_BUS = 0.6    # um, the same for M3 and M4
 BIAS_GAP = 0.6    # um
 GATE_GAP = 2.2    # um, guard ring to gate stack; keeps the gate's TopMetal2 2 um from the buses
 CLEAR = 4.0       # um, between unrelated caps and stacks
+RAIL = 10.0       # um, height of the VSS rail along the bottom edge
+TRUNK = 8.0       # um, width of the VSS trunk along the right edge
 
 
 def floorplan(canvas, top, devices):
@@ -582,7 +652,7 @@ def floorplan(canvas, top, devices):
     rref1, rref2, rb1, rb2, rout = (devices[name] for name in RESISTORS)
     cin, c1, cc, c2, cb2, c3, cm, cdec = (devices[name] for name in CAPACITORS)
 
-    rail = (1.0, 3.0)  # Metal4 VSS along the bottom edge
+    rail = (1.0, 1.0 + RAIL)  # VSS along the bottom edge, Metal4 to TopMetal1
     rail_y = sum(rail) / 2
     base = rail[1] + 3.0
     ring_half = max(um(device.ring.height()) for device in (m1, m2)) / 2
@@ -593,23 +663,25 @@ def floorplan(canvas, top, devices):
     # Cin is mirrored so that its bottom-plate strip faces the left edge.
     cin.place(top, EDGE + 3.0, base, mirror=True)
     cin.join_columns(canvas)
-    rfin = cin.strip_pad(canvas, "west", centre_y)
+    # Four TopVia2 in a row, where one would put 1.1 ohm ahead of the match.
+    rfin = cin.strip_pad(canvas, "west", centre_y, length=8.0)
     rfin_y = um(rfin.center().y)
     canvas.wire("TopMetal2", [(RF_WIDTH / 2, rfin_y), (um(rfin.center().x), rfin_y)], RF_WIDTH)
     canvas.label("TopMetal2", "RFIN", 0.5, rfin_y)
 
     # M1 AND G1
     gate1_left = cin.right + 3.0
-    m1.place(top, gate1_left + PAD + GATE_GAP + um(m1.ring.left - m1.local_bbox().left), centre_y - m1.height / 2)
+    m1.place(top, gate1_left + GATE + GATE_GAP + um(m1.ring.left - m1.local_bbox().left), centre_y - m1.height / 2)
     # The buses of M1 and M2 stop at Metal5 and rise to TopMetal2 only at their taps, and no
     # drain tap lies over a source tap.
-    m1_pins = m1.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "TopMetal2", PAD, GATE_GAP, taps={"S": "centre", "D": "east"})
+    m1_pins = m1.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "TopMetal2", GATE, GATE_GAP, taps={"S": "centre", "D": "east"},
+                         feed=True)
     gate1 = m1_pins["G"]
     gate1_y = um(gate1.center().y)
     g1 = cin.corner_pad(canvas, "east", gate1_y)
     join_plates(canvas, cin)
     canvas.wire("TopMetal2", [(um(g1.center().x), um(g1.center().y)), (um(g1.center().x), gate1_y),
-                              (um(gate1.center().x), gate1_y)], PAD)
+                              (um(gate1.center().x), gate1_y)], GATE)
 
     s1_x = um(m1_pins["S"].center().x)
     canvas.wire("TopMetal2", [(s1_x, RF_WIDTH / 2), (s1_x, source_y)], RF_WIDTH)
@@ -650,7 +722,8 @@ def floorplan(canvas, top, devices):
     gate2_left = s2_x + RF_WIDTH / 2 + 2.5
     m2.place(top, gate2_left + PAD + GATE_GAP + um(m2.ring.left - m2.local_bbox().left), centre_y - m2.height / 2,
              flip=True)
-    m2_pins = m2.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "Metal4", PAD, GATE_GAP, taps={"S": "west", "D": "east"})
+    m2_pins = m2.hook_up(canvas, RF_BUS, BUS_GAP, "Metal5", "Metal4", PAD, GATE_GAP, taps={"S": "west", "D": "east"},
+                         feed=True)
     gate2 = m2_pins["G"]
     source2 = m2_pins["S"]
     canvas.wire("TopMetal2", [(s2_x, um(source2.center().y)), (um(source2.center().x), um(source2.center().y))], RF_BUS)
@@ -709,7 +782,10 @@ def floorplan(canvas, top, devices):
     cb2.place(top, max(cdec.right + CLEAR, vdd_x + RF_WIDTH + 2.5), band)
     cb2.join_columns(canvas)
 
+    for cap in (cin, cc, cdec, cb2):
+        cap.join_rows(canvas)
     strap = join_plates(canvas, cdec, always=True)
+    supply = join_plates(canvas, cdec, always=True, row="top")
     strap_y = um(strap.center().y)
     vdd_top = min(max(vdd_x, um(strap.left) + PAD / 2), um(strap.right) - PAD / 2)
     canvas.wire("TopMetal2", [(vdd_x, um(vdd_drop.center().y)), (vdd_x, vdd_track), (vdd_top, vdd_track),
@@ -732,35 +808,43 @@ def floorplan(canvas, top, devices):
     rout_high = rout.terminal(canvas, "top", "Metal4")
     canvas.wire("Metal4", [(rout_x, rfout_y), (rout_x, um(rout_low.center().y))], 0.9)
 
-    width = max(rout_x + PAD / 2 + 4.5, cb2.right + 5.0)
+    trunk_left = max(rout_x + PAD / 2 + 4.5, cb2.right)
+    width = trunk_left + TRUNK + 1.0
     height = max(cdec.top, cb2.top) + EDGE
     canvas.wire("TopMetal2", [(um(rfout.center().x), um(rfout.center().y)), (um(rfout.center().x), rfout_y),
                               (width - RF_WIDTH / 2, rfout_y)], RF_WIDTH)
     canvas.label("TopMetal2", "RFOUT", width - 0.5, rfout_y)
-    port_x = um(strap.center().x)
-    canvas.wire("TopMetal2", [(port_x, strap_y), (port_x, height - RF_WIDTH / 2)], RF_WIDTH)
+    # The supply enters at the top row of Cdec, and each column's plates are one TopMetal1 sheet.
+    port_x = um(supply.center().x)
+    canvas.wire("TopMetal2", [(port_x, um(supply.center().y)), (port_x, height - SUPPLY / 2)], SUPPLY)
     canvas.label("TopMetal2", "VDD", port_x, height - 0.5)
 
-    # VSS: Metal4 along the bottom and the right edge
-    right_x = width - 2.0
-    canvas.rect("Metal4", box(1.0, rail[0], width - 1.0, rail[1]))
-    canvas.wire("Metal4", [(right_x, rail_y), (right_x, height - EDGE - 1.0)], 2.0)
+    # VSS
+    # The tanks' currents return from Cdec to C1, C2 and Cm through VSS, so the rail, the trunk
+    # and the bottom plates of the top band are wide stacks. A 2 um Metal4 rail put 15 to 21 ohm
+    # between Cdec and the rest, and S21 at ss_hot fell from 16.9 to 9.8 dB with wire resistance.
+    trunk_right = trunk_left + TRUNK
+    band_top = max(cdec.top, cb2.top)
+    canvas.stack(box(1.0, rail[0], trunk_left, rail[1]), "Metal4", "TopMetal1")
+    canvas.stack(box(trunk_left, rail[0], trunk_right, band_top), "Metal4", "TopMetal1")
+    canvas.stack(box(trunk_left, rfout_y + RF_WIDTH / 2 + 3.0, trunk_right, band_top), "TopMetal1", "TopMetal2")
     canvas.label("Metal4", "VSS", 1.5, rail_y)
+    right_x = (trunk_left + trunk_right) / 2
+    cdec.bridge(canvas, cb2)
+    cb2.bridge(canvas, box(trunk_left, rail[0], trunk_right, band_top))
+    for cap in (c1, c2, cm):
+        cap.ground(canvas, rail[1])
     for cap, side in ((c1, "east"), (c2, "west"), (cm, "east")):
         tap = cap.bottom_tap(canvas, side)
         x = um(tap.center().x)
         canvas.wire("Metal4", [(x, rail_y), (x, um(tap.center().y))], 1.0)
     canvas.wire("Metal4", [(rout_x, um(rout_high.center().y)), (right_x, um(rout_high.center().y))], 0.9)
-    for cap in (cb2, cdec):
-        tap = cap.bottom_tap(canvas, "east")
-        y = um(tap.center().y)
-        canvas.wire("Metal4", [(um(tap.center().x), y), (right_x, y)], 1.0)
     # Each mirror's VSS comes down a spine beside its amplifier device, moved clear of the group if need be.
     for pins, group in ((m1_pins, group1), (m2_pins, group2)):
         tie = pins["B"]
         spine = max(um(tie.center().x), group["right"] + 1.5)
         source = group["VSS"]
-        canvas.wire("Metal4", [(spine, rail_y), (spine, um(source.center().y)), (um(source.center().x), um(source.center().y))], 1.2)
+        canvas.wire("Metal4", [(spine, rail_y), (spine, um(source.center().y)), (um(source.center().x), um(source.center().y))], 2.0)
         canvas.wire("Metal4", [(um(tie.center().x), um(tie.center().y)), (spine, um(tie.center().y))], 1.2)
     return width, height
 
@@ -802,13 +886,13 @@ def bias_group(canvas, top, low, mos, reference, x_um, bottom_um):
     return {"G": gate_end, "VDD": head, "VSS": source, "right": right}
 
 
-def join_plates(canvas, cap, always=False):
-    """Columns of a MIM array meet on TopMetal2 through a pad on each plate of the bottom row.
-    Returns the strap."""
+def join_plates(canvas, cap, always=False, row="bottom"):
+    """Columns of a MIM array meet on TopMetal2 through a pad on each plate of the bottom (or top)
+    row. Returns the strap."""
     plates = cap.plates_global()
     if len(plates) < 2 and not always:
         return None
-    row = cap.first_unit("west")
+    row = cap.first_unit("west") if row == "bottom" else cap.last_unit("west")
     y = um(row.center().y)
     pads = [cap.plate_pad(canvas, um(plate.center().x), y) for plate in plates]
     ends = [um(pads[0].center().x), um(pads[-1].center().x)]
