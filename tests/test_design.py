@@ -219,6 +219,39 @@ def test_failed_simulation_fails(tmp_path):
     assert not (tmp_path / "record.toml").exists()
 
 
+# MIM TRIMS OF THE TANKS (STEP 6C)
+
+def test_trims_fall_back_to_the_stated_ones():
+    inputs = design.Inputs()
+    sizes = design.Sizes(m1=40, m2=18, lg=4e-9, ls=0.45e-9, l1=3.4e-9, l2=3.4e-9, l3=5.5e-9, c3=125e-15, cm=125e-15)
+    assert design.tank_trims(inputs, sizes) == (inputs.c1, inputs.c2)
+    trimmed = replace(sizes, c1=0.9 * inputs.c1, c2=0.8 * inputs.c2)
+    assert design.tank_trims(inputs, trimmed) == (0.9 * inputs.c1, 0.8 * inputs.c2)
+
+
+def test_trimmed_tanks_are_written_to_the_record():
+    inputs = design.Inputs()
+    sizes = sizing.snapped(design.Sizes(m1=40, m2=18, lg=4e-9, ls=0.45e-9, l1=3.4e-9, l2=3.4e-9, l3=5.5e-9,
+                                        c3=125e-15, cm=125e-15, c1=0.85 * inputs.c1, c2=inputs.c2))
+    text = sizing.text(inputs, sizes)
+    side_c1 = float(text.split("[cap.C1]")[1].split("width_um = ")[1].split()[0])
+    side_c2 = float(text.split("[cap.C2]")[1].split("width_um = ")[1].split()[0])
+    # hand calculation: a square MIM of side s um has 1.5e-3 s^2 + 0.16 s fF
+    assert design.mim_capacitance(side_c1, side_c1, 1) == pytest.approx(0.85 * inputs.c1, rel=0.01)
+    assert design.mim_capacitance(side_c2, side_c2, 1) == pytest.approx(inputs.c2, rel=0.01)
+    assert sizes.c1 == design.mim_capacitance(side_c1, side_c1, 1)
+
+
+def test_trims_move_the_tanks_up_in_frequency(devices):
+    # Smaller C1 and C2 with L1 and L2 kept raise the interstage resonance: the slow, hot corner
+    # (MIM 10% up) gains, as step 6c expects.
+    inputs, sizes = committed_sizes()
+    corner = devices["ss_hot"]
+    plain = design.predict(inputs, replace(sizes, c1=inputs.c1 / 0.9, c2=inputs.c2 / 0.9, c3=sizes.c3 / 0.9), corner)
+    trimmed = design.predict(inputs, sizes, corner)
+    assert trimmed["s21_db"] > plain["s21_db"] + 0.2
+
+
 def test_committed_record_is_the_tools(tmp_path):
     result, text = size(tmp_path)
     assert result.returncode == 0, result.stderr

@@ -160,9 +160,11 @@ def extracted_m1(tmp_path_factory):
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     netlist = (project / "build/extracted/lna_core.spice").read_text()
-    fingers = re.findall(r"^X\S+ (D1 g1 S1|S1 g1 D1) VSS (sg13_lv_nmos .*)$", netlist, re.MULTILINE)
-    return [f"xm1_{i} {'d g 0' if nodes.startswith('D1') else '0 g d'} 0 {model}"
-            for i, (nodes, model) in enumerate(fingers)]
+    # With wire resistance a net's other pieces are NET__*, so the terminals are matched by net.
+    fingers = re.findall(r"^X\S+ (D1|S1)(?:__\S*)? g1(?:__\S*)? (?:S1|D1)(?:__\S*)? VSS(?:__\S*)? (sg13_lv_nmos .*)$",
+                         netlist, re.MULTILINE)
+    return [f"xm1_{i} {'d g 0' if first == 'D1' else '0 g d'} 0 {model}"
+            for i, (first, model) in enumerate(fingers)]
 
 
 @pytest.fixture(scope="module")

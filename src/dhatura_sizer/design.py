@@ -90,6 +90,13 @@ class Sizes:
     m4: int = 1
     diode1_width_um: float = 2.0  # finger width of M3
     diode2_width_um: float = 2.0  # finger width of M4
+    c1: float = None              # MIM trims of the internal tanks where step 6c moved them from Inputs
+    c2: float = None
+
+
+def tank_trims(inputs, sizes):
+    """C1 and C2 of a sizing: its own trims, or the stated ones."""
+    return (inputs.c1 if sizes.c1 is None else sizes.c1), (inputs.c2 if sizes.c2 is None else sizes.c2)
 
 
 # DEVICE DATA
@@ -269,10 +276,11 @@ def network(inputs, sizes, corner, bias_point, omega):
               + y_c3 * y_out / (y_c3 + y_out))
 
     # INTERSTAGE: D1 and S2 with Cc between them
+    c1, c2 = tank_trims(inputs, sizes)
     y_d1 = (spiral_admittance(inputs, sizes.l1, omega)
-            + 1j * omega * (inputs.c1 * mim + inputs.wiring["d1"] + SPIRAL_OXIDE * sizes.l1 + corner.cjd_per_um * w1))
+            + 1j * omega * (c1 * mim + inputs.wiring["d1"] + SPIRAL_OXIDE * sizes.l1 + corner.cjd_per_um * w1))
     y_s2 = (spiral_admittance(inputs, sizes.l2, omega)
-            + 1j * omega * (inputs.c2 * mim + inputs.wiring["s2"] + SPIRAL_OXIDE * sizes.l2 + second["cgs"]
+            + 1j * omega * (c2 * mim + inputs.wiring["s2"] + SPIRAL_OXIDE * sizes.l2 + second["cgs"]
                             + corner.cjs_per_um * w2))
     y_cc = 1j * omega * inputs.cc * mim
     y_cg = equations.cg_input_admittance(second["gm"], second["gmb"], second["gds"], y_load)
@@ -544,7 +552,7 @@ def interstage_capacitance(inputs, sizes, corner, vgs1, vgs2):
     w2 = sizes.m2 * inputs.finger_width_um
     cgd1 = w1 * corner.per_um(vgs1)["cgd"]
     cgs2 = w2 * corner.per_um(vgs2)["cgs"]
-    return (cgd1 + w1 * corner.cjd_per_um + cgs2 + w2 * corner.cjs_per_um + inputs.c1 + inputs.c2
+    return (cgd1 + w1 * corner.cjd_per_um + cgs2 + w2 * corner.cjs_per_um + sum(tank_trims(inputs, sizes))
             + inputs.wiring["d1"] + inputs.wiring["s2"] + SPIRAL_OXIDE * (sizes.l1 + sizes.l2))
 
 
@@ -566,6 +574,7 @@ def interstage_tanks(inputs, sizes, corner, vgs1, vgs2):
 
 
 TAPS = np.geomspace(20e-15, 2e-12, 40)  # Cm
+TRIMS = (1.0, 0.95, 0.90, 0.85, 0.80)   # C1, C2 and C3 against their values at resonance
 
 
 def load_tank(inputs, sizes, corner, l3, evaluate, vgs2, taps=TAPS):
@@ -713,7 +722,7 @@ def design(inputs, devices, limits, margins=None, report=print):
         lg, ls = match(inputs, sizes, corner, id1, id2, vgs1, vgs2, ratio)
         return replace(sizes, lg=lg, ls=ls)
 
-    def complete(value, total, split, vod1, vod2, ratio, l3, tap):
+    def complete(value, total, split, vod1, vod2, ratio, l3, tap, trim):
         """A whole sizing for one choice: fingers from Eq. 38, tanks, match, load and mirrors."""
         id1, id2 = total * split, total * (1 - split)
         sizes = replace(first_guess, m1=fingers(corner, inputs, id1, vod1), m2=fingers(corner, inputs, id2, vod2),
@@ -722,6 +731,9 @@ def design(inputs, devices, limits, margins=None, report=print):
         id1 = corner.current(sizes.m1 * width, vgs1, corner.vdd)
         id2 = corner.current(sizes.m2 * width, vgs2, corner.vdd)
         sizes = settle(sizes, id1, id2, vgs1, vgs2, ratio, tap)
+        if trim != 1.0:
+            c1, c2 = tank_trims(inputs, sizes)
+            sizes = replace(sizes, c1=c1 * trim, c2=c2 * trim, c3=sizes.c3 * trim)
         sizes = replace(sizes, rref1_um=reference_length(inputs, corner, id1, vgs1, sizes.m1, sizes.m3,
                                                          spiral_resistance(inputs, sizes.ls),
                                                          spiral_resistance(inputs, sizes.l1)),
@@ -753,7 +765,8 @@ def design(inputs, devices, limits, margins=None, report=print):
 
     report(f"margins: S21 {margins.s21:g} dB, S11 {margins.s11:g} dB, NF {margins.nf:g} dB, IIP3 {margins.iip3:g} dB, "
            f"supply current {margins.idd:g} mA, judged at {', '.join(devices)}; {UNJUDGED}")
-    choice = dict(total=inputs.branch_budget, split=0.70, vod1=0.20, vod2=0.20, ratio=1.0, l3=first_guess.l3, tap=None)
+    choice = dict(total=inputs.branch_budget, split=0.70, vod1=0.20, vod2=0.20, ratio=1.0, l3=first_guess.l3, tap=None,
+                  trim=1.0)
 
     def sweep(number, title, key, values, label, show):
         chosen = step(f"step {number}: {title}", label, values,
@@ -789,8 +802,14 @@ def design(inputs, devices, limits, margins=None, report=print):
         choice["tap"] = None
         sweep("6a", "L3, with C3 and Cm for the highest gain", "l3", np.round(np.arange(3.0, 8.01, 0.25), 2) * 1e-9,
               "L3 (nH)", lambda value, _: f"{value * 1e9:7.2f}")
-        chosen = sweep("6b", "Cm of the tapped match at that L3, C3 resonating the drain of M2", "tap", TAPS,
-                       "Cm (fF)", lambda value, _: f"{value * 1e15:7.1f}")
+        sweep("6b", "Cm of the tapped match at that L3, C3 resonating the drain of M2", "tap", TAPS,
+              "Cm (fF)", lambda value, _: f"{value * 1e15:7.1f}")
+
+        # 6c. MIM TRIMS OF THE TANKS (ours)
+        # The MIMs move 10% at the cap corners, and the slow, hot corner, which sets the worst gain,
+        # lies lowest in frequency, so C1, C2 and C3 are scaled together below their resonance at tt.
+        chosen = sweep("6c", "C1, C2 and C3 scaled together, L1, L2 and L3 kept", "trim", TRIMS, "trim",
+                       lambda value, _: f"{value:5.2f}")
 
     # 7. MIRRORS
     sizes = chosen.sizes

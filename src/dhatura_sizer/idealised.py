@@ -63,7 +63,8 @@ def block(inputs, sizes, corner_device, gates):
     """Element lines of the idealised lna_core between the nodes in, out, vdd and ground."""
     mim = design.MIM_CORNER[corner_device.cap]
     feed = {name: corner_device.resistance(*inputs.fixed_resistors[name]) for name in ("Rb1", "Rb2")}
-    capacitors = dict(cin=inputs.cin, c1=inputs.c1, cc=inputs.cc, c2=inputs.c2, cb2=inputs.mim("Cb2"), c3=sizes.c3,
+    c1, c2 = design.tank_trims(inputs, sizes)
+    capacitors = dict(cin=inputs.cin, c1=c1, cc=inputs.cc, c2=c2, cb2=inputs.mim("Cb2"), c3=sizes.c3,
                       cm=sizes.cm, cdec=inputs.mim("Cdec"))
     wiring = inputs.wiring
     width = inputs.finger_width_um

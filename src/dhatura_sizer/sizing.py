@@ -40,8 +40,9 @@ def text(inputs, sizes, misses=()):
         lines += [f"[res.{name}]", 'model = "rppd"', f"width_um = {w:.2f}", f"length_um = {round(l, 2):.2f}", ""]
     lines += ["# CAPACITORS", "# count is the number of equal MIM units in parallel", ""]
     fixed = inputs.fixed_capacitors
-    capacitors = {"Cin": fixed["Cin"], "C1": mim_units(inputs.c1), "Cc": fixed["Cc"],
-                  "C2": mim_units(inputs.c2), "Cb2": fixed["Cb2"], "C3": mim_units(sizes.c3),
+    c1, c2 = design.tank_trims(inputs, sizes)
+    capacitors = {"Cin": fixed["Cin"], "C1": mim_units(c1), "Cc": fixed["Cc"],
+                  "C2": mim_units(c2), "Cb2": fixed["Cb2"], "C3": mim_units(sizes.c3),
                   "Cm": mim_units(sizes.cm), "Cdec": fixed["Cdec"]}
     for name, (side, count) in capacitors.items():
         lines += [f"[cap.{name}]", 'model = "cap_cmim"', f"width_um = {side:.2f}", f"length_um = {side:.2f}",
@@ -74,7 +75,9 @@ def snapped(sizes):
     return replace(sizes, lg=round(sizes.lg * 1e11) / 1e11, ls=round(sizes.ls * 1e11) / 1e11,
                    l1=round(sizes.l1 * 1e11) / 1e11, l2=round(sizes.l2 * 1e11) / 1e11, l3=round(sizes.l3 * 1e11) / 1e11,
                    rref1_um=round(sizes.rref1_um, 2), rref2_um=round(sizes.rref2_um, 2),
-                   c3=mim_capacitance(*mim_units(sizes.c3)), cm=mim_capacitance(*mim_units(sizes.cm)))
+                   c3=mim_capacitance(*mim_units(sizes.c3)), cm=mim_capacitance(*mim_units(sizes.cm)),
+                   c1=None if sizes.c1 is None else mim_capacitance(*mim_units(sizes.c1)),
+                   c2=None if sizes.c2 is None else mim_capacitance(*mim_units(sizes.c2)))
 
 
 def mim_capacitance(side, count):
