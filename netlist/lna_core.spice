@@ -3,11 +3,11 @@
 *.PININFO RFIN:I S1:B D1:B S2:B D2:B RFOUT:O VDD:B VSS:B
 XCin G1 RFIN cap_cmim w=28.4u l=28.4u m=3
 XM1 D1 G1 S1 VSS sg13_lv_nmos w=86u l=0.13u ng=43 m=1
-XC1 D1 VSS cap_cmim w=6.68u l=6.68u m=1
+XC1 D1 VSS cap_cmim w=6.33u l=6.33u m=1
 XCc D1 S2 cap_cmim w=28.42u l=28.42u m=2
-XC2 S2 VSS cap_cmim w=7.91u l=7.91u m=1
+XC2 S2 VSS cap_cmim w=7.5u l=7.5u m=1
 XM2 D2 G2 S2 VSS sg13_lv_nmos w=56u l=0.13u ng=28 m=1
-XC3 D2 RFOUT cap_cmim w=7.52u l=7.52u m=1
+XC3 D2 RFOUT cap_cmim w=7.13u l=7.13u m=1
 XCm RFOUT VSS cap_cmim w=3.6u l=3.6u m=1
 XRout RFOUT VSS VSS rppd w=0.5u l=3.85u m=1 b=0
 XRref1 VDD G3 VSS rppd w=1u l=13.99u m=1 b=0
