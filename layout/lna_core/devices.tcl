@@ -130,11 +130,13 @@ proc draw_mos {name} {
     set gates [expr {$fingers > 1}]
 
     # Drain and source metal are kept apart to cut their coupling. The gate is contacted on the
-    # source side only, on a Metal1 strap. Drain vias take the top 35 % of a finger and source
-    # vias the bottom 35 %, and the contacts cover the middle half.
+    # source side only, on a Metal1 strap. Drain vias take the top 45 % of a finger and source
+    # vias the bottom 45 %, and the contacts cover 80 % of it, for less series resistance than
+    # 35 % and half gave. At full cover the contacts' Metal1 comes within 0.18 um of the widened
+    # gate strap (M1.b).
     # Without a top contact Magic draws the ring 0.22 um from the gates, where pSD.j asks 0.30 um.
     set parameters [dict create w $finger_width l $length nf $fingers m 1 guard 1 conn_gates $gates \
-        topc 0 botc 1 viagate 0 full_metal 0 set_y_to_guard 0.3 diffcov 50 viadrn -35 viasrc +35]
+        topc 0 botc 1 viagate 0 full_metal 0 set_y_to_guard 0.3 diffcov 80 viadrn -45 viasrc +45]
 
     # RING CONTACTS
     # The ring's long sides are contacted over the middle only, to keep its metal off the gate

@@ -351,8 +351,10 @@ class Transistor(Device):
             ceiling = min([landing.top] + [bottom - nm(0.21) for bottom in lowest])
             if ceiling - landing.bottom < nm(0.2) or ceiling < middle + nm(CUTS[0].size / 2 + 0.005):
                 raise LayoutError(f"{self.name}: no room for the Metal2 gate strap below the source pads")
-            canvas.rect("Metal2", self.g(db.Box(landing.left, landing.bottom, strap.right, ceiling)))
-            canvas.rect("Metal2", self.g(db.Box(connector.left, ceiling - nm(1.0), landing.right, ceiling)))
+            # Below the strap the Metal2 runs on over the ring, whose metal is Metal1 alone.
+            canvas.rect("Metal2", self.g(db.Box(landing.left, ring.bottom, strap.right, ceiling)))
+            canvas.rect("Metal2", self.g(db.Box(connector.left, min(ring.bottom - nm(0.5), ceiling - nm(1.0)),
+                                                landing.right, ceiling)))
             canvas.stack(self.g(gate), "Metal2", gate_top)
         else:
             canvas.rect("Metal1", self.g(landing))
@@ -708,12 +710,14 @@ def floorplan(canvas, top, devices):
     canvas.label("TopMetal2", "D1", d1_x, 0.5)
 
     # S2: Cc's strip, C2's plate and M2's source bus
-    s2_strip = cc.strip_pad(canvas, "east", cc_y)
+    s2_strip = cc.strip_pad(canvas, "east", cc_y, length=4.4)
     s2_x = max(um(s2_strip.right), c2.right) + 1.0 + RF_WIDTH / 2
     c2_pad = c2.corner_pad(canvas, "east", um(c2.first_unit("east").center().y))
     join_plates(canvas, c2)
     s2_y = um(s2_strip.center().y)
     canvas.wire("TopMetal2", [(um(s2_strip.center().x), s2_y), (s2_x, s2_y), (s2_x, RF_WIDTH / 2)], RF_WIDTH)
+    # as tall as the pad, which leaves no notch between the pad and the line down (TM2.b)
+    canvas.rect("TopMetal2", db.Box(s2_strip.left, s2_strip.bottom, nm(s2_x + RF_WIDTH / 2), s2_strip.top))
     canvas.wire("TopMetal2", [(um(c2_pad.center().x), um(c2_pad.center().y)), (s2_x, um(c2_pad.center().y))], PAD)
     canvas.label("TopMetal2", "S2", s2_x, 0.5)
 
@@ -742,7 +746,7 @@ def floorplan(canvas, top, devices):
     canvas.wire("TopMetal2", [(d2_x, c3_y), (um(c3_pad.center().x), c3_y)], PAD)
     canvas.label("TopMetal2", "D2", d2_x, 0.5)
 
-    rfout = c3.strip_pad(canvas, "east", c3_y)
+    rfout = c3.strip_pad(canvas, "east", c3_y, length=6.4)
     # 1 um more than CLEAR keeps a tab landing on a small Cm plate 1.64 um (TM1.b) from C3's strip pad.
     cm.place(top, c3.right + CLEAR + 1.0, base)
     cm.join_columns(canvas)
@@ -786,6 +790,7 @@ def floorplan(canvas, top, devices):
         cap.join_rows(canvas)
     strap = join_plates(canvas, cdec, always=True)
     supply = join_plates(canvas, cdec, always=True, row="top")
+    join_rows_on_top(canvas, cdec)
     strap_y = um(strap.center().y)
     vdd_top = min(max(vdd_x, um(strap.left) + PAD / 2), um(strap.right) - PAD / 2)
     canvas.wire("TopMetal2", [(vdd_x, um(vdd_drop.center().y)), (vdd_x, vdd_track), (vdd_top, vdd_track),
@@ -828,7 +833,9 @@ def floorplan(canvas, top, devices):
     canvas.stack(box(1.0, rail[0], trunk_left, rail[1]), "Metal4", "TopMetal1")
     canvas.stack(box(trunk_left, rail[0], trunk_right, band_top), "Metal4", "TopMetal1")
     canvas.stack(box(trunk_left, rfout_y + RF_WIDTH / 2 + 3.0, trunk_right, band_top), "TopMetal1", "TopMetal2")
-    canvas.label("Metal4", "VSS", 1.5, rail_y)
+    # The benches return the ports, Ls, L2 and the lead to the VSS pin, so it sits between C1 and
+    # C2, where the tank currents of both stages meet the rail.
+    canvas.label("Metal4", "VSS", (c1.right + c2.left) / 2, rail_y)
     right_x = (trunk_left + trunk_right) / 2
     cdec.bridge(canvas, cb2)
     cb2.bridge(canvas, box(trunk_left, rail[0], trunk_right, band_top))
@@ -898,6 +905,21 @@ def join_plates(canvas, cap, always=False, row="bottom"):
     ends = [um(pads[0].center().x), um(pads[-1].center().x)]
     canvas.wire("TopMetal2", [(min(ends), y), (max(ends), y)], PAD)
     return box(min(ends) - PAD / 2, y - PAD / 2, max(ends) + PAD / 2, y + PAD / 2)
+
+
+def join_rows_on_top(canvas, cap):
+    """A pad on every unit and a TopMetal2 spine up each column, so that every row of the array is
+    fed alike and not through the generator's straps between rows. Returns the spines."""
+    spines = []
+    for plate in cap.plates_global():
+        x = um(plate.center().x)
+        units = [unit for unit in cap.units_global() if unit.left < plate.center().x < unit.right]
+        centres = sorted(um(unit.center().y) for unit in units)
+        for y in centres:
+            cap.plate_pad(canvas, x, y)
+        canvas.wire("TopMetal2", [(x, centres[0]), (x, centres[-1])], PLATE)
+        spines.append(box(x - PLATE / 2, centres[0], x + PLATE / 2, centres[-1]))
+    return spines
 
 
 if __name__ == "__main__":
