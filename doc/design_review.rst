@@ -149,10 +149,13 @@ Second review of the plan
      - The own layout checks never run on the shipped GDS, so a spacing error can stand and the
        no_guard_ring fault can count as caught for the wrong reason.
      - medium
-     - Not built yet. ``make test`` must run ``make check-layout`` on build/gds/lna_core.gds and
-       require a pass before ``signoff run``, and the no_guard_ring fault must call the guard-ring
-       check alone.
-     - pending ``layout:guard_ring``, ``rules:latchup``, ``rules:wide_space``.
+     - ``make test`` runs ``make check-layout`` (guard_ring.py, latchup.py, wide_space.py) on
+       build/gds/lna_core.gds after ``make layout`` and stops on any finding before ``signoff
+       run``. The no_guard_ring fault runs ``make check-guard-ring`` alone and must print "no guard
+       ring around M1".
+     - ``tests/test_layout.py::test_layout_checks_pass_on_the_built_block`` and
+       ``test_layout_checks_fail_without_a_gds``; ``tests/test_guard_ring.py``,
+       ``tests/test_latchup.py``, ``tests/test_wide_space.py``; the faults check of ``signoff run``.
 
 Review of the supply, ground and bias changes
 ---------------------------------------------
@@ -516,7 +519,7 @@ A fresh review of the planned mends after the first comparison, with probes of t
      - Partly mended: the kit's Id is now characterised on six planes of Vbs, and the Volterra
        series takes its derivatives in Vgs, Vds and Vbs, so the body effect of both transistors is
        in it. The drain junction's nonlinear charge is still left out. The comparison at all eight
-       cases shows the tool's IIP3 0.1 to 1.1 dB optimistic, inside its 2 dB bound, and the
+       cases shows the tool's IIP3 0.2 to 2.0 dB optimistic, inside its 2 dB bound, and the
        design order keeps a 2 dB margin on IIP3.
      - ``tests/test_device.py`` (the body derivatives against the kit's gmb and a finite
        difference); ``tests/test_compare.py``.
@@ -552,3 +555,112 @@ A fresh review of the planned mends after the first comparison, with probes of t
      - low
      - The admittance is held against ngspice on M2 alone.
      - ``tests/test_idealised.py::test_common_gate_input_against_ngspice`` (within 5%).
+
+Review of the extraction with wire resistance (W1 to W12)
+----------------------------------------------------------
+
+A fresh review of the planned mends after the first extraction with wire resistance (S21 of 9.8 dB
+at ss_hot): the wide VSS rail and trunk, the gate feed of M1 and M2, the larger taps and plate pads,
+the stated wiring taken again from the new layout, and step 6c of the design order. The reviewer
+worked by reading and hand calculation. The figures in the last column are those of ``signoff
+run signoff/lna.toml`` on the record it now signs off (doc/lna_core.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - W1
+     - No trim reaches the margins of S21 and NF at ss_hot, and the plan named no miss.
+     - high
+     - The tool names its predicted misses in the record as before (S21 17.37 dB at ss_hot against
+       17.5 dB, NF 2.66 dB against 2.5 dB, IIP3, supply current), and step 6c prints every row of
+       every trim.
+     - ``make size`` printout; the record's ``[prediction]``.
+   * - W2
+     - The extraction takes Magic's nominal wire and via resistance at every corner. Its hrhc style
+       has vias 2.2 times and metals 1.2 times higher, which ss_hot (res wcs) would see.
+     - high
+     - Not mended: the sign-off extracts once, and its corners move the devices, resistors and
+       MIMs but not the wiring. After the review the layout took out more of the wire resistance
+       (contacts over 80% of each finger, the VSS pin between C1 and C2, TopMetal2 spines on Cdec).
+       A probe scaled every wire resistance of the final extraction: by 1.5 it gave S21 16.16 dB
+       and NF 2.86 dB at ss_hot, by 2 it gave 15.80 dB and 2.96 dB. In the other sense, IIP3 at
+       ff_cold is -11.53 dBm with wire resistance and -12.24 dBm without it.
+     - Probe outside the repository, not in CI; named in doc/lna_core.md.
+   * - W3
+     - Scaling C3 but not Cm moves the tap ratio, and one factor moves each tank by a different
+       share.
+     - medium
+     - Kept: the equations take the changed tap and each node's own capacitance, so every trim is
+       judged on what it does, and the sign-off measures S22 and IIP3 at every corner.
+     - Step 6c printout; ``signoff run`` (IIP3 -11.53 dBm at ff_cold, S11 -13.88 dB at ss_hot).
+   * - W4
+     - The trim could push the fast corners too high in frequency and cost S11, K or mu at ff_cold.
+     - medium
+     - Every trim is judged on every row at the four corners. After extraction S11 is at most
+       -13.88 dB, K at least 2.80 and mu at least 1.044 over 0.5 to 20 GHz.
+     - ``signoff run`` (sp at four corners).
+   * - W5
+     - The tool holds no wire resistance, so its best trim need not be the extraction's best.
+     - medium
+     - The trim the tool chose (0.90) was run on the extraction with wire resistance. A probe that
+       scaled C1, C2, C3 and Cm of the untrimmed record's extraction by 0.94, 0.90 and 0.86 gave
+       S21 at ss_hot of 16.03, 16.27 and 16.41 dB and at ff_hot of 17.07, 16.64 and 16.09 dB, so
+       0.90 gave the best worst corner of the three.
+     - ``signoff run``; the probe outside the repository.
+   * - W6
+     - A 0.19 um Via1 on the 0.16 um Metal1 strap breaks V1.c, and dense via arrays break the array
+       spacing rules. Feeding the strap at its centre would take a further 1.6 ohm out.
+     - high
+     - The strap's Metal1 is widened to 0.29 um under the vias, and every array keeps 0.29 um
+       between cuts (0.48 um pitch). The centre feed (the reviewer's estimate) was not built,
+       because the source bus and the S1 tap lie under the strap's middle.
+     - The kit's DRC in ``signoff run``.
+   * - W7
+     - A TopVia1 of the rail landing on a MIM would short VSS to a plate, and TopMetal1 of the rail
+       must keep 0.6 um from MIM.
+     - medium
+     - The rail's vias lie below the caps (rail top at 11 um, caps from 14 um), and the cap
+       extensions into the rail are Metal5 and TopMetal1 without vias.
+     - LVS and the kit's DRC in ``signoff run``.
+   * - W8
+     - Summing couplings into the stated wiring hides Miller and feedback terms, and retaking them
+       from each layout has no stop rule.
+     - medium
+     - Confirmed by a run: with the couplings summed (S2 44.6 fF, D2 16.9 fF) and step 6c the
+       tool chose 38 fingers for M1 and a record that measured 14.9 dB of S21 at ff_hot after
+       extraction with wire resistance. The stated wiring stays
+       that of the first layout, and the new layout was not fed back.
+     - ``tests/test_design.py::test_committed_record_is_the_tools``.
+   * - W9
+     - Magic writes resistors of 1e9 to 1e12 ohm and 1e15 ohm ties to ground that could hide an
+       open.
+     - medium
+     - Each net was solved as a resistor network from its pin to every device terminal: every
+       terminal but the substrate terminals of the rppd bodies (up to 480 ohm) lies within 45 ohm
+       of its pin, and the large resistors lie in parallel with small ones. The MIMs keep their
+       cap_cmim model in the extracted netlist.
+     - Probe outside the repository, on the earlier layout's extraction.
+   * - W10
+     - The extraction has no inductance, and the VSS return from the tank caps to Cdec runs about
+       400 um.
+     - medium
+     - No fix: outside what the sign-off extracts. Named in doc/lna_core.md.
+     - None.
+   * - W11
+     - Lower VSS resistance takes the damping off the Cdec and lead resonance near 1 GHz.
+     - low
+     - K and mu are judged from 0.5 to 20 GHz at the four corners, with the shared 20 pH return too.
+     - ``signoff run`` (sp, sp_shared).
+   * - W12
+     - Metal5 density of the block, TM2.bR beside the VDD wire, and the spec faults on the new
+       record.
+     - low
+     - Density rules are not run by the sign-off (named in doc/lna_core.md); the VDD wire has no
+       TopMetal2 beside it over 50 um; the faults run in ``signoff run``.
+     - ``make check-layout`` (TM2.bR); the faults check of ``signoff run``.

@@ -14,8 +14,8 @@ corners leave out. `signoff/crossings.toml` adds them as corners beside the lock
 
 The slow-cold crossing has the least reference current at the low supply, the fast-hot crossing on
 the low supply has the least headroom at M2 with a fast reference, and the passive crossings detune
-the tanks against the devices. The figures below are of the extracted netlist of the committed
-record, made by
+the tanks against the devices. The figures below are of the extracted netlist (with wire
+resistance) of the committed record, made by
 
     signoff sim signoff/crossings.toml sp --corner CROSSING
     signoff sim signoff/crossings.toml bias --corner CROSSING
@@ -24,16 +24,21 @@ record, made by
 
 | crossing | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | K min | mu min | NF (dB) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold | 4.14 | 17.56 | -15.51 | -35.44 | 3.44 | 1.045 | 1.78 | not run |
-| ff_hot_low | 6.42 | 17.92 | -16.80 | -33.80 | 2.85 | 1.054 | not run | -11.59 |
-| ss_bcs | 5.28 | 17.60 | -17.96 | -33.62 | 2.96 | 1.054 | 2.58 | not run |
-| ff_wcs | 6.03 | 18.66 | -13.81 | -35.99 | 3.31 | 1.045 | 1.69 | not run |
+| ss_cold | 4.07 | 17.22 | -14.02 | -33.77 | 3.13 | 1.044 | 1.92 | not run |
+| ff_hot_low | 6.29 | 16.63 | -15.91 | -33.70 | 2.79 | 1.053 | not run | -11.23 |
+| ss_bcs | 5.18 | 16.33 | -15.97 | -33.33 | 2.84 | 1.053 | 2.76 | not run |
+| ff_wcs | 5.91 | 18.26 | -13.84 | -34.63 | 3.09 | 1.044 | 1.83 | not run |
 
 Every crossing meets every row that was run, so no crossing is added to the project's corners. The
-least margins at the crossings are IIP3 at ff_hot_low (0.41 dB) and S11 at ff_wcs (3.81 dB). The
-IIP3 margin lies inside that of the locked corners (0.11 dB at ff_cold); S11, S12 (3.62 dB at
-ss_bcs) and K (2.85 at ff_hot_low) have less margin at a crossing than at any locked corner, and
-their limits still hold with room (doc/lna_core.md, Margins). `signoff sim` also ran 20
-mismatch samples of sp and bias at each crossing. S21 stayed at or above 17.37 dB and the supply
-current at or below 6.69 mA over them. The bias bench's copy ratios lie between 23.4 and 24.2 for M1
-(drawn 21.5) and between 25.4 and 25.9 for M2 (drawn 28) over the crossings.
+least margins at the crossings are S21 at ss_bcs (0.33 dB, against 0.52 dB at ss_hot, the least of
+the locked corners), IIP3 at ff_hot_low (0.77 dB, against 0.47 dB at ff_cold), S11 at ff_wcs
+(3.84 dB) and K at ff_hot_low (1.79, against 1.80 at ff_hot). The passive crossing ss_bcs moves the
+tanks up in frequency, away from the trims of step 6c, which favour the wcs side (doc/sizer.md).
+`signoff sim` also ran 20 mismatch samples of sp and bias at each crossing. S21 stayed at or above
+16.17 dB (ss_bcs) and the supply current at or below 6.52 mA over them. The bias bench's copy
+ratios lie between 23.1 and 23.8 for M1 (drawn 21.5) and between 25.1 and 25.5 for M2 (drawn 28)
+over the crossings. The four crossings took 14 min 45 s on a machine that shared its cores with a
+sign-off run.
+
+On the previous record, untrimmed and signed off on capacitance-only extraction, the same study gave
+S21 of at least 17.37 dB over the samples, and IIP3 at ff_hot_low of -11.59 dBm.

@@ -15,47 +15,77 @@ ground conditions, the layout, and the hand calculation of the first cut that th
 | Rref1, Rref2 | rppd 1 um by 13.99 um and by 27.21 um |
 | Rb1, Rb2, Rout | rppd 0.5 um by 4.62, 12.17 and 3.85 um |
 | Cin, Cc, Cb2, Cdec | 3, 2, 8 and 8 MIM units of 28.4 to 30 um square |
-| C1, C2, C3, Cm | 69, 96, 86 and 20 fF of MIM |
+| C1, C2, C3, Cm | 61, 86, 77 and 20 fF of MIM |
 | Lg, Ls, L1, L2, L3 | 4.40, 0.61, 4.99, 4.99 and 6.00 nH, stated spirals of Q = 11 |
 
-Rb1, Rb2, Rout, Cin, Cc, Cb2, Cdec, C1 and C2 are stated inputs of the tool, kept from the first
-cut. The rest come from the design order (doc/sizer.md, Design order), which chose I1 + I2 =
-5.60 mA at tt with I1 = 3.64 mA, Vod1 = 0.24 V, Vod2 = 0.22 V, and R_in at 0.7 of R_eq (S11 of
-about -14 dB), as Section 5 (2) of the method allows. No candidate met every binding row with the
+Rb1, Rb2, Rout, Cin, Cc, Cb2 and Cdec are stated inputs of the tool, kept from the first cut, and
+C1 and C2 are the stated trims scaled by step 6c. The rest come from the design order (doc/sizer.md,
+Design order), which chose I1 + I2 = 5.60 mA at tt with I1 = 3.64 mA, Vod1 = 0.24 V, Vod2 = 0.22 V,
+R_in at 0.7 of R_eq, as Section 5 (2) of the method allows, and C1, C2 and C3 at 0.90 of their
+resonance at tt. No candidate met every binding row with the
 tool's margins, and the record names the four predicted misses of margin (S21, NF, IIP3 and the
 supply current); every limit itself is predicted met.
 
 ## Figures after extraction
 
-`signoff run signoff/lna.toml` on this record ended SIGNOFF PASS, with every row met. It gave:
+The block is signed off on Magic's extraction with wire resistance (`parasitics = "rc"`).
+`signoff run signoff/lna.toml` on this record ended SIGNOFF PASS, with every row met and the six
+faults caught. It gave:
 
 | corner | idd (mA) | S21 (dB) | S11 (dB) | S12 (dB) | K min | mu min |
 |---|---|---|---|---|---|---|
-| tt | 5.73 | 18.47 | -15.57 | -34.36 | 3.07 | 1.049 |
-| ss_hot | 4.63 | 16.90 | -15.81 | -34.00 | 3.11 | 1.045 |
-| ff_cold | 6.92 | 18.95 | -18.83 | -35.87 | 3.11 | 1.054 |
-| ff_hot | 7.56 | 18.43 | -18.32 | -34.49 | 2.87 | 1.054 |
-
-Over 20 mismatch samples at tt the supply current reached at most 6.00 mA with a relative spread
-of 2.4%, and S21 was at least 18.33 dB with a spread of 0.07 dB. With both ports beyond a shared
-20 pH ground return (bench sp_shared), S12 is at most -32.67 dB and K at least 2.52. The bias
-bench gives copy ratios of 24.0 (M1 to M3, drawn 21.5) and 25.8 (M2 to M4, drawn 28) at tt.
-
-The noise, two-tone and start-up benches of the same run gave:
+| tt | 5.62 | 17.69 | -14.87 | -33.55 | 2.93 | 1.048 |
+| ss_hot | 4.55 | 16.52 | -13.88 | -32.74 | 2.99 | 1.044 |
+| ff_cold | 6.77 | 17.66 | -20.23 | -35.50 | 2.92 | 1.053 |
+| ff_hot | 7.40 | 17.13 | -18.05 | -34.38 | 2.80 | 1.053 |
 
 | corner | NF (dB) | IIP3 (dBm) | IM3 slopes | settle (us) |
 |---|---|---|---|---|
-| tt | 2.15 | -10.69 | 3.01, 3.01 | 0.053 |
-| ss_hot | 2.59 | -8.72 | 3.00, 3.00 | 0.099 |
-| ff_cold | 1.70 | -11.89 | 3.01, 3.01 | 0.023 |
-| ff_hot | 2.46 | -11.58 | 3.01, 3.01 | 0.020 |
+| tt | 2.32 | -11.01 | 3.01, 3.01 | 0.054 |
+| ss_hot | 2.77 | -9.41 | 3.00, 3.00 | 0.101 |
+| ff_cold | 1.84 | -11.53 | 3.01, 3.01 | 0.024 |
+| ff_hot | 2.64 | -11.21 | 3.01, 3.01 | 0.021 |
+
+Over 20 mismatch samples at tt the supply current reached at most 5.85 mA with a relative spread
+of 2.7%, and S21 was at least 17.50 dB with a spread of 0.08 dB. With both ports beyond a shared
+20 pH ground return (bench sp_shared), S12 is at most -31.78 dB and K at least 2.57. The bias
+bench gives copy ratios of 23.6 (M1 to M3, drawn 21.5) and 25.4 (M2 to M4, drawn 28) at tt. The
+stretch rows are measured and missed: NF 2.77 dB at ss_hot against 2.0 dB, and IIP3 -11.53 dBm at
+ff_cold against -6 dBm.
+
+The same run with `parasitics = "c"` (`signoff run signoff/lna.toml --only spec` on a copy of the
+tree with that line taken out) gave the capacitance-only figures beside them:
+
+| corner | S21 c / rc (dB) | NF c / rc (dB) | S11 c / rc (dB) | IIP3 c / rc (dBm) | idd c / rc (mA) |
+|---|---|---|---|---|---|
+| tt | 18.38 / 17.69 | 2.15 / 2.32 | -14.12 / -14.87 | -11.81 / -11.01 | 5.73 / 5.62 |
+| ss_hot | 17.23 / 16.52 | 2.58 / 2.77 | -13.12 / -13.88 | -10.18 / -9.41 | 4.63 / 4.55 |
+| ff_cold | 18.27 / 17.66 | 1.70 / 1.84 | -19.38 / -20.23 | -12.24 / -11.53 | 6.92 / 6.77 |
+| ff_hot | 17.76 / 17.13 | 2.45 / 2.64 | -17.30 / -18.05 | -11.95 / -11.21 | 7.56 / 7.40 |
+
+The wire resistance costs 0.6 to 0.7 dB of S21 and 0.15 to 0.2 dB of NF at every corner, and 1 to
+2% of the supply current, because the source wiring of M1 and M2 drops about 5 mV. It raises IIP3
+by about 0.75 dB with the gain it takes away, so the capacitance-only run misses IIP3 at ff_cold
+(-12.24 dBm against -12 dBm), where the sign-off on wire resistance meets it by 0.47 dB. S12, K, mu
+and the settling time barely move. On the first layout, whose VSS was a 2 um Metal4 rail with the
+pin in the corner, the same extraction gave S21 of 9.77 dB and NF of 3.91 dB at ss_hot. Shorting
+each net's extracted resistors in turn in the sp deck showed VSS between Cdec and the tank
+capacitors (15 to 21 ohm) as the cause, ahead of the 20 ohm gate feed of M1. The layout was mended
+(Layout, below), and step 6c of the design order (doc/sizer.md) took the tanks' trims below their
+resonance at tt, where the untrimmed record measured 15.54 dB at ss_hot on the first mended layout.
+
+The extraction takes Magic's nominal wire, via and contact resistance at every corner, and the
+margins of two rows depend on it in opposite senses. A probe that scaled every extracted resistor
+of this record by 1.5 gave S21 16.16 dB and NF 2.86 dB at ss_hot (15.99 dB at the ss_bcs crossing),
+and by 2 gave 15.80 dB and 2.96 dB. At the fast corners less wire resistance would bring IIP3
+toward the capacitance-only -12.24 dBm. The extraction holds no inductance either, and the VSS
+return from the tank capacitors to Cdec runs about 400 um (design review W2, W10).
 
 NF is referred to 290 K with noiseless 50 ohm terminations (benches/noise.sp), the method of the
 tool's comparison. IIP3 is the worse IM3 side of the lower of two levels 5 dB apart, from the
 two-tone measurement of the comparison (benches/ip3.sp, generated by `python3 -m
 dhatura_sizer.two_tone --write-bench benches/ip3.sp`). The settling time runs from the end of a 1 us
-supply ramp until the supply current stays within 2% of its DC value. The stretch rows are measured
-and missed: NF 2.59 dB at ss_hot against 2.0 dB, and IIP3 -11.89 dBm at ff_cold against -6 dBm.
+supply ramp until the supply current stays within 2% of its DC value.
 
 ### Margins
 
@@ -65,26 +95,27 @@ margin that the tool aims at. A positive margin lies inside the limit.
 
 | row | limit | worst corner | margin after extraction | predicted margin (corner) | the tool's margin |
 |---|---|---|---|---|---|
-| S21 | at least 16 dB | ss_hot | 0.90 dB | 0.61 dB (ss_hot) | 1.5 dB |
-| S11 | at most -10 dB | tt | 5.57 dB | 3.71 dB (tt) | 3 dB |
-| NF | at most 3 dB | ss_hot | 0.41 dB | 0.32 dB (ss_hot) | 0.5 dB |
-| IIP3 | at least -12 dBm | ff_cold | 0.11 dB | 0.88 dB (ff_cold) | 2 dB |
-| supply current | at most 8 mA | ff_hot | 0.44 mA | 0.42 mA (ff_hot) | 0.5 mA |
-| S12 | at most -30 dB | ss_hot | 4.00 dB | no equation | none |
-| K | at least 1 | ff_hot | 1.87 | no equation | none |
-| mu | at least 1 | ss_hot | 0.045 | no equation | none |
+| S21 | at least 16 dB | ss_hot | 0.52 dB | 1.37 dB (ss_hot) | 1.5 dB |
+| S11 | at most -10 dB | ss_hot | 3.88 dB | 5.93 dB (tt) | 3 dB |
+| NF | at most 3 dB | ss_hot | 0.23 dB | 0.34 dB (ss_hot) | 0.5 dB |
+| IIP3 | at least -12 dBm | ff_cold | 0.47 dB | 1.36 dB (tt) | 2 dB |
+| supply current | at most 8 mA | ff_hot | 0.60 mA | 0.42 mA (ff_hot) | 0.5 mA |
+| S12 | at most -30 dB | ss_hot | 2.74 dB | no equation | none |
+| K | at least 1 | ff_hot | 1.80 | no equation | none |
+| mu | at least 1 | ss_hot | 0.044 | no equation | none |
 | start-up | at most 2 us | ss_hot | 1.90 us | no equation | none |
 
-Every row is met, but four margins are thinner than the tool's, as it predicted. The IIP3 margin
-is the thinnest: the tool put IIP3 at ff_cold 0.77 dB above the extracted figure, and its comparison
-with ngspice on the idealised netlist shows the same optimism at the fast corners (doc/sizer.md,
-Comparison with ngspice), so the 2 dB margin on IIP3 is the one that matters most. At tt the tool
-predicted NF of 2.25 dB against 2.15 dB measured, and S21 of 18.30 dB against 18.47 dB.
+Every row is met. S21, NF and IIP3 have less margin than the tool predicted. The equations hold no
+wire resistance, which takes about 0.7 dB of S21 and 0.2 dB of NF, and their IIP3 is up to 2 dB
+optimistic at the fast corners (doc/sizer.md, Comparison with ngspice). Against the
+capacitance-only figures the tool was within 0.15 dB of S21 at ss_hot (17.37 dB predicted, 17.23 dB
+c). At tt the tool predicted NF of 2.24 dB against 2.32 dB measured, and S21 of 18.32 dB against
+17.69 dB (18.38 dB c).
 
 At the crossings of the specification's ranges that the locked corners leave out
-(doc/crossings.md, `signoff sim` on the same record) every row that was run is met. Three rows have
-less margin there than in the table: S11 3.81 dB at ff_wcs, S12 3.62 dB at ss_bcs, and K 1.85 at
-ff_hot_low. IIP3 at ff_hot_low (0.41 dB) and the other rows are no worse there than in the table.
+(doc/crossings.md, `signoff sim` on the same record and extraction) every row that was run is met.
+S21 has its least margin of all at the ss_bcs crossing (0.33 dB), and K (1.79 at ff_hot_low) about
+the same as at ff_hot.
 
 ## Supply and ground
 
@@ -95,13 +126,13 @@ exported netlist (no wiring capacitance) in three cases (the figures that `pytes
 
 | case | S21 (dB) | S12 (dB) | K min |
 |---|---|---|---|
-| the record | 17.14 | -34.7 | 3.38 |
-| Cdec removed, 1 nH VDD lead | 8.78 | -36.7 | 1.34 |
-| ports beyond a shared 0.05 nH ground lead | 16.27 | -31.3 | 2.19 |
+| the record | 17.34 | -34.5 | 3.31 |
+| Cdec removed, 1 nH VDD lead | 9.01 | -36.5 | 1.35 |
+| ports beyond a shared 0.05 nH ground lead | 16.74 | -30.6 | 2.19 |
 
 The exported netlist has none of the stated wiring that the record is tuned with, so its S21 lies
 under the extracted one. Without Cdec the circulating current of the load tank flows through the
-VDD lead and back into the interstage, which costs 8.4 dB of gain. A ground return shared by both ports costs S12 its margin
+VDD lead and back into the interstage, which costs 8.3 dB of gain. A ground return shared by both ports costs S12 its margin
 as it grows, so the block is held, through the sp_shared bench, to a shared return of at most
 20 pH, and the datasheet must state that condition of use.
 
@@ -109,7 +140,7 @@ as it grows, so the block is held, through the sp_shared bench, to a shared retu
 
 `make layout` builds the block from source. Magic's IHP generators draw each device as its own
 cell with the sizes of the record (`layout/lna_core/devices.tcl`), and `layout/lna_core/place.py`
-places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 183.8 um by 223.8 um.
+places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 187.8 um by 231.8 um.
 
 The RF path runs left to right along the bottom edge: Cin, M1, C1 with C2 under Cc, M2, C3, Cm and
 Rout. The mirrors sit above M1 and M2 between the capacitors, and Cdec and Cb2 form a band along
@@ -121,6 +152,25 @@ only net that taps the substrate. RF nets run on TopMetal2, 3 um wide.
 - Drain vias sit at one end of each finger and source vias at the other, and the source and drain
   buses stop at Metal5. They rise to TopMetal2 only at taps that do not face each other.
 - M2 is placed upside down, so its drain bus and D2 lie next to the bottom edge.
+- The generator's gate strap is 0.16 um of Metal1. A Metal2 strap runs over its whole length with a
+  Via1 every 0.48 um, and the gate stack has full via arrays (4.4 um square for M1), which took the
+  gate feed of M1 from about 20 ohm to 3 ohm after extraction.
+- The taps of the source and drain buses are three squares long, and the TopVia2 pads on MIM plates
+  are 4.4 um square with four TopVia2, where single TopVia2 cuts put 1.1 ohm into S1, D1, S2 and D2.
+  The bottom-plate strips of Cin, Cc and C3 take their pads 4.4 to 8 um long for the same reason.
+- In every transistor the contacts cover 80% of each finger, and the drain and source vias the top
+  and bottom 45%.
+
+The tanks' currents return from Cdec through VSS to C1, C2 and Cm, so VSS is built for low
+resistance. A 10 um rail runs along the bottom edge and an 8 um trunk up the right edge, each a
+stack of Metal4, Metal5 and TopMetal1 with full via arrays (the trunk adds TopMetal2 above the RFOUT
+line). The Metal5 bottom plates of Cdec and Cb2 are joined row to row and bridged to each other and
+to the trunk, and the bottom plates and strips of C1, C2 and Cm run straight down into the rail.
+The supply enters the top row of Cdec on 6 um of TopMetal2, and a TopMetal2 spine with a pad on
+every unit runs up each column of Cdec. The VSS pin sits on the rail between C1 and C2, where the
+tank currents of both stages meet it, because the benches return the ports, Ls, L2 and the ground
+lead there. With the first VSS network (2 um of Metal4 and the pin in the corner), the extraction
+with wire resistance put 15 to 21 ohm between Cdec and the rest, and S21 fell to 9.8 dB at ss_hot.
 
 On the first-cut record, the first placement had 15.7 fF from D2 to S2 and 6.7 fF from D1 to the M1 gate in the extracted
 netlist, which cost 4 dB of S12 and most of the input match. The redrawn devices bring these to
@@ -138,9 +188,26 @@ cannot be removed.
 In `signoff run signoff/lna.toml` the kit's DRC decks report no violation, and LVS matches 17
 devices and the 8 ports. The extracted netlist holds M1 as 43 single-finger devices of 2 um by
 0.13 um and M2 as 28. Finger widths under 0.75 um are refused by devices.tcl, because the
-shortened contacts then break the Metal1 area rule. Antenna and density rules are not run, and
-wire resistance is not extracted, so the series resistance of the shortened source and drain
-contacts is not in the figures above.
+shortened contacts then break the Metal1 area rule. Antenna and density rules are not run. The
+extraction holds the wire, via and contact resistance (Magic's nominal values), and no inductance.
+
+### Own layout checks
+
+The kit's DRC deck, as the sign-off runs it, leaves out the latch-up rule LU.b and the wider spaces
+beside wide metal, and nothing in it looks for the guard ring of M1. `make check-layout` runs three
+KLayout scripts of our own on build/gds/lna_core.gds, and `make test` runs it after `make layout`
+and stops on any finding before `signoff run`.
+
+| script | what it measures | on this record |
+|---|---|---|
+| `guard_ring.py` | M1's N+ active lies in the hole of a closed p+ ring (Activ under pSD, outside NWell) with contacts under Metal1, whose metal reaches the VSS label. An open ring is reported gap by gap. | closed ring, 36 contacts, all under Metal1, on VSS |
+| `latchup.py` | LU.b: every point of N+ Activ outside NWell lies within 20 um of a contacted p+ tie. The farthest point is searched to 8 nm cells, and the verdict takes the upper bound. | farthest N+ at 1.42 um (bound 1.43 um), at the middle of M2's channel |
+| `wide_space.py` | M1.e and M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR, each by its width, run and space | no violation, and no space under twice its limit beside wide metal on any layer |
+
+The figures are those that `make check-layout` printed. The no_guard_ring fault of the sign-off
+erases M1's ring (its p+ Activ, pSD, contacts and their Metal1) in place.py, and the guard-ring
+check then reports no guard ring around M1. On that layout LU.b fails too, with M1's N+ 23.0 um
+from the nearest tie, but the fault runs the guard-ring check alone.
 
 ## First cut by hand
 

@@ -118,6 +118,11 @@ taken again after it), and Rref1 and Rref2 from the kit's Id surface. The steps 
   sets it equal only for simplicity. S11 bounds the ratio.
 - Step 6a: L3 from 3 nH to 8 nH, with C3 and Cm for the highest gain at each.
 - Step 6b: Cm of the tapped match at that L3, C3 resonating the drain of M2.
+- Step 6c (ours): C1, C2 and C3 scaled together by 1.00 down to 0.80, with L1, L2 and L3 kept. The
+  MIMs move by 10% at the cap corners, and ss_hot (wcs), which sets the worst gain, is also the
+  corner whose response lies lowest in frequency. On the idealised netlist of the untrimmed record
+  S21 peaked at 5.30 GHz at tt, 5.12 GHz at ss_hot and 5.42 GHz at ff_hot. Trimming the tanks below
+  their resonance at tt moves the three corners to straddle 5.4 GHz.
 - Step 7: Rref1 and Rref2 that set I1 and I2 at tt.
 
 The order runs twice, the second pass from the first pass's choices, because steps 1a to 3 are
@@ -130,20 +135,22 @@ measured figure.
 
 On the specification of signoff/lna.limits.toml `make size` chose, in its second pass,
 I1 + I2 = 5.60 mA with I1 = 3.64 mA, Vod1 = 0.24 V (43 fingers), Vod2 = 0.22 V (28 fingers),
-R_in = 0.7 R_eq, L3 = 6.00 nH and Cm at its least (20 fF). No candidate of any step met every row
-with its margin. It predicted:
+R_in = 0.7 R_eq, L3 = 6.00 nH, Cm at its least (20 fF) and a trim of 0.90 (C1 61 fF, C2 86 fF,
+C3 77 fF on the MIM grid). No candidate of any step met every row with its margin. The trim raised the predicted
+worst-corner S21 from 16.60 dB (trim 1.00) to 17.37 dB, both at ss_hot. It predicted:
 
 | corner | idd (mA) | S21 (dB) | S11 (dB) | NF (dB) | IIP3 (dBm) | Eq. 47 (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 5.74 | 18.30 | -13.71 | 2.25 | -9.86 | -16.04 |
-| ss_hot | 4.64 | 16.61 | -14.91 | 2.68 | -7.70 | -14.16 |
-| ff_cold | 6.93 | 19.09 | -14.22 | 1.80 | -11.12 | -17.96 |
-| ff_hot | 7.58 | 18.56 | -14.97 | 2.58 | -10.87 | -18.04 |
+| tt | 5.74 | 18.32 | -15.93 | 2.24 | -10.64 | -17.51 |
+| ss_hot | 4.64 | 17.37 | -15.95 | 2.66 | -9.25 | -15.26 |
+| ff_cold | 6.93 | 18.06 | -17.23 | 1.79 | -10.58 | -19.39 |
+| ff_hot | 7.58 | 17.61 | -18.93 | 2.57 | -10.44 | -19.61 |
 
-Every limit is predicted met, and S11 (-13.71 dB at tt) with its margin. The margins of S21
-(16.61 dB at ss_hot against 17.5 dB), NF (2.68 dB at ss_hot against 2.5 dB), IIP3 (-11.12 dBm at
-ff_cold against -10 dBm) and the supply current (7.58 mA at ff_hot against 7.5 mA) are predicted
-missed, and the record names these four. The rows pull against each other across the corners: more
+Every limit is predicted met, and S11 (-15.93 dB at tt) with its margin. The margins of S21
+(17.37 dB at ss_hot against 17.5 dB), NF (2.66 dB at ss_hot against 2.5 dB), IIP3 (-10.64 dBm at
+tt against -10 dBm) and the supply current (7.58 mA at ff_hot against 7.5 mA) are predicted
+missed, and the record names these four. The equations hold no wire resistance, and after
+extraction with it S21 lies 0.6 to 0.9 dB and NF up to 0.2 dB worse than predicted (doc/lna_core.md). The rows pull against each other across the corners: more
 current raises S21 and lowers NF at ss_hot but pushes the supply current at ff_hot past its margin,
 and a larger Vod2 or a lower load raises IIP3 at ff_cold and costs S21 at ss_hot. The sign-off
 measures every row met after extraction (doc/lna_core.md, with the margins there).
@@ -181,30 +188,29 @@ bias.
   the same run), levels whose IIP3 differ by more than 0.5 dB, a check run more than 0.2 dB off, a
   missing tone or a garbled file. It reports the worse side of the lower level.
 
-The bounds are 1.5 dB on gain, 3 dB on S11, 0.5 dB on NF and 2 dB on IIP3. `python3 -m
-dhatura_sizer.cli compare --workers 4` on the committed record printed:
+The bounds are 1.5 dB on gain, 3 dB on S11, 0.5 dB on NF and 2 dB on IIP3. `pytest -s
+tests/test_compare.py` on the committed record (the eight cases two at a time, as `make test` runs
+them) printed:
 
 | case | S21 tool / ngspice (dB) | S11 tool / ngspice (dB) | NF tool / ngspice (dB) | IIP3 tool / ngspice (dBm) |
 |---|---|---|---|---|
-| tt, Q 11 | 18.30 / 18.12 | -13.70 / -13.79 | 2.25 / 2.28 | -9.86 / -10.03 |
-| tt, Q 1e6 | 24.94 / 24.73 | -8.93 / -8.70 | 1.18 / 1.21 | -18.07 / -18.38 |
-| ss_hot, Q 11 | 16.60 / 16.44 | -14.90 / -15.06 | 2.68 / 2.73 | -7.70 / -7.81 |
-| ss_hot, Q 1e6 | 21.84 / 21.68 | -11.61 / -11.51 | 1.45 / 1.50 | -13.48 / -13.80 |
-| ff_cold, Q 11 | 19.09 / 18.93 | -14.22 / -14.40 | 1.80 / 1.82 | -11.12 / -11.79 |
-| ff_cold, Q 1e6 | 26.33 / 26.20 | -10.98 / -10.20 | 0.92 / 0.94 | -20.49 / -21.54 |
-| ff_hot, Q 11 | 18.56 / 18.39 | -14.96 / -14.93 | 2.58 / 2.61 | -10.87 / -11.45 |
-| ff_hot, Q 1e6 | 25.84 / 25.69 | -9.11 / -8.46 | 1.39 / 1.42 | -20.39 / -21.20 |
+| tt, Q 11 | 18.32 / 18.17 | -15.93 / -15.91 | 2.24 / 2.27 | -10.64 / -11.12 |
+| tt, Q 1e6 | 25.79 / 25.65 | -8.69 / -8.10 | 1.17 / 1.20 | -20.20 / -20.86 |
+| ss_hot, Q 11 | 17.37 / 17.21 | -15.95 / -15.98 | 2.66 / 2.71 | -9.25 / -9.47 |
+| ss_hot, Q 1e6 | 24.24 / 24.05 | -8.75 / -8.50 | 1.43 / 1.47 | -17.70 / -18.05 |
+| ff_cold, Q 11 | 18.06 / 17.98 | -17.23 / -17.75 | 1.79 / 1.81 | -10.58 / -11.61 |
+| ff_cold, Q 1e6 | 24.02 / 24.03 | -16.43 / -14.50 | 0.92 / 0.93 | -18.02 / -19.97 |
+| ff_hot, Q 11 | 17.61 / 17.51 | -18.93 / -18.89 | 2.57 / 2.60 | -10.44 / -11.35 |
+| ff_hot, Q 1e6 | 23.77 / 23.76 | -12.36 / -11.08 | 1.39 / 1.41 | -18.28 / -19.98 |
 
-It took about 7 min with 4 workers while pytest shared the machine. `make test` runs the same eight
-cases two at a time. Every case meets its bounds, and every NF term lies within its factor of 2. The
-IIP3 of the tool is 0.1 to 1.1 dB optimistic, most at the fast corners. The Volterra series now
-takes the body effect of M2, whose source moves with the signal. On the previous record, without
-it, the same run showed 0.5 to 1.4 dB. The two records differ, so that change is not the body
-effect alone. The nonlinear drain junction capacitance of M2 is still not in the series (design
-review M5). The 2 dB margin on IIP3 in the design order is meant to cover this. The
-record misses that margin at ff_cold, where the idealised IIP3 with Q = 11 (-11.79 dBm) lies 0.21
-dB inside the specification's -12 dBm, and after extraction the ip3 bench measures -11.89 dBm
-(doc/lna_core.md).
+Every case meets its bounds, and every NF term lies within its factor of 2. The IIP3 of the tool
+is 0.2 to 2.0 dB optimistic, most at the fast corners and with the lossless spirals, where ff_cold
+with Q = 1e6 lies 0.05 dB inside the 2 dB bound. The Volterra series takes the body effect of M2,
+whose source moves with the signal, but not the nonlinear drain junction capacitance of M2 (design
+review M5). On the previous, untrimmed record the same comparison showed 0.1 to 1.1 dB, so the
+trims of step 6c, which move the tanks and the swing at D2, widened the gap at the fast corners.
+The 2 dB margin on IIP3 in the design order is meant to cover this. After extraction with wire
+resistance IIP3 at ff_cold measures -11.53 dBm against -10.58 dBm predicted (doc/lna_core.md).
 
 Before the corrections, the same kind of run on the previous record gave S21 0.95 dB, NF 0.62 dB and
 IIP3 6.6 dB off at tt with Q = 11, and NF up to 1.1 dB off at Q = 1e6. The causes were found one by
@@ -243,7 +249,10 @@ dBm, so M2's drain swing sets the IIP3, where Eq. 47 looks at stage 1.
   3%, the spec faults' predicted figures, the choices with unequal candidates in both orders and a
   candidate just past each margin, a missing, garbled or wrong-kit limits file (each refused with
   the committed record left as it was), and a specification with NF at most 0.5 dB, whose record
-  names the miss while the committed record stays as it was.
+  names the miss while the committed record stays as it was. For step 6c it holds the fall-back
+  to the stated trims, trimmed C1 and C2 written to the record on the MIM grid (against the MIM
+  formula by hand), and a trimmed record that gains at ss_hot over the same record with C1, C2 and
+  C3 back at resonance.
 - The trend tests of Section 5 are listed misses. With Rb1 in the circuit NF rises with Vod1
   instead of falling, because Rb1's noise grows as Cgs shrinks; without the feed (Rb1 made 1 m long)
   the paper's trend holds at Q = 1e6 (NF from 0.80 to 0.50 dB and IIP3 from -4.6 to -14.5 dBm over
