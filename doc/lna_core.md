@@ -140,7 +140,7 @@ as it grows, so the block is held, through the sp_shared bench, to a shared retu
 
 `make layout` builds the block from source. Magic's IHP generators draw each device as its own
 cell with the sizes of the record (`layout/lna_core/devices.tcl`), and `layout/lna_core/place.py`
-places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 187.8 um by 231.8 um.
+places and wires them with KLayout into `build/gds/lna_core.gds`. The block is 187.8 um by 231.3 um.
 
 The RF path runs left to right along the bottom edge: Cin, M1, C1 with C2 under Cc, M2, C3, Cm and
 Rout. The mirrors sit above M1 and M2 between the capacitors, and Cdec and Cb2 form a band along
@@ -154,7 +154,7 @@ only net that taps the substrate. RF nets run on TopMetal2, 3 um wide.
 - M2 is placed upside down, so its drain bus and D2 lie next to the bottom edge.
 - The generator's gate strap is 0.16 um of Metal1. A Metal2 strap runs over its whole length with a
   Via1 every 0.48 um, and the gate stack has full via arrays (4.4 um square for M1), which took the
-  gate feed of M1 from about 20 ohm to 3 ohm after extraction.
+  gate feed of M1 from about 20 ohm to about 3 ohm after extraction.
 - The taps of the source and drain buses are three squares long, and the TopVia2 pads on MIM plates
   are 4.4 um square with four TopVia2, where single TopVia2 cuts put 1.1 ohm into S1, D1, S2 and D2.
   The bottom-plate strips of Cin, Cc and C3 take their pads 4.4 to 8 um long for the same reason.
