@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -13,10 +12,7 @@ REACH = 5.0  # um, the widest gap that still counts as a gap in a ring rather th
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="guard_ring.py",
-                                     description="Checks the p+ guard ring around one device and its net.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", default="lna_core")
+    parser = kit.parser("Checks the p+ guard ring around one device and its net.")
     parser.add_argument("--device", default="M1")
     parser.add_argument("--net", default="VSS")
     return parser.parse_args(argv)
@@ -125,10 +121,8 @@ def labels_on(ring, conductors, cuts, texts):
 # CHECK
 def check(argv):
     options = arguments(argv)
-    layers = kit.kit_layers()
-    layout, top = kit.load(options.gds, options.cell)
-    shapes = kit.Shapes(layout, top, layers)
-    dbu = layout.dbu
+    shapes = kit.open_cell(options)
+    layout, top, dbu = shapes.layout, shapes.cell, shapes.layout.dbu
     name = options.device
     report, findings = [], []
 

@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import sys
@@ -75,6 +76,21 @@ class Shapes:
         region = db.Region((cell or self.cell).begin_shapes_rec(self.index(name)))
         region.merge()
         return region
+
+
+def parser(description):
+    """The command line every check takes: the GDS and its top cell."""
+    result = argparse.ArgumentParser(description=description)
+    result.add_argument("gds")
+    result.add_argument("--cell", default="lna_core")
+    return result
+
+
+def open_cell(options):
+    """Shapes of options.cell in options.gds, by the kit's layer names."""
+    layers = kit_layers()
+    layout, cell = load(options.gds, options.cell)
+    return Shapes(layout, cell, layers)
 
 
 def um(value, dbu):

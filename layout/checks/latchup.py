@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -118,16 +117,10 @@ def box_text(box, dbu):
 
 
 def check(arguments):
-    parser = argparse.ArgumentParser(
-        description="LU.b: every point of N+ Activ outside NWell lies within 20 um of a contacted substrate tie.")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", default="lna_core")
-    options = parser.parse_args(arguments)
-
-    layers = kit.kit_layers()
-    layout, cell = kit.load(options.gds, options.cell)
-    shapes = kit.Shapes(layout, cell, layers)
-    dbu = layout.dbu
+    description = "LU.b: every point of N+ Activ outside NWell lies within 20 um of a contacted substrate tie."
+    options = kit.parser(description).parse_args(arguments)
+    shapes = kit.open_cell(options)
+    layers, dbu = shapes.layers, shapes.layout.dbu
 
     # layer derivations
     activ = shapes.region("Activ.drawing")

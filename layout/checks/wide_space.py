@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from collections import namedtuple
@@ -136,15 +135,9 @@ def where(space, dbu):
 
 
 def check(arguments):
-    parser = argparse.ArgumentParser(description="Space beside wide metal lines (M1.e/f, Mn.e/f, TM2.bR).")
-    parser.add_argument("gds")
-    parser.add_argument("--cell", default="lna_core")
-    options = parser.parse_args(arguments)
-
-    layers = kit.kit_layers()
-    layout, cell = kit.load(options.gds, options.cell)
-    shapes = kit.Shapes(layout, cell, layers)
-    dbu = layout.dbu
+    options = kit.parser("Space beside wide metal lines (M1.e/f, Mn.e/f, TM2.bR).").parse_args(arguments)
+    shapes = kit.open_cell(options)
+    dbu = shapes.layout.dbu
 
     report, findings = [], []
     for rule in RULES:

@@ -909,8 +909,7 @@ def join_plates(canvas, cap, always=False, row="bottom"):
 
 def join_rows_on_top(canvas, cap):
     """A pad on every unit and a TopMetal2 spine up each column, so that every row of the array is
-    fed alike and not through the generator's straps between rows. Returns the spines."""
-    spines = []
+    fed alike and not through the generator's straps between rows."""
     for plate in cap.plates_global():
         x = um(plate.center().x)
         units = [unit for unit in cap.units_global() if unit.left < plate.center().x < unit.right]
@@ -918,8 +917,6 @@ def join_rows_on_top(canvas, cap):
         for y in centres:
             cap.plate_pad(canvas, x, y)
         canvas.wire("TopMetal2", [(x, centres[0]), (x, centres[-1])], PLATE)
-        spines.append(box(x - PLATE / 2, centres[0], x + PLATE / 2, centres[-1]))
-    return spines
 
 
 if __name__ == "__main__":
