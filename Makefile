@@ -8,7 +8,7 @@ RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 
-.PHONY: all size sizes netlist layout lef views install test check-sizer check-sizer-small-signal \
+.PHONY: all size sizes netlist layout lef views model check-model datasheet install test check-sizer check-sizer-small-signal \
 	check-layout check-guard-ring clean
 
 all: netlist layout lef
@@ -57,9 +57,33 @@ lef: layout
 	test -s build/lef/lna_core.lef
 
 # COMMITTED VIEWS
-views: netlist lef
+views: netlist lef model
 	cp build/netlist/lna_core.spice netlist/lna_core.spice
 	cp build/lef/lna_core.lef views/lna_core.lef
+
+# BEHAVIOURAL MODEL
+# views/lna_core.va is written with the datasheet from a signoff run; here it is compiled only.
+OPENVAF ?= openvaf
+MODEL_VA := views/lna_core.va
+MODEL_OSDI := build/views/lna_core.osdi
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): $(MODEL_VA)
+	mkdir -p build/views
+	rm -f $@
+	$(OPENVAF) $(MODEL_VA) -o $@
+	test -s $@
+
+# The model's sp, noise and ip3 benches at tt against the block's figures in views/.
+check-model: model
+	rm -rf build/views/check
+	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.behavioural --check $(MODEL_OSDI)
+
+# DATASHEET
+# Tables, plots, Touchstone files and the model's parameters from the run in build/signoff/lna.
+datasheet:
+	$(PYTHON) -m dhatura_sizer.datasheet build/signoff/lna
 
 # TESTS AND SIGN-OFF
 # The comparison of the equations with ngspice alone; the nf_omega_inverted fault runs it.

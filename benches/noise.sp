@@ -30,5 +30,15 @@ set num_threads=1
 noise v(out, vss) vsource lin 1 5.4e9 5.4e9
 let nf_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
+
+* SWEEP FOR THE DATASHEET
+noise v(out, vss) vsource lin 61 3e9 9e9
+* A single point makes no integrated plot, so the first analysis left noise1 alone and the
+* spectrum of this one is noise2 (noise3 holds its integral).
+setplot noise2
+let nf_sweep_db = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+set wr_vecnames
+set wr_singlescale
+wrdata nf_sweep.txt nf_sweep_db
 .endc
 .end

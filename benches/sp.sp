@@ -34,6 +34,20 @@ meas sp s11_db find vdb(s_1_1) at=5.4e9
 meas sp s12_db find vdb(s_1_2) at=5.4e9
 meas sp s22_db find vdb(s_2_2) at=5.4e9
 
+* SWEEP FOR THE DATASHEET AND THE MODEL
+let s11_re = real(s_1_1)
+let s11_im = imag(s_1_1)
+let s21_re = real(s_2_1)
+let s21_im = imag(s_2_1)
+let s12_re = real(s_1_2)
+let s12_im = imag(s_1_2)
+let s22_re = real(s_2_2)
+let s22_im = imag(s_2_2)
+set wr_vecnames
+set wr_singlescale
+set numdgt=12
+wrdata sp_sweep.txt s11_re s11_im s21_re s21_im s12_re s12_im s22_re s22_im
+
 * STABILITY
 * Rollett K and the load-side mu over the whole sweep
 let delta = s_1_1 * s_2_2 - s_1_2 * s_2_1

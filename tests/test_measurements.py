@@ -22,6 +22,18 @@ def test_ip3_bench_is_the_generated_one():
         "benches/ip3.sp differs from its generator: run 'python3 -m dhatura_sizer.two_tone --write-bench benches/ip3.sp'"
 
 
+def test_model_ip3_bench_is_the_generated_one():
+    assert (BENCHES / "model_ip3.sp").read_text() == two_tone.model_bench_text(), \
+        "benches/model_ip3.sp differs from its generator: run " \
+        "'python3 -m dhatura_sizer.two_tone --write-model-bench benches/model_ip3.sp'"
+
+
+def test_model_noise_bench_takes_the_comparisons_method():
+    lines = [line.strip() for line in (BENCHES / "model_noise.sp").read_text().splitlines()]
+    assert compare.NF_LINE in lines
+    assert "rsource emf in 50 noisy=0" in lines and "rload out vss 50 noisy=0" in lines
+
+
 # START-UP
 
 def control_lines():

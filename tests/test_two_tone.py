@@ -150,6 +150,9 @@ def test_worse_side(tmp_path, iip3, worse):
     assert result[f"iip3_{worse}_dbm"] == result["iip3_dbm"]
     assert result["gain_db"] == pytest.approx(20.0, abs=1e-6)
     assert result["level_dbm"] == pytest.approx(available_dbm(EMF_LOW), abs=1e-9)
+    assert result["level_low_dbm"] == result["level_dbm"]
+    assert result["level_high_dbm"] == pytest.approx(available_dbm(EMF_HIGH), abs=1e-9)
+    assert result["output_low_dbm"] == pytest.approx(result["level_dbm"] + 20.0, abs=1e-6)
 
 
 # BROKEN FILES
@@ -216,6 +219,8 @@ def test_command_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     assert set(printed) == {"iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm", "slope_lower", "slope_upper",
-                            "floor_margin_db", "level_dbm", "gain_db"}
+                            "floor_margin_db", "level_dbm", "gain_db",
+                            *(f"{figure}_{level}_dbm" for figure in ("level", "output", "im3_lower", "im3_upper")
+                              for level in ("high", "low"))}
     assert float(printed["iip3_dbm"]) == pytest.approx(5.0, abs=1e-4)
     assert float(printed["slope_upper"]) == pytest.approx(3.0, abs=1e-4)

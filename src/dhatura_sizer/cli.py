@@ -5,13 +5,12 @@ import os
 import sys
 from pathlib import Path
 
-import tomllib
 from dataclasses import replace
 
 from . import characterise, compare, design, device, idealised, ngspice, record, sizing, two_tone
 
 ROOT = Path(__file__).resolve().parents[2]
-RECORD = ROOT / "design/lna_core.sizing.toml"
+RECORD = sizing.RECORD_PATH
 
 
 def characterise_table(results, fits, points):
@@ -49,13 +48,7 @@ def run_characterise(arguments):
 
 
 def spec_limits(path):
-    try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise ngspice.SimulationError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ngspice.SimulationError(f"{path}: {error}") from None
+    table = ngspice.read_toml(path)
     rows = {row.get("name"): row for row in table.get("spec", []) if isinstance(row, dict)}
     limits = {}
     for name, key in (("s21", "min"), ("nf", "max"), ("idd", "max"), ("s11", "max"), ("iip3", "min")):

@@ -62,15 +62,20 @@ def model_file(name, kit=KIT):
     return path
 
 
+def read_toml(path):
+    """A TOML file as a table; an unreadable or garbled file raises SimulationError."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise SimulationError(f"cannot read {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SimulationError(f"{path}: {error}") from None
+
+
 def corners(limits=LIMITS):
     """Corners of the locked specification, by name."""
-    try:
-        with open(limits, "rb") as handle:
-            table = tomllib.load(handle)
-    except OSError as error:
-        raise SimulationError(f"cannot read {limits}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SimulationError(f"{limits}: {error}") from None
+    table = read_toml(limits)
     kit = table.get("kit")
     if kit not in KITS:
         raise SimulationError(f"{limits}: unknown kit {kit!r}; known: {', '.join(sorted(KITS))}")
@@ -111,13 +116,13 @@ def spiceinit(kit=KIT):
     return "\n".join(lines) + "\n"
 
 
-def bench(path, corner, netlist, includes=()):
-    """A project bench with the corner's models, the given includes and the block's netlist."""
+def bench(path, corner, netlist=None, includes=()):
+    """A project bench with the corner's models, the given includes and the block's netlist, if any."""
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].strip():
         raise SimulationError(f"{path}: no title line")
     top = [lines[0], header(corner)]
-    top += [f'.include "{Path(name).resolve()}"' for name in (*includes, netlist)]
+    top += [f'.include "{Path(name).resolve()}"' for name in (*includes, *([netlist] if netlist else []))]
     return "\n".join(top + lines[1:]) + "\n"
 
 

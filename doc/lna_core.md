@@ -4,6 +4,8 @@
 `design/lna_core.sizing.toml`. The schematic, the layout and the testbenches follow that record
 without edits elsewhere. This note gives the sizes and the figures after extraction, the supply and
 ground conditions, the layout, and the hand calculation of the first cut that the tool replaced.
+The hand-over datasheet, with the plots over frequency and the behavioural model, is
+views/lna_core_datasheet.md.
 
 ## Sizes
 
