@@ -4,7 +4,7 @@ lna_core is a two-stage LNA for 5.4 GHz receivers, supplied from 1.2 V. A common
 
 At tt the block gives 17.7 dB of gain with a noise figure of 2.32 dB and an IIP3 of -11.0 dBm, from 5.62 mA.
 
-Every figure on this sheet comes from 'signoff run signoff/lna.toml' (signoff 1.6c, SIGNOFF PASS) on commit dfea40f6e8e6 (2026-12-24), on the netlist that Magic extracted from the layout with wire resistance. The sheet, its plots, the Touchstone files and the behavioural model were written from that run by `python3 -m dhatura_sizer.datasheet build/signoff/lna` (`make datasheet`).
+Every figure on this sheet comes from 'signoff run signoff/lna.toml' (signoff 1.6c, SIGNOFF PASS) on commit f7c86f64b8c8 (2026-12-24), on the netlist that Magic extracted from the layout with wire resistance. The sheet, its plots, the Touchstone files and the behavioural model were written from that run by `python3 -m dhatura_sizer.datasheet build/signoff/lna` (`make datasheet`).
 
 ## Pins
 
