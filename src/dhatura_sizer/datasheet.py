@@ -294,8 +294,7 @@ def _pins(path=LEF):
 
 
 def _mim_pf(cap):
-    # plate area only, at the density the sizing tool takes
-    return cap["width_um"] * cap["length_um"] * cap["count"] * design.MIM_DENSITY
+    return design.mim_capacitance(cap["width_um"], cap["length_um"], cap["count"]) * 1e12
 
 
 def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted):
