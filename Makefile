@@ -4,62 +4,75 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+BLOCKS := lna_core mixer_core
 RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
+MIXER_SIZES_TCL := design/mixer_core.sizes.tcl
 
-.PHONY: all size sizes netlist layout lef views model check-model datasheet install test check-sizer check-sizer-small-signal \
+.PHONY: all size sizes netlist layout lef views $(addprefix netlist-,$(BLOCKS)) $(addprefix layout-,$(BLOCKS)) $(addprefix lef-,$(BLOCKS)) model check-model datasheet install test check-sizer check-sizer-small-signal \
 	check-layout check-guard-ring clean
 
 all: netlist layout lef
 
 # SIZING
 size: install
-	$(PYTHON) -m dhatura_sizer.cli size --record $(RECORD)
+	$(PYTHON) -m dhatura_sizer.cli size lna_core --record $(RECORD)
+	$(PYTHON) -m dhatura_sizer.cli size mixer_core
 	$(MAKE) --no-print-directory sizes
 
-sizes: $(SIZES_TCL) $(PARAMS)
+sizes: $(SIZES_TCL) $(PARAMS) $(MIXER_SIZES_TCL)
 
 $(SIZES_TCL) $(PARAMS) &: $(RECORD) src/dhatura_sizer/record.py
 	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $(RECORD) --tcl $(SIZES_TCL) --spice $(PARAMS)
 
+$(MIXER_SIZES_TCL): design/mixer_core.sizing.toml src/dhatura_sizer/record.py
+	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.record $< --tcl $@
+
 # SCHEMATIC
 # The export goes to build/netlist; 'make views' copies it over the committed netlist.
-netlist: sizes
+netlist: $(addprefix netlist-,$(BLOCKS))
+
+$(addprefix netlist-,$(BLOCKS)): netlist-%: sizes
 	mkdir -p $$HOME/.xschem build/netlist/xschem
-	rm -f build/netlist/xschem/lna_core.spice build/netlist/lna_core.spice
+	rm -f build/netlist/xschem/$*.spice build/netlist/$*.spice
 	xschem -n -s -q -x -r --rcfile $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; if {[catch {source $(SIZES_TCL)} message]} {puts stderr "$(SIZES_TCL): $$message"; exit 1}' \
-	  -o build/netlist/xschem -N lna_core.spice xschem/lna_core.sch
-	test -s build/netlist/xschem/lna_core.spice
+	  --tcl 'set undo_type memory; set top_is_subckt 1; if {[catch {source design/$*.sizes.tcl} message]} {puts stderr "design/$*.sizes.tcl: $$message"; exit 1}' \
+	  -o build/netlist/xschem -N $*.spice xschem/$*.sch
+	test -s build/netlist/xschem/$*.spice
 	@# A size that Tcl cannot evaluate is written as '?' and xschem still exits 0.
-	! grep -nE '[?]|tcleval|sizes[(]' build/netlist/xschem/lna_core.spice
-	{ echo "** Generated from xschem/lna_core.sch by 'make netlist' (xschem); do not edit."; \
-	  sed '/^\*\* sch_path:/d' build/netlist/xschem/lna_core.spice; } > build/netlist/lna_core.spice
+	! grep -nE '[?]|tcleval|sizes[(]' build/netlist/xschem/$*.spice
+	{ echo "** Generated from xschem/$*.sch by 'make netlist' (xschem); do not edit."; \
+	  sed '/^\*\* sch_path:/d' build/netlist/xschem/$*.spice; } > build/netlist/$*.spice
 
 # LAYOUT
-layout: sizes
-	rm -rf build/layout/lna_core build/gds/lna_core.gds
-	mkdir -p build/layout/lna_core build/gds
+layout: $(addprefix layout-,$(BLOCKS))
+
+$(addprefix layout-,$(BLOCKS)): layout-%: sizes
+	rm -rf build/layout/$* build/gds/$*.gds
+	mkdir -p build/layout/$* build/gds
 	@# Magic exits 0 after an uncaught Tcl error; devices.tcl catches its own and exits 1.
-	SIZES=$(SIZES_TCL) DEVICE_DIR=build/layout/lna_core \
+	SIZES=design/$*.sizes.tcl DEVICE_DIR=build/layout/$* \
 	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/lna_core/devices.tcl < /dev/null
-	SIZES=$(SIZES_TCL) DEVICE_DIR=build/layout/lna_core OUTPUT=build/gds/lna_core.gds \
-	  $(KLAYOUT_PYTHON) layout/lna_core/place.py
-	test -s build/gds/lna_core.gds
+	  layout/$*/devices.tcl < /dev/null
+	SIZES=design/$*.sizes.tcl DEVICE_DIR=build/layout/$* OUTPUT=build/gds/$*.gds \
+	  $(KLAYOUT_PYTHON) layout/$*/place.py
+	test -s build/gds/$*.gds
 
 # LEF VIEW
-# views/lna_core.lef is the committed copy; signoff compares it with the one built here.
-lef: layout
-	rm -f build/lef/lna_core.lef
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core/lef.tcl </dev/null
-	test -s build/lef/lna_core.lef
+# views/BLOCK.lef is the committed copy; signoff compares it with the one built here.
+lef: $(addprefix lef-,$(BLOCKS))
+
+$(addprefix lef-,$(BLOCKS)): lef-%: layout-%
+	rm -f build/lef/$*.lef
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc layout/$*/lef.tcl </dev/null
+	test -s build/lef/$*.lef
 
 # COMMITTED VIEWS
 views: netlist lef model
-	cp build/netlist/lna_core.spice netlist/lna_core.spice
-	cp build/lef/lna_core.lef views/lna_core.lef
+	for block in $(BLOCKS); do \
+	  cp build/netlist/$$block.spice netlist/$$block.spice && cp build/lef/$$block.lef views/$$block.lef || exit 1; \
+	done
 
 # BEHAVIOURAL MODEL
 # views/lna_core.va is written with the datasheet from a signoff run; here it is compiled only.
@@ -96,14 +109,17 @@ check-sizer-small-signal:
 	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py -k "not iip3"
 
 # OWN LAYOUT CHECKS
-# They judge the GDS that 'make layout' built, and build nothing themselves.
+# They judge the GDS that 'make layout' built, and build nothing themselves. The guard ring is
+# M1's of lna_core; latch-up and wide-metal spacing hold on every block.
 GDS := build/gds/lna_core.gds
-LAYOUT_CHECKS := guard_ring latchup wide_space
+BLOCK_CHECKS := latchup wide_space
 
 check-layout:
-	@status=0; for check in $(LAYOUT_CHECKS); do \
-	  $(KLAYOUT_PYTHON) layout/checks/$$check.py $(GDS) || status=1; \
-	done; exit $$status
+	@status=0; \
+	$(KLAYOUT_PYTHON) layout/checks/guard_ring.py $(GDS) || status=1; \
+	for block in $(BLOCKS); do for check in $(BLOCK_CHECKS); do \
+	  $(KLAYOUT_PYTHON) layout/checks/$$check.py build/gds/$$block.gds --cell $$block || status=1; \
+	done; done; exit $$status
 
 # The guard ring alone, for the no_guard_ring fault.
 check-guard-ring:
@@ -112,11 +128,14 @@ check-guard-ring:
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
+# Every configuration runs, and a failure of any one fails the target after the others.
+SIGNOFF_CONFIGS := signoff/lna.toml signoff/mixer.toml
+
 test: install
 	$(PYTHON) -m pytest -q
 	$(MAKE) netlist layout lef
 	$(MAKE) --no-print-directory check-layout
-	signoff run signoff/lna.toml; status=$$?; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open rows of signoff/pending:"; grep -Ev '^\s*(#|$$)' signoff/pending; \
 	exit $$status
 

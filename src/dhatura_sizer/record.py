@@ -1,4 +1,4 @@
-"""Sizing record of lna_core and the files generated from it."""
+"""Sizing records of the blocks and the files generated from them."""
 
 import argparse
 import math
@@ -10,6 +10,15 @@ from pathlib import Path
 KITS = {"ihp-sg13g2"}
 MOS_MODELS = {"sg13_lv_nmos"}
 GRID_UM = 0.01
+
+# DEVICES OF EACH BLOCK
+DEVICES = {
+    "lna_core": dict(mos=("M1", "M2", "M3", "M4"), res=("Rref1", "Rref2", "Rb1", "Rb2", "Rout"),
+                     cap=("Cin", "C1", "Cc", "C2", "Cb2", "C3", "Cm", "Cdec")),
+    "mixer_core": dict(mos=("M1", "M2"), res=("Rtop", "Rbot", "Rg1", "Rg2"),
+                       cap=("Crf", "Clo1", "Clo2", "Cbias")),
+}
+BLOCK_NUMBERS = {"lna_core": ("frequency_ghz", "vdd"), "mixer_core": ("rf_ghz", "lo_ghz", "if_mhz", "vdd")}
 
 
 class RecordError(Exception):
@@ -50,8 +59,11 @@ def load(path):
         raise RecordError(f"{path}: no [block] table")
     if block.get("kit") not in KITS:
         raise RecordError(f"{path}: unknown kit {block.get('kit')!r}; known: {', '.join(sorted(KITS))}")
-    _number(block, "frequency_ghz", "[block]")
-    _number(block, "vdd", "[block]")
+    cell = block.get("cell")
+    if cell not in DEVICES:
+        raise RecordError(f"{path}: unknown cell {cell!r}; known: {', '.join(sorted(DEVICES))}")
+    for key in BLOCK_NUMBERS[cell]:
+        _number(block, key, "[block]")
 
     for name, mos in record.get("mos", {}).items():
         where = f"[mos.{name}]"
@@ -81,15 +93,20 @@ def load(path):
         if isinstance(count, bool) or not isinstance(count, int) or count < 1:
             raise RecordError(f"{where}: count must be a whole number of at least 1")
 
-    for name in ("M1", "M2", "M3", "M4"):
-        if name not in record.get("mos", {}):
-            raise RecordError(f"{path}: no [mos.{name}]")
-    for name in ("Rref1", "Rref2", "Rb1", "Rb2", "Rout"):
-        if name not in record.get("res", {}):
-            raise RecordError(f"{path}: no [res.{name}]")
-    for name in ("Cin", "C1", "Cc", "C2", "Cb2", "C3", "Cm", "Cdec"):
-        if name not in record.get("cap", {}):
-            raise RecordError(f"{path}: no [cap.{name}]")
+    for kind, names in DEVICES[cell].items():
+        for name in names:
+            if name not in record.get(kind, {}):
+                raise RecordError(f"{path}: no [{kind}.{name}]")
+    if cell == "lna_core":
+        _passives_outside(record, path)
+    prediction = record.get("prediction", {})
+    misses = prediction.get("misses", []) if isinstance(prediction, dict) else None
+    if not isinstance(misses, list) or not all(isinstance(line, str) for line in misses):
+        raise RecordError(f"{path}: [prediction] misses must be a list of sentences")
+    return record
+
+
+def _passives_outside(record, path):
     spiral = record.get("spiral")
     if not isinstance(spiral, dict):
         raise RecordError(f"{path}: no [spiral] table")
@@ -106,11 +123,6 @@ def load(path):
     _number(lead, "vdd_nh", "[lead]")
     _number(lead, "vss_nh", "[lead]")
     _number(lead, "shared_return_nh", "[lead]")
-    prediction = record.get("prediction", {})
-    misses = prediction.get("misses", []) if isinstance(prediction, dict) else None
-    if not isinstance(misses, list) or not all(isinstance(line, str) for line in misses):
-        raise RecordError(f"{path}: [prediction] misses must be a list of sentences")
-    return record
 
 
 def _um(value):
