@@ -20,7 +20,7 @@ def typical():
 
 
 def bench(tmp_path, name, corner, extra=""):
-    deck = ngspice.bench(ROOT / f"benches/{name}.sp", corner, NETLIST, INCLUDES)
+    deck = ngspice.bench(ROOT / f"benches/lna_core/{name}.sp", corner, NETLIST, INCLUDES)
     if extra:
         deck = deck.replace("\n.endc", "\n" + extra + "\n.endc", 1)
     return ngspice.run(deck, tmp_path / name)
@@ -56,9 +56,9 @@ def test_copy_ratios_against_device_currents(tmp_path, typical):
 # The lines of the sp bench that compute K and mu run on small passive two-ports.
 
 def stability_lines():
-    text = (ROOT / "benches/sp.sp").read_text()
+    text = (ROOT / "benches/lna_core/sp.sp").read_text()
     match = re.search(r"^\* STABILITY\n(.*?^print k_min mu_min)$", text, re.MULTILINE | re.DOTALL)
-    assert match, "benches/sp.sp has no STABILITY block"
+    assert match, "benches/lna_core/sp.sp has no STABILITY block"
     return match.group(1)
 
 
@@ -157,9 +157,9 @@ def stray_ground(text):
     return [name for name in ground_touches(text) if name not in GROUND_ALLOWED | REPLICAS]
 
 
-@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches").glob("*.sp")))
+@pytest.mark.parametrize("deck", sorted(path.name for path in (ROOT / "benches/lna_core").glob("*.sp")))
 def test_bench_returns_through_die_ground(deck):
-    text = (ROOT / "benches" / deck).read_text()
+    text = (ROOT / "benches/lna_core" / deck).read_text()
     assert set(ground_touches(text)) - REPLICAS == GROUND_ALLOWED, deck
     assert stray_ground(text) == []
 
@@ -171,6 +171,6 @@ def test_bench_returns_through_die_ground(deck):
     ("xpadin in vss pad", "xpadin in gnd pad"),
 ])
 def test_stray_ground_is_found(old, new):
-    text = (ROOT / "benches/sp.sp").read_text()
+    text = (ROOT / "benches/lna_core/sp.sp").read_text()
     assert old in text
     assert stray_ground(text.replace(old, new)) != []

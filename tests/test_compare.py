@@ -3,7 +3,7 @@ import os
 
 import pytest
 
-from dhatura_sizer import compare, idealised
+from dhatura_sizer.lna import compare, idealised
 
 CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
 CASES = [(corner, quality) for corner in CORNERS for quality in idealised.QUALITIES]

@@ -6,7 +6,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from dhatura_sizer import characterise, cli, design, ngspice, sizing
+from dhatura_sizer import characterise, cli, ngspice
+from dhatura_sizer.lna import design, sizing
 from project import ROOT
 from test_supply_cases import INCLUDES, finger_form
 
@@ -157,7 +158,7 @@ def test_current_against_ngspice(devices, corner, tmp_path):
     predicted = design.predict(inputs, sizes, devices[corner])["idd_ma"]
     netlist = tmp_path / "lna_core.spice"
     netlist.write_text(finger_form((ROOT / "netlist/lna_core.spice").read_text()))
-    deck = ngspice.bench(ROOT / "benches/bias.sp", ngspice.corners()[corner], netlist, INCLUDES)
+    deck = ngspice.bench(ROOT / "benches/lna_core/bias.sp", ngspice.corners()[corner], netlist, INCLUDES)
     simulated = ngspice.run(deck, tmp_path / "bias", ("idd_ma",))["idd_ma"]
     print(f"idd at {corner}: {predicted:.3f} mA predicted, {simulated:.3f} mA in ngspice")
     assert predicted == pytest.approx(simulated, rel=0.03)
@@ -169,7 +170,7 @@ def size(tmp_path, *arguments, environment=None):
     target = tmp_path / "record.toml"
     target.write_text("old record\n")
     result = subprocess.run(
-        [sys.executable, "-m", "dhatura_sizer.cli", "size", "--record", str(target),
+        [sys.executable, "-m", "dhatura_sizer.cli", "size", "lna_core", "--record", str(target),
          "--folder", str(tmp_path / "runs"), *arguments],
         capture_output=True, text=True, cwd=ROOT, env=environment or dict(os.environ), timeout=600)
     return result, target.read_text()
@@ -212,7 +213,7 @@ def test_unknown_corner_fails(tmp_path):
 def test_failed_simulation_fails(tmp_path):
     environment = dict(os.environ, PATH=str(tmp_path))
     result = subprocess.run(
-        [sys.executable, "-m", "dhatura_sizer.cli", "size", "--record", str(tmp_path / "record.toml"),
+        [sys.executable, "-m", "dhatura_sizer.cli", "size", "lna_core", "--record", str(tmp_path / "record.toml"),
          "--folder", str(tmp_path / "runs")], capture_output=True, text=True, cwd=ROOT, env=environment, timeout=600)
     assert result.returncode != 0
     assert "ngspice is not on PATH" in result.stderr

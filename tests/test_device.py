@@ -5,7 +5,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from dhatura_sizer import characterise, cli, design, device, ngspice, record
+from dhatura_sizer import characterise, cli, device, ngspice, record
+from dhatura_sizer.lna import design
 from project import ROOT, copy_project, make
 
 TRUE = dict(mu0cox=310e-6, theta=0.8, lam=0.2, vth=0.45)

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 import sympy
 
-from dhatura_sizer import equations, ngspice
+from dhatura_sizer import ngspice
+from dhatura_sizer.lna import equations
 
 OMEGA = 2 * math.pi * 5.4e9
 

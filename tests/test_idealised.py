@@ -4,7 +4,8 @@ import re
 import numpy as np
 import pytest
 
-from dhatura_sizer import characterise, compare, design, equations, idealised, ngspice, record, sizing
+from dhatura_sizer import characterise, ngspice, record
+from dhatura_sizer.lna import compare, design, equations, idealised, sizing
 from project import ROOT
 
 RECORD = ROOT / "design/lna_core.sizing.toml"

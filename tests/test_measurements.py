@@ -3,10 +3,11 @@ import math
 import numpy as np
 import pytest
 
-from dhatura_sizer import compare, ngspice, startup, two_tone
+from dhatura_sizer import ngspice, startup, two_tone
+from dhatura_sizer.lna import compare
 from project import ROOT
 
-BENCHES = ROOT / "benches"
+BENCHES = ROOT / "benches/lna_core"
 
 
 # ONE METHOD FOR THE COMPARISON AND THE BENCHES
@@ -19,13 +20,13 @@ def test_noise_bench_takes_the_comparisons_method():
 
 def test_ip3_bench_is_the_generated_one():
     assert (BENCHES / "ip3.sp").read_text() == two_tone.bench_text(), \
-        "benches/ip3.sp differs from its generator: run 'python3 -m dhatura_sizer.two_tone --write-bench benches/ip3.sp'"
+        "benches/lna_core/ip3.sp differs from its generator: run 'python3 -m dhatura_sizer.two_tone --write-bench benches/lna_core/ip3.sp'"
 
 
 def test_model_ip3_bench_is_the_generated_one():
     assert (BENCHES / "model_ip3.sp").read_text() == two_tone.model_bench_text(), \
-        "benches/model_ip3.sp differs from its generator: run " \
-        "'python3 -m dhatura_sizer.two_tone --write-model-bench benches/model_ip3.sp'"
+        "benches/lna_core/model_ip3.sp differs from its generator: run " \
+        "'python3 -m dhatura_sizer.two_tone --write-model-bench benches/lna_core/model_ip3.sp'"
 
 
 def test_model_noise_bench_takes_the_comparisons_method():

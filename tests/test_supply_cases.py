@@ -32,7 +32,7 @@ def sp(folder, drop=None, bench_edits=()):
         netlist = "\n".join(kept) + "\n"
     folder.mkdir(parents=True)
     (folder / "lna_core.spice").write_text(netlist)
-    deck = ngspice.bench(ROOT / "benches/sp.sp", ngspice.corners()["tt"], folder / "lna_core.spice", INCLUDES)
+    deck = ngspice.bench(ROOT / "benches/lna_core/sp.sp", ngspice.corners()["tt"], folder / "lna_core.spice", INCLUDES)
     for old, new in bench_edits:
         assert old in deck, old
         deck = deck.replace(old, new)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import handover, ngspice, record, sizing, two_tone
+from . import handover, ngspice, record, two_tone
+from .lna import sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 VALUES = ROOT / "views/lna_core.values.csv"
@@ -75,7 +76,7 @@ def parameters(values, frequency, s, hertz):
 
 # BENCHES OF THE MODEL
 
-BENCHES = {name: ROOT / f"benches/model_{name}.sp" for name in ("sp", "noise", "ip3")}
+BENCHES = {name: ROOT / f"benches/lna_core/model_{name}.sp" for name in ("sp", "noise", "ip3")}
 INCLUDES = (ROOT / "models/lna_core.params.lib", ROOT / "models/pad.lib")
 
 FIGURES = {"sp": ("s21_db", "s11_db", "s12_db", "s22_db", "idd_ma"), "noise": ("nf_db",), "ip3": ("iip3_dbm",)}

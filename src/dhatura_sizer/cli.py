@@ -7,7 +7,8 @@ from pathlib import Path
 
 from dataclasses import replace
 
-from . import characterise, compare, design, device, idealised, ngspice, record, sizing, two_tone
+from . import characterise, device, ngspice, record, two_tone
+from .lna import compare, design, idealised, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 RECORD = sizing.RECORD_PATH
@@ -164,6 +165,20 @@ def run_compare(arguments):
     return failed
 
 
+BLOCKS = ("lna_core", "mixer_core")
+
+
+def size_parser():
+    parser = argparse.ArgumentParser(prog="dhatura-sizer size lna_core",
+                                     description="size lna_core and write its sizing record")
+    parser.add_argument("--spec", default=str(ngspice.LIMITS), help="specification (limits file)")
+    parser.add_argument("--corner", action="append", help="a corner to predict (default: all)")
+    parser.add_argument("--record", default=str(RECORD), help="sizing record to write")
+    parser.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
+    parser.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
+    return parser
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="dhatura-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -173,12 +188,10 @@ def main(argv=None):
     command.add_argument("--limits", default=str(ngspice.LIMITS), help="the specification's limits file")
     command.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
     command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
-    command = commands.add_parser("size", help="size the LNA and write the sizing record")
-    command.add_argument("--spec", default=str(ngspice.LIMITS), help="specification (limits file)")
-    command.add_argument("--corner", action="append", help="a corner to predict (default: all)")
-    command.add_argument("--record", default=str(RECORD), help="sizing record to write")
-    command.add_argument("--folder", default=str(ROOT / "build/characterise"), help="run folders and cache")
-    command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
+    # Each block parses its own options, so help goes to the block's parser too.
+    command = commands.add_parser("size", add_help=False, help=f"size one block ({', '.join(BLOCKS)})",
+                                  usage="dhatura-sizer size BLOCK [options]")
+    command.add_argument("block", help=f"the block to size: {', '.join(BLOCKS)}")
     command = commands.add_parser("compare", help="hold the record's equations against ngspice")
     command.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
     command.add_argument("--quality", action="append", type=float, help="spiral Q (default: 11 and 1e6)")
@@ -186,7 +199,21 @@ def main(argv=None):
     command.add_argument("--limits", default=str(ngspice.LIMITS), help="the specification's limits file")
     command.add_argument("--folder", default=str(ROOT / "build/compare"), help="run folders")
     command.add_argument("--workers", type=int, default=min(2, os.cpu_count() or 1))
-    arguments = parser.parse_args(argv)
+    arguments, rest = parser.parse_known_args(argv)
+
+    # BLOCK OF SIZE
+    if arguments.command == "size":
+        if arguments.block == "mixer_core":
+            from .mixer import cli as mixer_cli
+            return mixer_cli.main(rest)
+        if arguments.block != "lna_core":
+            print(f"dhatura-sizer: no block {arguments.block!r} to size; known: {', '.join(BLOCKS)}", file=sys.stderr)
+            return 2
+        arguments = size_parser().parse_args(rest)
+        arguments.command = "size"
+    elif rest:
+        parser.error(f"unrecognized arguments: {' '.join(rest)}")
+
     runs = dict(size=run_size, characterise=run_characterise, compare=run_compare)
     try:
         return runs[arguments.command](arguments)
@@ -194,7 +221,6 @@ def main(argv=None):
             compare.ComparisonError, two_tone.MeasurementError) as error:
         print(f"dhatura-sizer: {error}", file=sys.stderr)
         return 1
-
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import behavioural, design, handover, ngspice, record, sizing
+from . import behavioural, handover, ngspice, record
+from .lna import design, sizing
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "signoff/lna.toml"
@@ -422,7 +423,7 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
     units = {name: unit for name, _, unit in behavioural.PARAMETERS}
     add(_table(["Parameter", "Value", "Unit"], [[name, f"{value:.6g}", units[name]] for name, value in parameters.items()]))
     add("")
-    add("tests/test_behavioural.py runs the sp, noise and ip3 benches of the model (benches/model_*.sp) and holds "
+    add("tests/test_behavioural.py runs the sp, noise and ip3 benches of the model (benches/lna_core/model_*.sp) and holds "
         "its S21, S11, NF and IIP3 within 0.5 dB of the tt column above.")
     add("")
     return "\n".join(lines)

@@ -6,7 +6,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from . import characterise, design, idealised, ngspice, sizing, two_tone
+from .. import characterise, ngspice, two_tone
+from . import design, idealised, sizing
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0

@@ -12,7 +12,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from . import device, equations
+from .. import device
+from . import equations
 
 # STATED INPUTS
 # Values that are not sized by the method. The wiring capacitances are those of the extracted

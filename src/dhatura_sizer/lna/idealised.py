@@ -9,9 +9,10 @@ record's own mirror references, taken from an operating point of the kit's devic
 
 from pathlib import Path
 
-from . import characterise, design, ngspice
+from .. import characterise, ngspice
+from . import design
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 MODELS = (ROOT / "models/spiral.lib", ROOT / "models/pad.lib")
 QUALITIES = (11.0, 1e6)
 
