@@ -86,12 +86,6 @@ def alpha_gd(cgd, cgs):
     return cgd / cgs
 
 
-def effective_input(cgs1, ls, r_nqs, miller, alpha):
-    """Eqs. 5 to 7: Cgs1,eff, Ls,eff and r_nqs,eff."""
-    factor = 1 + miller * alpha
-    return cgs1 * factor, ls / factor, r_nqs / factor
-
-
 def tank_resistance(inductance, series_resistance, omega):
     """Eq. 10."""
     return omega ** 2 * inductance ** 2 / series_resistance

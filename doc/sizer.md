@@ -1,6 +1,6 @@
 # dhatura-sizer
 
-`dhatura-sizer size` sizes lna_core by the method of "Analytical Expression Based Design of a
+`dhatura-sizer size lna_core` sizes lna_core by the method of "Analytical Expression Based Design of a
 Low-Voltage FD-SOI CMOS Low-Noise Amplifier" (IEICE Trans. Fundamentals, 2007) and writes the
 sizing record. `make size` runs it on the specification of signoff/lna.limits.toml, and
 `make test` fails unless that run gives the committed record. `dhatura-sizer compare` holds the
@@ -13,7 +13,7 @@ sg13_lv_nmos at L = 0.13 um gm / gds is near 28 and gmb / gm near 0.12, and thes
 first predictions far from ngspice. The tool therefore keeps the paper's expressions as they are
 printed, takes the quantities that they combine from the small-signal network of the block with
 those terms kept, and takes its device data from the kit model rather than from Eq. 38. Each
-correction is its own function in `equations.py`, marked ours, and reduces to the paper's
+correction is its own function in `lna/equations.py`, marked ours, and reduces to the paper's
 expression when its extra term is zero.
 
 ## Device data
@@ -67,10 +67,10 @@ at 87.5 uA.
 
 ## Equations
 
-`equations.py` holds the expressions of Sections 3 and 4 and the Appendix as printed: the source
-transformation (Eqs. 2 to 4), the effective input (Eqs. 5 to 9), the tank resistance (Eq. 10), the
-input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to 32), and IIP3
-(Eqs. 33 to 47). The corrections:
+`lna/equations.py` holds the expressions of Sections 3 and 4 and the Appendix as printed: the source
+transformation (Eqs. 2 to 4), the Miller factor and alpha_gd (Eqs. 8 and 9), the tank resistance
+(Eq. 10), the input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to 32),
+and IIP3 (Eqs. 33 to 47). The corrections:
 
 | correction | what it adds |
 |---|---|
@@ -84,6 +84,16 @@ input impedance and match (Eqs. 11 to 16), the gain (Eq. 20), the NF (Eqs. 21 to
 | pad before Lg, gate feed | the pad before Lg, the wiring, Cin in series and Rb1 at the gate, whose noise enters through the available power ratio |
 | noise temperature | every NF term but the source's scaled by T / 290 K |
 | IIP3 | each transistor's IM3 current by a Volterra series to third order with the kit's Taylor coefficients in Vgs, Vds and Vbs (the source of M2 moves against its bulk, and M1's source moves over Ls), with the products at 2 f0 and at the tone spacing fed back through its stage, carried to the load and added as phasors (Eqs. 34 and 35) |
+
+Eqs. 5 to 7 have no function in the tool. They fold Cgd into the input through one factor (1 +
+alpha_gd M) on Cgs1, Ls and r_nqs, but the Miller current depends on the source voltage that Ls
+sets, and on an earlier record this put R_in at 136 ohm where a nodal solve of the same elements
+gave 109 ohm. The input stage is therefore solved as a three-node network (gate, source and drain of
+M1, with Cgd, gmb, gds, the Ls branch and the interstage at the drain). Its gate voltage for a unit
+gate current, with the gate resistance added, is R_in + j X_in, which steps 4 and 5 match to the
+source side when they solve for Lg and Ls. The same solve gives Cgs1,eff = gm1 / (omega |i_d1 /
+i_g|), which the gain takes, and Eq. 32 takes the ratio Cgs1,eff / Cgs1 in place of (1 + alpha_gd
+M).
 
 Eq. 32 itself combines the corrected quantities. Its common factor (omega0 / omegaT1)^2
 (1 + alpha_gd M)^2 (R_eq + R_in)^2 (1 + 1 / gm2 R_I)^2 / R_eq is computed as printed, with the
@@ -163,7 +173,7 @@ repository, on an earlier record), so it stays an input.
 ## Comparison with ngspice
 
 `dhatura-sizer compare` writes an idealised netlist of the record for each corner and for the stated
-spiral Q = 11 and Q = 1e6 (`idealised.py`): the topology of lna_core with the kit's sg13_lv_nmos in
+spiral Q = 11 and Q = 1e6 (`lna/idealised.py`): the topology of lna_core with the kit's sg13_lv_nmos in
 finger form (no m=, no ng), ideal capacitors and resistors of exactly the values that the
 equations take (MIM, Rb1, Rb2, Rout, the stated wiring), the stated spiral and pad models, an ideal
 supply, and the gates held by ideal sources at the voltages of the record's own mirror references
