@@ -1,0 +1,18 @@
+# SETTINGS
+# SIZES and DEVICE_DIR in the environment override these paths, which are relative to the project root.
+set sizes_file design/mixer_core.sizes.tcl
+set device_dir build/layout/mixer_core
+if {[info exists env(SIZES)]} {set sizes_file $env(SIZES)}
+if {[info exists env(DEVICE_DIR)]} {set device_dir $env(DEVICE_DIR)}
+
+# Crf sits on the axis as a square block of units where its count allows
+array set cap_rows {Crf 2}
+
+if {[catch {
+    source [file join [file dirname [file normalize [info script]]] .. common devices.tcl]
+    build_devices $sizes_file $device_dir
+} message]} {
+    puts stderr "devices.tcl: $message"
+    exit 1
+}
+quit -noprompt
