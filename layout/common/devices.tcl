@@ -150,10 +150,14 @@ proc draw_res {name} {
 # Units in a column share plates through the generator's own straps; place.py joins the columns.
 # guard stays 0: with a ring the generator draws a cap_rfcmim.
 proc draw_cap {name} {
-    global cap_rows
+    global cap_rows cap_halves
     set width [length_um $name w]
     set length [length_um $name l]
     set units [count $name m]
+    # A cap named in cap_halves with an even count is drawn as one half; place.py places it twice.
+    if {[info exists cap_halves($name)] && $units % 2 == 0} {
+        set units [expr {$units / 2}]
+    }
     on_grid $name w $width 0.01
     on_grid $name l $length 0.01
     set limit [expr {[info exists cap_rows($name)] ? $cap_rows($name) : 1}]

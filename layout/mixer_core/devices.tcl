@@ -5,7 +5,9 @@ set device_dir build/layout/mixer_core
 if {[info exists env(SIZES)]} {set sizes_file $env(SIZES)}
 if {[info exists env(DEVICE_DIR)]} {set device_dir $env(DEVICE_DIR)}
 
-# Crf sits on the axis as a square block of units where its count allows
+# Crf is drawn as one half and placed twice, mirrored about the axis, when its count is even;
+# an odd count is drawn whole and centred on the axis. The rows are those of each drawn cell.
+array set cap_halves {Crf 1}
 array set cap_rows {Crf 2}
 
 if {[catch {

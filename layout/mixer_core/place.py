@@ -5,8 +5,8 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lna_core.place import (LAYER_PROPERTIES, PAD, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
-                            Transistor, box, join_plates, kit_layers, nm, read_sizes, um)
+from lna_core.place import (CUTS, LAYER_PROPERTIES, PAD, PLATE, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
+                            Transistor, box, count, join_plates, kit_layers, nm, read_sizes, um)
 
 SIZES = Path(os.environ.get("SIZES", "design/mixer_core.sizes.tcl"))
 DEVICE_DIR = Path(os.environ.get("DEVICE_DIR", "build/layout/mixer_core"))
@@ -32,6 +32,7 @@ BIAS = 0.6        # um, Metal3 of the VB bar
 SUPPLY = 1.0      # um, Metal4 of VDD and of the divider's foot
 DIVIDER = 4.0     # um, axis to the centres of Rtop and Rbot
 HEAD = 0.45       # um, half the side of a resistor terminal pad
+SPLIT = 1.0       # um, between the bottom plates of the two halves of Crf
 
 
 class FramedTop:
@@ -65,7 +66,7 @@ class Side:
     """One switch with its LO and IF paths, drawn in the frame of the west half. The east half is the
     same code seen through a mirror about the axis."""
 
-    def __init__(self, layout, top, layers, frame, switch, coupling, resistor, lo, if_port):
+    def __init__(self, layout, top, layers, frame, switch, coupling, resistor, lo, if_port, rf_half=None):
         self.frame = frame
         self.canvas = FramedCanvas(layout, top, layers, frame)
         self.top = FramedTop(top, frame)
@@ -74,6 +75,7 @@ class Side:
         self.resistor = resistor
         self.lo = lo
         self.if_port = if_port
+        self.rf_half = rf_half
 
     # REACH FROM THE AXIS (um)
     @property
@@ -98,6 +100,22 @@ class Side:
         """Lower to upper head centre of the gate resistor (um)."""
         heads = self.resistor.heads
         return um(heads[1].center().y - heads[0].center().y)
+
+    # HALF OF Crf
+    def draw_rf_half(self, axis):
+        """This side's half of Crf, its strip outwards and its bottom plate bridged to the axis.
+        Returns the height of the RF strap, which runs on to the axis."""
+        cap = self.rf_half
+        cap.place(self.top, axis - SPLIT / 2 - cap.width, EDGE, mirror=True)
+        cap.join_columns(self.canvas)
+        cap.join_rows(self.canvas)
+        for plate in cap.metal5_global():
+            if plate.right == max(shape.right for shape in cap.metal5_global()):
+                self.canvas.rect("Metal5", db.Box(plate.right - nm(0.5), plate.bottom, nm(axis), plate.top))
+        strap = join_plates(self.canvas, cap, always=True)
+        strap_y = um(strap.center().y)
+        self.canvas.wire("TopMetal2", [(um(strap.center().x), strap_y), (axis, strap_y)], PAD)
+        return strap_y
 
     # SWITCH
     def place_switch(self, axis, centre_y):
@@ -155,6 +173,23 @@ class Side:
         self.canvas.wire("Metal4", [(gate_x, um(low.center().y)), (gate_x, um(gate.center().y))], SUPPLY)
         self.canvas.wire("Metal3", [(um(high.center().x), bias_y), (axis, bias_y)], BIAS)
 
+    def feed_plate(self, axis, bias_y, cap, reach):
+        """A stack on the VB bar, reach um from the axis, and TopMetal2 up to a pad on the top plate
+        of cap, which is centred on the axis."""
+        x = axis - reach
+        self.canvas.stack(box(x - PAD / 2, bias_y - PAD / 2, x + PAD / 2, bias_y + PAD / 2), "Metal3", "TopMetal2")
+        plate = max(cap.plates_global(), key=lambda shape: shape.width())
+        unit = cap.first_unit("west")
+        inset = PLATE / 2 + 0.5
+        pad_x = min(max(x, um(plate.left) + inset), axis - PLATE / 2)
+        pad_y = um(unit.bottom) + inset
+        pad = box(pad_x - PLATE / 2, pad_y - PLATE / 2, pad_x + PLATE / 2, pad_y + PLATE / 2)
+        if (db.Region(cap.trans.inverted() * (self.frame * pad)) - cap.plate_region).count():
+            raise LayoutError(f"{cap.name}: no room for a plate pad at ({pad_x:.2f}, {pad_y:.2f}) in the west half")
+        self.canvas.rect("TopMetal2", pad)
+        self.canvas.cuts(CUTS[5], pad)
+        self.canvas.wire("TopMetal2", [(x, bias_y), (x, pad_y), (pad_x, pad_y)], LINE)
+
     # IF PATH
     def if_floor(self):
         """Lowest centre of the IF line where it turns outwards: over the drain tap and the coupling cap."""
@@ -183,14 +218,21 @@ def floorplan(layout, top, layers, devices):
     canvas = Canvas(layout, top, layers)
     crf, cbias = devices["Crf"], devices["Cbias"]
     rtop, rbot = devices["Rtop"], devices["Rbot"]
+    split = len(crf) == 2
 
     # HALF WIDTH
-    axis_parts = max(um(max(mim_middle(cap) - cap.local_bbox().left, cap.local_bbox().right - mim_middle(cap)))
-                     for cap in (crf, cbias))
+    reaches = [um(max(mim_middle(cbias) - cbias.local_bbox().left, cbias.local_bbox().right - mim_middle(cbias)))]
+    if split:
+        reaches.append(SPLIT / 2 + crf[0].width)
+    else:
+        frame = crf[0].local_bbox()
+        reaches.append(um(max(mim_middle(crf[0]) - frame.left, frame.right - mim_middle(crf[0]))))
+    axis_parts = max(reaches)
     sides = []
-    for switch, coupling, resistor, lo, if_port in (("M1", "Clo1", "Rg1", "LOP", "IFP"),
-                                                     ("M2", "Clo2", "Rg2", "LON", "IFN")):
-        sides.append((devices[switch], devices[coupling], devices[resistor], lo, if_port))
+    for index, (switch, coupling, resistor, lo, if_port) in enumerate((("M1", "Clo1", "Rg1", "LOP", "IFP"),
+                                                                        ("M2", "Clo2", "Rg2", "LON", "IFN"))):
+        sides.append((devices[switch], devices[coupling], devices[resistor], lo, if_port,
+                      crf[index] if split else None))
     half = axis_parts + EDGE
     for parts in sides:
         half = max(half, Side(layout, top, layers, db.Trans(), *parts).reach(axis_parts))
@@ -202,24 +244,33 @@ def floorplan(layout, top, layers, devices):
     halves = (west, east)
 
     # RF AND Crf
-    place_on_axis(top, crf, axis, EDGE)
-    crf.join_columns(canvas)
-    crf.join_rows(canvas)
-    strap = join_plates(canvas, crf, always=True)
-    strap_y = um(strap.center().y)
-    strap_x = min(max(axis, um(strap.left) + PAD / 2), um(strap.right) - PAD / 2)
-    canvas.wire("TopMetal2", [(axis, LINE / 2), (axis, strap_y), (strap_x, strap_y)], LINE)
+    # An even Crf is two mirrored halves; an odd one is one array centred on the axis.
+    if split:
+        strap_y = max(side.draw_rf_half(axis) for side in halves)
+        plates = [side.frame * shape for side in halves for shape in side.rf_half.metal5_global()]
+        canvas.wire("TopMetal2", [(axis, LINE / 2), (axis, strap_y)], LINE)
+    else:
+        whole = crf[0]
+        place_on_axis(top, whole, axis, EDGE)
+        whole.join_columns(canvas)
+        whole.join_rows(canvas)
+        strap = join_plates(canvas, whole, always=True)
+        strap_y = um(strap.center().y)
+        strap_x = min(max(axis, um(strap.left) + PAD / 2), um(strap.right) - PAD / 2)
+        canvas.wire("TopMetal2", [(axis, LINE / 2), (axis, strap_y), (strap_x, strap_y)], LINE)
+        plates = whole.metal5_global()
     canvas.label("TopMetal2", "RF", axis, 0.5)
+    crf_top = max(cap.top for cap in crf)
 
     # SWITCHES
     ring_half = max(side.ring_half for side in halves)
-    centre_y = crf.top + CLEAR + BUS + BUS_GAP + ring_half
+    centre_y = crf_top + CLEAR + BUS + BUS_GAP + ring_half
     for side in halves:
         side.place_switch(axis, centre_y)
         side.join_common(axis)
 
     # X: the source buses meet Crf's bottom plate through one Metal5 sheet across the axis
-    plates = [shape for shape in crf.metal5_global() if shape.top == max(plate.top for plate in crf.metal5_global())]
+    plates = [shape for shape in plates if shape.top == max(plate.top for plate in plates)]
     sources = [side.pins["S"] for side in halves]
     # Pins are kept in the west frame, where both buses lie west of the axis.
     reach = min(nm(axis) - source.left for source in sources)
@@ -263,12 +314,10 @@ def floorplan(layout, top, layers, devices):
     join_plates(canvas, cbias)
     height = cbias.top + EDGE
 
-    # VB stack up to Cbias's top plate, west of Rtop
-    stack_x = axis - DIVIDER - rtop.width / 2 - CLEAR / 2 - PAD / 2
-    canvas.stack(box(stack_x - PAD / 2, bias_y - PAD / 2, stack_x + PAD / 2, bias_y + PAD / 2), "Metal3", "TopMetal2")
-    plate = cbias.corner_pad(canvas, "west")
-    plate_y = um(plate.center().y)
-    canvas.wire("TopMetal2", [(stack_x, bias_y), (stack_x, plate_y), (um(plate.center().x), plate_y)], LINE)
+    # VB up to Cbias's top plate, one feed on each side so that the IF lines see it alike
+    reach = DIVIDER + max(rtop.width, rbot.width) / 2 + CLEAR / 2 + PAD / 2
+    for side in halves:
+        side.feed_plate(axis, bias_y, cbias, reach)
 
     # VDD
     head = pads["Rtop"]
@@ -289,6 +338,7 @@ def floorplan(layout, top, layers, devices):
 
 
 def load_devices(layout, layers, sizes):
+    """Device objects by name; Crf is a list, of two objects on one cell when its count is even."""
     devices = {}
     for name in MOS + RESISTORS + CAPACITORS:
         path = DEVICE_DIR / f"{name}.gds"
@@ -301,7 +351,16 @@ def load_devices(layout, layers, sizes):
         cell = layout.create_cell(name)
         cell.copy_tree(source.cell(name))
         kind = Transistor if name in MOS else Resistor if name in RESISTORS else Capacitor
-        devices[name] = kind(layout, layers, cell, sizes)
+        if name == "Crf":
+            units = count(sizes, name, "m")
+            if units % 2:
+                devices[name] = [Capacitor(layout, layers, cell, sizes)]
+            else:
+                halved = dict(sizes)
+                halved[name, "m"] = str(units // 2)
+                devices[name] = [Capacitor(layout, layers, cell, halved) for _ in range(2)]
+        else:
+            devices[name] = kind(layout, layers, cell, sizes)
     return devices
 
 
