@@ -34,8 +34,10 @@ set numdgt=15
 
 * SETTLING AND WINDOW
 * trtol is set far up so that the truncation error never shortens the fixed step. In runs at tt on
-* the provisional record, reltol 1e-3 read the gain 0.025 dB low against 1e-5 and 1e-6, which agreed
-* within 0.001 dB, and 20 or 40 settling periods in place of 10 moved it by less than 0.001 dB.
+* the record of 6f90ddf, reltol 1e-3 read the gain 0.019 dB low against 1e-5 and 1e-6, which agreed
+* within 0.001 dB, as did a 0.5 ps step. 40 settling periods in place of 10 moved the gain by less
+* than 0.001 dB at tt, ss_hot and ff_hot, and the leakage of a switch one finger short by less than
+* 0.001 dB.
 option reltol=1e-5 abstol=1e-14 vntol=1e-8 trtol=1e6
 let settle_periods = 10
 let window_start = settle_periods * 10n

@@ -29,16 +29,19 @@ IF_N = "if_n"
 STEP_TOLERANCE = 1e-6  # of a step, on every spacing
 WINDOW_TOLERANCE = 1e-3  # of a step, on the window's length
 POINTS_PER_RF_CYCLE = 32
-SOURCE_PURITY = 0.01  # rms of the rest of the EMF's spectrum over the RF amplitude
+SOURCE_PURITY = 0.01  # root sum square of the EMF's other bins over its RF amplitude
 TONE_MIN_V = 1e-12
 
 
 def read(path):
     """Samples of one window as columns, the repeated endpoint left off, with its number of grid periods."""
+    # ngspice.table raises IndexError on a header without rows.
     try:
         columns = ngspice.table(path, (TIME, EMF, RESISTOR, IF_P, IF_N))
     except ngspice.SimulationError as error:
         raise MeasurementError(str(error)) from None
+    except IndexError:
+        raise MeasurementError(f"{path}: no samples under the header") from None
     time = columns[TIME]
     if len(time) < 3:
         raise MeasurementError(f"{path}: {len(time)} samples, too few for a window")
@@ -81,7 +84,7 @@ def analyse(folder):
     rf = emf[rf_bin]
     if rf < TONE_MIN_V:
         raise MeasurementError(f"{path}: the RF source has no {RF_BIN * GRID_HZ / 1e9:g} GHz tone")
-    rest = math.sqrt(np.sum(np.delete(emf, rf_bin) ** 2) / 2)
+    rest = math.sqrt(np.sum(np.delete(emf, rf_bin) ** 2))
     if rest > SOURCE_PURITY * rf:
         raise MeasurementError(f"{path}: the RF source carries {rest / rf:.3g} of its tone outside "
                                f"{RF_BIN * GRID_HZ / 1e9:g} GHz")
