@@ -8,7 +8,7 @@ if {[info exists env(DEVICE_DIR)]} {set device_dir $env(DEVICE_DIR)}
 # Crf is drawn as one half and placed twice, mirrored about the axis, when its count is even;
 # an odd count is drawn whole and centred on the axis. The rows are those of each drawn cell.
 array set cap_halves {Crf 1}
-array set cap_rows {Crf 2}
+array set cap_rows {Crf 3}
 
 if {[catch {
     source [file join [file dirname [file normalize [info script]]] .. common devices.tcl]

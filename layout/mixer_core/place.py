@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lna_core.place import (CUTS, LAYER_PROPERTIES, PAD, PLATE, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
+from lna_core.place import (LAYER_PROPERTIES, PAD, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
                             Transistor, box, count, join_plates, kit_layers, nm, read_sizes, um)
 
 SIZES = Path(os.environ.get("SIZES", "design/mixer_core.sizes.tcl"))
@@ -173,22 +173,14 @@ class Side:
         self.canvas.wire("Metal4", [(gate_x, um(low.center().y)), (gate_x, um(gate.center().y))], SUPPLY)
         self.canvas.wire("Metal3", [(um(high.center().x), bias_y), (axis, bias_y)], BIAS)
 
-    def feed_plate(self, axis, bias_y, cap, reach):
-        """A stack on the VB bar, reach um from the axis, and TopMetal2 up to a pad on the top plate
-        of cap, which is centred on the axis."""
+    def feed_plate(self, axis, bias_y, strap, reach):
+        """A stack on the VB bar, reach um from the axis, and TopMetal2 up to the strap (nm, top cell)
+        on the top plates of Cbias, which spans the axis."""
         x = axis - reach
         self.canvas.stack(box(x - PAD / 2, bias_y - PAD / 2, x + PAD / 2, bias_y + PAD / 2), "Metal3", "TopMetal2")
-        plate = max(cap.plates_global(), key=lambda shape: shape.width())
-        unit = cap.first_unit("west")
-        inset = PLATE / 2 + 0.5
-        pad_x = min(max(x, um(plate.left) + inset), axis - PLATE / 2)
-        pad_y = um(unit.bottom) + inset
-        pad = box(pad_x - PLATE / 2, pad_y - PLATE / 2, pad_x + PLATE / 2, pad_y + PLATE / 2)
-        if (db.Region(cap.trans.inverted() * (self.frame * pad)) - cap.plate_region).count():
-            raise LayoutError(f"{cap.name}: no room for a plate pad at ({pad_x:.2f}, {pad_y:.2f}) in the west half")
-        self.canvas.rect("TopMetal2", pad)
-        self.canvas.cuts(CUTS[5], pad)
-        self.canvas.wire("TopMetal2", [(x, bias_y), (x, pad_y), (pad_x, pad_y)], LINE)
+        strap_y = um(strap.center().y)
+        end = min(max(x, um(strap.left) + PAD / 2), axis)
+        self.canvas.wire("TopMetal2", [(x, bias_y), (x, strap_y), (end, strap_y)], LINE)
 
     # IF PATH
     def if_floor(self):
@@ -311,13 +303,13 @@ def floorplan(layout, top, layers, devices):
     cbias_bottom = max(rtop.top, rbot.top, um(pads["Rtop"].top), um(pads["Rbot"].top)) + CLEAR
     place_on_axis(top, cbias, axis, cbias_bottom)
     cbias.join_columns(canvas)
-    join_plates(canvas, cbias)
+    cbias_strap = join_plates(canvas, cbias, always=True)
     height = cbias.top + EDGE
 
     # VB up to Cbias's top plate, one feed on each side so that the IF lines see it alike
     reach = DIVIDER + max(rtop.width, rbot.width) / 2 + CLEAR / 2 + PAD / 2
     for side in halves:
-        side.feed_plate(axis, bias_y, cbias, reach)
+        side.feed_plate(axis, bias_y, cbias_strap, reach)
 
     # VDD
     head = pads["Rtop"]
