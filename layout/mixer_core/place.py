@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from lna_core.place import (LAYER_PROPERTIES, PAD, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
+from lna_core.place import (CUTS, LAYER_PROPERTIES, PAD, Canvas, Capacitor, LayoutError, Resistor,  # noqa: E402
                             Transistor, box, count, join_plates, kit_layers, nm, read_sizes, um)
 
 SIZES = Path(os.environ.get("SIZES", "design/mixer_core.sizes.tcl"))
@@ -131,7 +131,12 @@ class Side:
     def join_common(self, axis):
         """Source bus on to the axis, where it meets the other half, and the ring tie likewise."""
         source = self.pins["S"]
-        self.canvas.stack(db.Box(source.right, source.bottom, nm(axis), source.top), "Metal3", "Metal5")
+        # The cuts keep 0.3 um off both ends, clear of the bus's own cuts and of the other half's.
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            self.canvas.rect(metal, db.Box(source.right, source.bottom, nm(axis), source.top))
+        inner = db.Box(source.right + nm(0.3), source.bottom, nm(axis - 0.3), source.top)
+        for cut in CUTS[2:4]:
+            self.canvas.cuts(cut, inner)
         tie = self.pins["B"]
         tie_y = um(tie.center().y)
         self.canvas.wire("Metal4", [(um(tie.center().x), tie_y), (axis, tie_y)], um(tie.height()))
@@ -178,9 +183,11 @@ class Side:
         on the top plates of Cbias, which spans the axis."""
         x = axis - reach
         self.canvas.stack(box(x - PAD / 2, bias_y - PAD / 2, x + PAD / 2, bias_y + PAD / 2), "Metal3", "TopMetal2")
+        # The line ends flush with the strap's top edge, which leaves no notch beside a plate pad (TM2.b).
         strap_y = um(strap.center().y)
+        self.canvas.wire("TopMetal2", [(x, bias_y), (x, strap_y + (PAD - LINE) / 2)], LINE)
         end = min(max(x, um(strap.left) + PAD / 2), axis)
-        self.canvas.wire("TopMetal2", [(x, bias_y), (x, strap_y), (end, strap_y)], LINE)
+        self.canvas.wire("TopMetal2", [(x, strap_y), (end, strap_y)], PAD)
 
     # IF PATH
     def if_floor(self):
@@ -202,6 +209,19 @@ def mim_middle(cap):
 def place_on_axis(top, cap, axis, bottom):
     """Place a cap with the middle of its MIM units on the axis."""
     cap.place(top, axis - um(mim_middle(cap) - cap.local_bbox().left), bottom)
+
+
+def clear_of_pads(axis, reach, pads):
+    """The reach (um from the axis) of a vertical TopMetal2 line, moved outwards until it lies within
+    or 2 um clear of every pad west of the axis (TM2.b counts a narrower notch)."""
+    space = 2.0
+    for pad in sorted((shape for shape in pads if um(shape.right) <= axis), key=lambda shape: -shape.right):
+        low, high = axis - um(pad.right), axis - um(pad.left)
+        inside = low <= reach - LINE / 2 and reach + LINE / 2 <= high
+        clear = reach + LINE / 2 + space <= low or reach - LINE / 2 - space >= high
+        if not inside and not clear:
+            reach = (low + high) / 2 if (low + high) / 2 >= reach else high + space + LINE / 2
+    return reach
 
 
 def floorplan(layout, top, layers, devices):
@@ -240,7 +260,7 @@ def floorplan(layout, top, layers, devices):
     if split:
         strap_y = max(side.draw_rf_half(axis) for side in halves)
         plates = [side.frame * shape for side in halves for shape in side.rf_half.metal5_global()]
-        canvas.wire("TopMetal2", [(axis, LINE / 2), (axis, strap_y)], LINE)
+        canvas.wire("TopMetal2", [(axis, LINE / 2), (axis, strap_y + (PAD - LINE) / 2)], LINE)
     else:
         whole = crf[0]
         place_on_axis(top, whole, axis, EDGE)
@@ -307,7 +327,10 @@ def floorplan(layout, top, layers, devices):
     height = cbias.top + EDGE
 
     # VB up to Cbias's top plate, one feed on each side so that the IF lines see it alike
-    reach = DIVIDER + max(rtop.width, rbot.width) / 2 + CLEAR / 2 + PAD / 2
+    reach = clear_of_pads(axis, DIVIDER + max(rtop.width, rbot.width) / 2 + CLEAR / 2 + PAD / 2, cbias.pads)
+    gate_column = min(um(side.pins["G"].left) for side in halves)
+    if axis - reach - PAD / 2 < gate_column + CLEAR:
+        raise LayoutError("the VB feed to Cbias comes within reach of a gate stack")
     for side in halves:
         side.feed_plate(axis, bias_y, cbias_strap, reach)
 
