@@ -35,7 +35,7 @@ def tone(bin_number, amplitude, rows, steps):
 # Sums of tones on the 100 MHz grid, written as wrdata writes them; tones are {multiple of 100 MHz: volts}.
 
 def write_window(folder, emf=None, resistor=None, if_p=None, if_n=None, periods=1, steps=None, span_error=0.0,
-                 jitter=0.0):
+                 jitter=0.0, drift=0.0):
     folder.mkdir(parents=True, exist_ok=True)
     steps = steps or round(periods * spectrum.PERIOD_S / STEP_S)
     step = (periods * spectrum.PERIOD_S + span_error) / steps
@@ -49,12 +49,13 @@ def write_window(folder, emf=None, resistor=None, if_p=None, if_n=None, periods=
         return values
 
     time = START_S + np.arange(rows) * step
+    ramp = drift * np.arange(rows) / steps
     time[rows // 2] += jitter * step
     table = np.column_stack([
         time,
         column(emf if emf is not None else {spectrum.RF_BIN: EMF_V}),
         column(resistor if resistor is not None else {spectrum.RF_BIN: 0.7 * EMF_V, spectrum.LO_BIN: 1e-4}),
-        column(if_p if if_p is not None else {spectrum.IF_BIN: 0.006, 2 * spectrum.LO_BIN: 0.02}, 0.01),
+        column(if_p if if_p is not None else {spectrum.IF_BIN: 0.006, 2 * spectrum.LO_BIN: 0.02}, 0.01) + ramp,
         column(if_n if if_n is not None else {spectrum.IF_BIN: -0.004, 2 * spectrum.LO_BIN: 0.02}),
     ])
     path = folder / spectrum.SAMPLES
@@ -181,6 +182,17 @@ def test_tone_floor(tmp_path, column, amplitude, accepted):
         spectrum.analyse(tmp_path)
     else:
         with pytest.raises(MeasurementError, match="no "):
+            spectrum.analyse(tmp_path)
+
+
+@pytest.mark.parametrize("share, accepted", [(0.009, True), (0.011, False), (-0.011, False)])
+def test_settled(tmp_path, share, accepted):
+    # a ramp on IFP only, as a share of the 10 mV differential IF
+    write_window(tmp_path, drift=share * 0.010)
+    if accepted:
+        spectrum.analyse(tmp_path)
+    else:
+        with pytest.raises(MeasurementError, match="not settled"):
             spectrum.analyse(tmp_path)
 
 

@@ -30,11 +30,14 @@ STEP_TOLERANCE = 1e-6  # of a step, on every spacing
 WINDOW_TOLERANCE = 1e-3  # of a step, on the window's length
 POINTS_PER_RF_CYCLE = 32
 SOURCE_PURITY = 0.01  # root sum square of the EMF's other bins over its RF amplitude
+# A settled window ends where it began. A linear drift of this share of the IF amplitude
+# moves the IF bin by about 0.03 dB; settled runs at a 2 ps step left about a tenth of it.
+SETTLED_SHARE = 0.01
 TONE_MIN_V = 1e-12
 
 
 def read(path):
-    """Samples of one window as columns, the repeated endpoint left off, with its number of grid periods."""
+    """Samples of one window as columns, with its number of grid periods."""
     # ngspice.table raises IndexError on a header without rows.
     try:
         columns = ngspice.table(path, (TIME, EMF, RESISTOR, IF_P, IF_N))
@@ -63,8 +66,7 @@ def read(path):
         raise MeasurementError(f"{path}: {len(time) - 1} samples in the window, fewer than {least} "
                                f"({POINTS_PER_RF_CYCLE} per RF cycle)")
 
-    # The last row is the first point of the next period.
-    return {name: values[:-1] for name, values in columns.items()}, periods
+    return columns, periods
 
 
 def amplitudes(samples):
@@ -76,7 +78,10 @@ def amplitudes(samples):
 
 def analyse(folder):
     path = Path(folder) / SAMPLES
-    columns, periods = read(path)
+    rows, periods = read(path)
+
+    # The last row is the first point of the next period.
+    columns = {name: values[:-1] for name, values in rows.items()}
 
     # RF SOURCE
     emf = amplitudes(columns[EMF])
@@ -94,6 +99,11 @@ def analyse(folder):
     if output < TONE_MIN_V:
         raise MeasurementError(f"{path}: no IF tone at {IF_BIN * GRID_HZ / 1e6:g} MHz")
     gain = 20 * math.log10(output / (rf / 2))
+    difference = rows[IF_P] - rows[IF_N]
+    drift = abs(difference[-1] - difference[0])
+    if drift > SETTLED_SHARE * output:
+        raise MeasurementError(f"{path}: the IF moved by {drift / output:.3g} of its amplitude across the window, "
+                               "so the transient has not settled")
 
     # LO LEAKAGE
     leak = amplitudes(columns[RESISTOR])[LO_BIN * periods]
