@@ -17,20 +17,62 @@ MARGIN = 1500  # nm around the axis parts, which are not mirrored
 
 
 def build(project, home, edits=()):
-    """Edits the sizes file and builds the mixer's layout and LEF. An edit is a pair of old and new
-    text, or a function of the whole text."""
+    """Applies the edits (functions of the text) to the sizes file and builds the mixer's layout and LEF."""
     sizes = project / SIZES
     text = sizes.read_text()
     for edit in edits:
-        if callable(edit):
-            text = edit(text)
-            continue
-        old, new = edit
-        assert text.count(old) == 1, old
-        text = text.replace(old, new)
+        text = edit(text)
     sizes.write_text(text)
     # -o sizes keeps make from writing the sizes file again from the record
     return make(project, home, "-o", "sizes", "layout-mixer_core", "lef-mixer_core")
+
+
+# SIZE EDITS
+# They read the values they change, so that they hold for whatever record the sizing tool writes.
+def size(text, name, key):
+    values = re.findall(rf"^set sizes\({name},{key}\) (\S+)$", text, re.M)
+    assert len(values) == 1, f"{name},{key}"
+    return values[0]
+
+
+def length(text, name, key):
+    return float(size(text, name, key).removesuffix("u"))
+
+
+def setting(name, key, value):
+    """An edit that sets name,key to value, or to value(text) when value is a function."""
+    def edit(text):
+        size(text, name, key)
+        new = value(text) if callable(value) else value
+        return re.sub(rf"^(set sizes\({name},{key}\) )\S+$", lambda match: match[1] + new, text, flags=re.M)
+    return edit
+
+
+def scaled(name, factor):
+    """An edit that multiplies the length of resistor name by factor."""
+    return setting(name, "l", lambda text: f"{factor * length(text, name, 'l'):g}u")
+
+
+def fingers(name, number):
+    """Edits that give switch name number fingers of its finger width."""
+    return [setting(name, "ng", str(number)),
+            setting(name, "w", lambda text: f"{number * length(text, name, 'wf'):g}u")]
+
+
+def finger_width(name, width):
+    return [setting(name, "wf", f"{width:g}u"),
+            setting(name, "w", lambda text: f"{int(size(text, name, 'ng')) * width:g}u")]
+
+
+def cap_side(name, factor):
+    """An edit that scales both sides of cap name, kept on the 0.01 um grid."""
+    return [setting(name, key, lambda text, key=key: f"{round(factor * length(text, name, key), 2):g}u")
+            for key in ("w", "l")]
+
+
+def crf_cells(text):
+    """Cells of Crf in the top cell: two mirrored halves for an even count, one array otherwise."""
+    return 1 if int(size(text, "Crf", "m")) % 2 else 2
 
 
 def read_top(path):
@@ -92,15 +134,6 @@ def instances(path, name):
     return sum(1 for instance in top.each_inst() if instance.cell.name == name)
 
 
-def scaled(name, factor):
-    """An edit that multiplies the length of resistor name by factor."""
-    def edit(text):
-        pattern = rf"(set sizes\({name},l\) )([0-9.]+)u"
-        assert len(re.findall(pattern, text)) == 1, name
-        return re.sub(pattern, lambda match: f"{match[1]}{factor * float(match[2]):g}u", text)
-    return edit
-
-
 def layout_checks(project):
     for check in ("latchup", "wide_space"):
         result = subprocess.run([sys.executable, str(project / "layout/checks" / f"{check}.py"), str(project / GDS),
@@ -127,9 +160,9 @@ def test_every_port_labelled_once_on_metal(built):
 
 
 def test_switch_sides_are_mirror_images(built):
-    assert asymmetry(built / GDS) == {}
-    # Crf has an even count in the record, so it is two mirrored halves of one cell.
-    assert instances(built / GDS, "Crf") == 2
+    cells = crf_cells((built / SIZES).read_text())
+    assert asymmetry(built / GDS, unmirrored=("Crf",) if cells == 1 else ()) == {}
+    assert instances(built / GDS, "Crf") == cells
 
 
 def test_one_grid_step_off_the_mirror_is_found(built):
@@ -145,36 +178,42 @@ def test_lef_has_every_port(built):
 
 
 # An odd Crf is one array centred on the axis, with its bottom-plate strips on one side.
-@pytest.mark.parametrize("name, edits, crf_cells", [
-    ("ten fingers", [("sizes(M1,ng) 20", "sizes(M1,ng) 10"), ("sizes(M1,w) 40u", "sizes(M1,w) 20u"),
-                     ("sizes(M2,ng) 20", "sizes(M2,ng) 10"), ("sizes(M2,w) 40u", "sizes(M2,w) 20u")], 2),
-    ("thirty fingers", [("sizes(M1,ng) 20", "sizes(M1,ng) 30"), ("sizes(M1,w) 40u", "sizes(M1,w) 60u"),
-                        ("sizes(M2,ng) 20", "sizes(M2,ng) 30"), ("sizes(M2,w) 40u", "sizes(M2,w) 60u")], 2),
-    ("resistors twice as long", [scaled(name, 2) for name in ("Rg1", "Rg2", "Rtop", "Rbot")], 2),
-    ("odd Crf count", [("sizes(Crf,m) 4", "sizes(Crf,m) 3")], 1),
-    ("two Clo units", [("sizes(Clo1,m) 1", "sizes(Clo1,m) 2"), ("sizes(Clo2,m) 1", "sizes(Clo2,m) 2")], 2),
-])
-def test_other_sizes_build_mirrored(tmp_path, name, edits, crf_cells):
+@pytest.mark.parametrize("edits", [
+    fingers("M1", 10) + fingers("M2", 10),
+    fingers("M1", 30) + fingers("M2", 30),
+    [scaled(name, 2) for name in ("Rg1", "Rg2", "Rtop", "Rbot")],
+    [setting("Crf", "m", "3")],
+    [setting("Crf", "m", "4")],
+    [setting("Clo1", "m", "2"), setting("Clo2", "m", "2")],
+], ids=["ten fingers", "thirty fingers", "resistors twice as long", "odd Crf count", "even Crf count",
+        "two Clo units"])
+def test_other_sizes_build_mirrored(tmp_path, edits):
     project = copy_project(tmp_path / "project")
     result = build(project, tmp_path / "home", edits)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert asymmetry(project / GDS, unmirrored=("Crf",) if crf_cells == 1 else ()) == {}
-    assert instances(project / GDS, "Crf") == crf_cells
+    cells = crf_cells((project / SIZES).read_text())
+    assert asymmetry(project / GDS, unmirrored=("Crf",) if cells == 1 else ()) == {}
+    assert instances(project / GDS, "Crf") == cells
     assert sorted(labels(project / GDS)) == sorted(PORTS)
     layout_checks(project)
 
 
 @pytest.mark.parametrize("edits", [
-    [("sizes(M1,ng) 20", "sizes(M1,ng) 10"), ("sizes(M1,w) 40u", "sizes(M1,w) 20u")],
-    [("sizes(M2,ng) 20", "sizes(M2,ng) 10"), ("sizes(M2,w) 40u", "sizes(M2,w) 20u")],
+    fingers("M1", 10),
+    fingers("M2", 10),
+    finger_width("M1", 3),
+    finger_width("M2", 3),
     [scaled("Rg1", 1.5)],
     [scaled("Rg2", 1.5)],
-], ids=["M1 smaller", "M2 smaller", "Rg1 longer", "Rg2 longer"])
+    cap_side("Clo1", 0.8),
+    cap_side("Clo2", 0.8),
+], ids=["M1 fewer fingers", "M2 fewer fingers", "M1 wider fingers", "M2 wider fingers", "Rg1 longer",
+        "Rg2 longer", "Clo1 smaller", "Clo2 smaller"])
 def test_unequal_sides_build(tmp_path, edits):
     project = copy_project(tmp_path / "project")
     result = build(project, tmp_path / "home", edits)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert asymmetry(project / GDS) != {}
+    assert asymmetry(project / GDS, unmirrored=("Crf",)) != {}
     assert sorted(labels(project / GDS)) == sorted(PORTS)
     layout_checks(project)
 
@@ -189,12 +228,12 @@ def test_missing_sizes_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garble, says", [
-    (("set sizes(M1,wf) 2u", "set sizes(M1,wf) 2q"), "not a length"),
-    (("set sizes(Crf,m) 4", "set sizes(Crf,m) four"), "not a whole number"),
-    (("set sizes(Rg2,l)", "set sizes(Rg2,l"), "device kind of Rg2"),
-    (("set sizes(M2,w) 40u", "set sizes(M2,w) 41u"), "not ng x wf"),
+    (setting("M1", "wf", "2q"), "not a length"),
+    (setting("Crf", "m", "four"), "not a whole number"),
+    (lambda text: text.replace("set sizes(Rg2,l)", "set sizes(Rg2,l"), "device kind of Rg2"),
+    (setting("M2", "w", lambda text: f"{length(text, 'M2', 'w') + 1:g}u"), "not ng x wf"),
     (lambda text: re.sub(r"set sizes\(Cbias,\w+\) \S+\n", "", text), "the floorplan places"),
-])
+], ids=["unit", "count", "bracket", "total width", "device missing"])
 def test_garbled_sizes_file_fails(tmp_path, garble, says):
     project = copy_project(tmp_path / "project")
     result = build(project, tmp_path / "home", [garble])
