@@ -10,7 +10,7 @@ SIZES_TCL := design/lna_core.sizes.tcl
 PARAMS := models/lna_core.params.lib
 MIXER_SIZES_TCL := design/mixer_core.sizes.tcl
 
-.PHONY: all size sizes netlist layout lef views $(addprefix netlist-,$(BLOCKS)) $(addprefix layout-,$(BLOCKS)) $(addprefix lef-,$(BLOCKS)) model check-model datasheet install test check-sizer check-sizer-small-signal \
+.PHONY: all size sizes netlist layout lef views $(addprefix netlist-,$(BLOCKS)) $(addprefix layout-,$(BLOCKS)) $(addprefix lef-,$(BLOCKS)) model check-model datasheet install test check-sizer check-sizer-small-signal check-mixer-ron \
 	check-layout check-guard-ring clean
 
 all: netlist layout lef
@@ -107,6 +107,10 @@ check-sizer:
 # Gain, S11, NF and the NF terms alone, without the two-tone transients, for the NF fault.
 check-sizer-small-signal:
 	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_compare.py -k "not iip3"
+
+# The mixer's on-resistance against an ngspice .op of the kit switch; the mixer_ron_inverted fault runs it.
+check-mixer-ron:
+	PYTHONPATH=src $(PYTHON) -m pytest -q -x -p no:cacheprovider tests/test_mixer_ron.py
 
 # OWN LAYOUT CHECKS
 # They judge the GDS that 'make layout' built, and build nothing themselves. The guard ring is
