@@ -1,6 +1,8 @@
+import os
 import re
 import subprocess
 import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -75,6 +77,11 @@ def crf_cells(text):
     return 1 if int(size(text, "Crf", "m")) % 2 else 2
 
 
+def device(instance):
+    """The device an instance places; every cell under the top carries the block's name first."""
+    return instance.cell.name.removeprefix("mixer_core_")
+
+
 def read_top(path):
     layout = db.Layout()
     layout.read(str(path))
@@ -106,14 +113,14 @@ def asymmetry(path, shift=None, unmirrored=()):
     if shift:
         name, dx = shift
         for instance in top.each_inst():
-            if instance.cell.name == name:
+            if device(instance) == name:
                 instance.transform(db.Trans(dx, 0))
     outline = top.bbox()
     mirror = db.Trans(db.Trans.M90, outline.left + outline.right, 0)
 
     def boxes(names):
         region = db.Region([instance.bbox().enlarged(MARGIN, MARGIN) for instance in top.each_inst()
-                            if instance.cell.name in names])
+                            if device(instance) in names])
         return region + region.transformed(mirror)
 
     axis_parts = boxes(AXIS_PARTS)
@@ -131,7 +138,7 @@ def asymmetry(path, shift=None, unmirrored=()):
 
 def instances(path, name):
     _, top = read_top(path)
-    return sum(1 for instance in top.each_inst() if instance.cell.name == name)
+    return sum(1 for instance in top.each_inst() if device(instance) == name)
 
 
 def layout_checks(project):
@@ -170,6 +177,24 @@ def test_one_grid_step_off_the_mirror_is_found(built):
     assert "1/0" in found  # Activ of the switch
     assert asymmetry(built / GDS, shift=("Crf", 5)) != {}
     assert asymmetry(built / GDS, shift=("Crf", 5), unmirrored=("Crf",)) == {}
+
+
+def test_cells_carry_the_block_name_and_none_is_the_lna_s(built, tmp_path):
+    layout, top = read_top(built / GDS)
+    names = {cell.name for cell in layout.each_cell()} - {"mixer_core"}
+    assert names and all(name.startswith("mixer_core_") for name in names), sorted(names)
+    result = make(built, tmp_path / "home", "-o", "sizes", "layout-lna_core")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lna = db.Layout()
+    lna.read(str(built / "build/gds/lna_core.gds"))
+    assert not names & {cell.name for cell in lna.each_cell()}
+
+    # both blocks read into one layout keep their own M1
+    both = db.Layout()
+    both.read(str(built / "build/gds/lna_core.gds"))
+    both.read(str(built / GDS))
+    assert both.cell("mixer_core_M1").bbox() == layout.cell("mixer_core_M1").bbox()
+    assert both.cell("M1").bbox() == lna.cell("M1").bbox()
 
 
 def test_lef_has_every_port(built):
@@ -258,3 +283,15 @@ def test_fault_patch_applies_to_a_clean_copy(tmp_path):
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=project,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_another_kits_magic_rc_fails_clearly(tmp_path):
+    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    assert rc.exists(), f"{rc} is missing"
+    environment = dict(os.environ, SIZES=str(ROOT / SIZES), DEVICE_DIR=str(tmp_path / "devices"), HOME=str(tmp_path))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "layout/mixer_core/devices.tcl"],
+                            cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                            timeout=300)
+    assert result.returncode != 0
+    assert "ihp-sg13g2 generator sg13_lv_nmos is not loaded" in result.stderr
+    assert not (tmp_path / "devices").exists() or not any((tmp_path / "devices").iterdir())

@@ -169,6 +169,12 @@ proc draw_cap {name} {
 # BUILD
 # Every device that the sizes file names, one GDS file each in device_dir.
 proc build_devices {sizes_file device_dir} {
+    # Another kit's rc file leaves these procedures undefined and draws nothing of this kit.
+    foreach generator {sg13_lv_nmos rppd cap_cmim} {
+        if {[info commands sg13g2::${generator}_draw] eq ""} {
+            error "the ihp-sg13g2 generator $generator is not loaded; start Magic with the kit's ihp-sg13g2.magicrc"
+        }
+    }
     if {![file readable $sizes_file]} {
         error "cannot read $sizes_file"
     }

@@ -397,6 +397,12 @@ def main():
     if labelled != set(PORTS):
         raise LayoutError(f"port labels {sorted(labelled)} differ from {PORTS}")
 
+    # Every cell under the top takes the block's name first, so that another block's M1 cannot
+    # replace this one when both GDS files are read into one layout.
+    for cell in list(layout.each_cell()):
+        if cell.cell_index() != top.cell_index():
+            layout.rename_cell(cell.cell_index(), f"{TOP}_{cell.name}")
+
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
