@@ -4,6 +4,11 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
+# The mixer's equations solve thousands of 5 x 5 systems; one BLAS thread runs them several
+# times faster than many, and keeps each worker on its own core.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 BLOCKS := lna_core mixer_core
 RECORD := design/lna_core.sizing.toml
 SIZES_TCL := design/lna_core.sizes.tcl
