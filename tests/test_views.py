@@ -40,7 +40,7 @@ def test_committed_lef_is_current(built):
 
 def test_missing_gds_fails(built, tmp_path):
     project = copy_project(tmp_path / "project")
-    result = make(project, tmp_path / "home", "lef", "-o", "layout")
+    result = make(project, tmp_path / "home", "lef-lna_core", "-o", "layout-lna_core")
     assert result.returncode != 0
     assert not (project / LEF).exists()
 
@@ -56,7 +56,7 @@ def test_gds_without_labels_fails(built, tmp_path):
             top.shapes(index).erase(shape)
     (project / "build/gds").mkdir(parents=True)
     layout.write(str(project / GDS))
-    result = make(project, tmp_path / "home", "lef", "-o", "layout")
+    result = make(project, tmp_path / "home", "lef-lna_core", "-o", "layout-lna_core")
     assert result.returncode != 0
     assert "ports found" in result.stderr
 
@@ -65,6 +65,6 @@ def test_garbled_gds_fails(tmp_path):
     project = copy_project(tmp_path / "project")
     (project / "build/gds").mkdir(parents=True)
     (project / GDS).write_bytes(b"not a stream file\n" * 10)
-    result = make(project, tmp_path / "home", "lef", "-o", "layout")
+    result = make(project, tmp_path / "home", "lef-lna_core", "-o", "layout-lna_core")
     assert result.returncode != 0
     assert not (project / LEF).exists()
