@@ -1,5 +1,5 @@
-Design review of lna_core
-=========================
+Design review
+=============
 
 Each finding of a review of the plan is kept here with its failing case, its severity, the fix
 taken or the reason for none, and the test, run or pending row that covers it. A row whose part is
@@ -664,3 +664,145 @@ run signoff/lna.toml`` on the record it now signs off (doc/lna_core.md).
      - Density rules are not run by the sign-off (named in doc/lna_core.md); the VDD wire has no
        TopMetal2 beside it over 50 um; the faults run in ``signoff run``.
      - ``make check-layout`` (TM2.bR); the faults check of ``signoff run``.
+
+
+Review of the plan for the mixer, the T/R switch and the SKY130 LNA (U1 to U6)
+-------------------------------------------------------------------------------
+
+The findings and fixes are those of the plan's own review. The last column says what covers each
+one now that mixer_core's first cut is built, or which pending row and part will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - U1
+     - The 0.5 pF IF load makes the mixer a sampling mixer. With ideal 10 ohm switches the gain over
+       the RF pin was +3.95 dB, not the 2 / pi of memoryless equations, and frozen-phase ``.noise``
+       gave NF 1.70 dB where a trnoise transient gave 2.4 dB.
+     - high
+     - The tool models each IF node as a track-and-hold, solved over one LO period by its
+       state-transition matrix (doc/sizer.md, The mixer). The noise bench by harmonic transfer and
+       its two holds belong to the mixer's next part.
+     - ``tests/test_mixer_design.py``: the memoryless case at 4 / pi of its divider within 0.1 dB,
+       the sampling gain more than 3 dB above it. ``signoff run signoff/mixer.toml``: conv_gain at
+       four corners, 0.55 to 0.57 dB under the tool's prediction. NF: pending
+       ``mixer:spec:nf_dsb*``.
+   * - U2
+     - On a T/R switch that meets every row, neither planned fault was caught (il_rx 1.05 dB at
+       ss_hot, iso_tx_rx 26.8 to 27.9 dB).
+     - high
+     - iso_tx_rx at 35 dB, il_rx at 1.0 dB and the fault tx_shunt_control_swapped, in the locked
+       limits. The switch is not built yet.
+     - Pending ``trswitch:*``.
+   * - U3
+     - mixer_ron_inverted moves Ron from 10 to about 3 ohm, and NF and gain move less than the
+       block-level bounds.
+     - high
+     - A component comparison of the tool's Ron with an ngspice ``.op`` of the record's switch at
+       the LO's peak gate voltage, within 10% at four corners. It was built in this part, because
+       the sign-off refuses a pending row under which nothing fails. The T/R switch's Ron and Coff
+       come with that block.
+     - ``tests/test_mixer_ron.py`` (``make check-mixer-ron``), within 1% at four corners on the
+       record. The fault ``mixer_ron_inverted`` in ``signoff run signoff/mixer.toml`` (caught,
+       "Ron off by"). Pending ``trswitch:*`` for coff_inverted.
+   * - U4
+     - CI cannot end within 60 minutes on 2 cores with every block.
+     - high
+     - A budget per part on 2 cores, which each block measures. The mixer's conversion bench runs
+       4 settling periods on a fixed 2 ps step, within 0.005 dB of 40 periods at 1 ps.
+     - The time of each part of ``.ci/run`` under ``taskset -c 0,1``: CI_TIMES.
+   * - U5
+     - A constant-gm reference would cut the LNA's current spread only from 1.63 to about 1.49 and
+       needs a pMOS mirror.
+     - medium
+     - lna_core's bias is unchanged in this part, so no candidate reference was predicted.
+     - None; the rule stands for any later change of the bias.
+   * - U6
+     - IIP3 of +10 dBm and gain over the RF pin were out of reach for a mixer that meets the rest.
+     - medium
+     - Gain over half the source's amplitude, at least +2 dB. IIP3 at least +5 dBm, +10 dBm as a
+       stretch row.
+     - ``signoff run signoff/mixer.toml``: conv_gain 2.62 dB at ff_hot, the least of four corners,
+       and at least 4.52 dB over 20 mismatch samples. IIP3: pending ``mixer:spec:iip3*``.
+
+Review of the shared layout folder (L1 to L8)
+---------------------------------------------
+
+A second block made us move the Magic procedures that both blocks use (size reading, device
+drawing with the kit's generators, LEF writing) out of ``layout/lna_core/`` into a new folder
+``layout/common/``, which the plan's table does not name. One fresh reviewer got only the
+requirements and the plan with the change described, and worked by reading and with small Magic,
+KLayout and make probes outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - L1
+     - The shared procedures call the IHP generators. Magic started with the sky130A rc file
+       stops with "invalid command name sg13g2::sg13_lv_nmos_defaults", and the kits' defaults
+       differ (guard rings, resistor cells).
+     - medium
+     - ``build_devices`` refuses to draw unless the kit's three generators are loaded, and says
+       which rc file to use. The SKY130 LNA adds its own generator procedures when it is built.
+     - ``tests/test_mixer_layout.py::test_another_kits_magic_rc_fails_clearly``. Pending
+       ``lna_sky130:*``.
+   * - L2
+     - Started with the script on stdin, Magic has no script path, and a relative path to
+       ``layout/common`` fails.
+     - medium
+     - No change. The Makefile starts Magic from the project's root with the script as its
+       argument, and each script finds ``layout/common`` from its own path.
+     - ``make layout`` in ``make test``, and the builds of the faults lo_switch_half_width and
+       if_short in their copies (``signoff run signoff/mixer.toml``).
+   * - L3
+     - An absolute path exported by the Makefile would make a fault's copy build from the real
+       tree.
+     - medium
+     - Not present. The Makefile exports only PDK_ROOT and PDK, and the sizes and device folders
+       are relative to the root.
+     - The faults of both configurations, each built in its own copy.
+   * - L4
+     - A layout rule without ``layout/common`` among its prerequisites would leave a stale GDS.
+     - medium
+     - Not present. The netlist, layout and LEF targets are phony and delete their outputs first.
+     - The rebuilt check of both configurations.
+   * - L5
+     - Both blocks named their device cells M1, M2 and so on. Read into one layout, lna_core's M1
+       took the mixer's shape.
+     - medium
+     - Every cell under mixer_core's top now carries the block's name first (mixer_core_M1). The
+       geometry and the LEF are unchanged. lna_core keeps its names, which no other block uses,
+       so that its signed-off GDS stays as it was, and later blocks take the prefix.
+     - ``tests/test_mixer_layout.py::test_cells_carry_the_block_name_and_none_is_the_lna_s``.
+   * - L6
+     - The LNA's layout faults patch files that the move touched and might no longer apply.
+     - medium
+     - All of lna_core's faults ran on the moved tree.
+     - ``signoff run signoff/lna.toml`` on 33bfe88: SIGNOFF PASS, the eight faults caught and every
+       figure of doc/lna_core.md unchanged.
+   * - L7
+     - ``layout/common`` is a new kind of folder, and a block list taken from ``layout/*/`` would
+       take it for a block.
+     - low
+     - Kept and named in the README. The Makefile lists its blocks by name. The KLayout drawing
+       classes were not moved. They stay in ``layout/lna_core/place.py``, which the mixer's
+       placement imports, so a change there rebuilds and checks both blocks.
+     - ``make test`` builds exactly lna_core and mixer_core.
+   * - L8
+     - The draw scripts import ``xschem/sheet.py`` and can leave bytecode in ``xschem/``.
+     - low
+     - Bytecode is ignored by git. The committed sheets are generated, and a test now draws them
+       again on a copy without bytecode and compares.
+     - ``tests/test_sheets.py``.

@@ -1,11 +1,13 @@
 # dhatura-sizer
 
-dhatura-sizer sizes a 1.2 V two-stage LNA for 5.4 GHz on IHP SG13G2 and carries the sizing through an
-xschem schematic, ngspice testbenches and a Magic and KLayout layout to a sign-off after extraction.
+dhatura-sizer sizes the blocks of a 5 GHz receiver front end on IHP SG13G2 from closed-form
+equations and carries each sizing through an xschem schematic, ngspice testbenches and a Magic and
+KLayout layout to a sign-off after extraction. The blocks so far are a 1.2 V two-stage LNA for
+5.4 GHz (`lna_core`) and a passive mixer with a 5.3 GHz LO (`mixer_core`).
 The circuit follows "Analytical Expression Based Design of a Low-Voltage FD-SOI CMOS Low-Noise
 Amplifier" (IEICE Trans. Fundamentals, 2007), moved to sg13_lv_nmos, cap_cmim and rppd.
 
-## The block
+## The LNA
 
 `lna_core` holds the transistors, resistors and MIM capacitors of the LNA. A common-source stage (M1)
 with inductive degeneration drives an internal tank (L1, C1), and Cc couples it into the source of a
@@ -31,28 +33,40 @@ the closed-form equations of the method (doc/sizer.md). The schematic, the layou
 testbenches read their values from it through generated files (`make sizes`). doc/lna_core.md gives
 the figures of the block after extraction.
 
+## The mixer
+
+`mixer_core` is a single-balanced, voltage-mode passive mixer: Crf couples RF into the common node
+of two sg13_lv_nmos switches, which LOP and LON drive through Clo1 and Clo2 and which lead to IFP
+and IFN. The gates are biased at VDD / 2 from an rppd divider through Rg1 and Rg2. The tool sizes
+it by its own track-and-hold equations into `design/mixer_core.sizing.toml`. doc/mixer_core.md
+gives its ports, conditions, sizes and figures after extraction, and doc/sizer.md its equations and
+design order. Its IIP3 and NF benches are not built yet, so those rows stand on `signoff/pending`.
+
 ## Set-up on a fresh machine
 
-    make size    # sizes every block, lna_core on the specification of signoff/lna.limits.toml
-    make test    # pytest, make netlist layout, make check-layout, signoff run signoff/lna.toml, then the pending list
+    make size    # sizes every block on its specification in signoff/*.limits.toml
+    make test    # pytest, every block's netlist, layout and LEF, make check-layout, signoff run on every configuration, then the pending list
 
 `dhatura-sizer size BLOCK` sizes one block and writes its record, and `make size` runs it on every
-block. For lna_core it prints each step of the design order with every candidate's worst corner for
+block. For mixer_core it prints each step of its design order with the candidates, the predicted
+conversion gain, supply current, LO load and gate bias at the four corners with their margins, and
+the predicted lo_leak of the fault lo_switch_half_width with its catch margin. For lna_core it prints each step of the design order with every candidate's worst corner for
 each binding row, the sizing table, the predicted S21, S11, NF, IIP3 and supply current at the four
 corners with every NF term, each row against its limit and margin with the predicted misses, and
-the predicted figures of the spec faults. `make test` fails unless the committed record is the one
+the predicted figures of the spec faults. `make test` fails unless each committed record is the one
 that `make size` writes. `dhatura-sizer characterise` prints the characterisation of sg13_lv_nmos
 and the fit of the drain-current model at the four corners. `dhatura-sizer compare` holds the
 record's gain, NF and IIP3 against ngspice on its idealised netlist at the four corners, and
-`make check-sizer` runs that comparison as a test.
+`make check-sizer` runs that comparison as a test. `make check-mixer-ron` holds the mixer's
+on-resistance against an ngspice `.op` of the kit switch at four corners.
 
-`make check-layout` runs our own layout checks on build/gds/lna_core.gds: the guard ring of M1
-(`layout/checks/guard_ring.py`), the kit's latch-up rule LU.b (`latchup.py`) and the space beside
-wide metal (`wide_space.py`). Each prints what it measured and ends with PASS or FAIL, and `make
+`make check-layout` runs our own layout checks: the guard ring of lna_core's M1
+(`layout/checks/guard_ring.py`), and on every block's GDS the kit's latch-up rule LU.b
+(`latchup.py`) and the space beside wide metal (`wide_space.py`). Each prints what it measured and ends with PASS or FAIL, and `make
 test` stops on a FAIL before the sign-off.
 
 `.ci/run` installs what these need (Debian packages and this package with its test extras) and calls
-`make test`. The netlist and the LEF are built into `build/`, and `make views` copies them over the
+`make test`. The netlists and the LEFs are built into `build/`, and `make views` copies them over the
 committed copies, which the sign-off compares with a fresh build. `make views` also compiles the
 behavioural model views/lna_core.va with OpenVAF into build/views/lna_core.osdi (`make model` alone).
 
@@ -71,9 +85,10 @@ S21, S11, NF and IIP3 with the block's figures at tt, 0.5 dB at most.
 
 The flow needs the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk), ngspice with the kit's OSDI
 models, OpenVAF, xschem, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), git, and `signoff`, the
-project's sign-off command. `signoff run signoff/lna.toml` runs DRC, LVS, extraction with wire
-resistance and every bench at the four corners of the specification, and only its last line SIGNOFF PASS means signed off. A
-last line of SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of rows
+project's sign-off command. `signoff run signoff/lna.toml` and `signoff run signoff/mixer.toml`
+run DRC, LVS, extraction with wire resistance, every bench at the four corners of the
+specification, the mismatch samples and the faults. Only a last line of SIGNOFF PASS means signed
+off. A last line of SIGNOFF OPEN means that everything that failed is on `signoff/pending`, the list of rows
 not met or not built yet, which CI prints.
 
 `signoff/crossings.toml` includes the sign-off configuration and adds the crossings of the
@@ -87,13 +102,15 @@ gives the commands and the figures.
 |---|---|
 | `src/dhatura_sizer/` | the sizing tool's shared parts: record, ngspice runner, characterisation and fit, two-tone and start-up measurements, and the datasheet and model writers |
 | `src/dhatura_sizer/lna/` | the LNA's equations, design order, idealised netlist, comparison with ngspice and sizing record |
-| `design/` | the sizing record and the Tcl sizes generated from it |
-| `xschem/` | schematic and symbol of `lna_core`, and the script that draws them |
-| `netlist/` | the netlist exported from xschem by `make netlist` |
+| `src/dhatura_sizer/mixer/` | the mixer's switch characterisation, track-and-hold equations, design order, record and the conversion post script |
+| `design/` | one sizing record per block and the Tcl sizes generated from it |
+| `xschem/` | schematics and symbols of every block, and the scripts that draw them |
+| `netlist/` | the netlists exported from xschem by `make netlist` |
 | `models/` | spiral, pad and bond-wire models and the generated bench parameters |
 | `benches/lna_core/` | ngspice testbenches of lna_core (sp, sp_shared, bias, noise, ip3, startup) and those of its behavioural model (model_sp, model_noise, model_ip3); ip3.sp and model_ip3.sp are generated by `python3 -m dhatura_sizer.two_tone` with `--write-bench` and `--write-model-bench` |
-| `layout/` | Magic device and LEF scripts, KLayout placement, and our own layout checks in `layout/checks/` |
-| `views/` | the LEF view (`make lef`), and the datasheet, plots, Touchstone files, values and Verilog-A model written by `make datasheet` |
-| `signoff/` | sign-off configuration, the crossings configuration, the locked limits and the pending list |
+| `benches/mixer_core/` | ngspice testbenches of mixer_core (conversion, bias) |
+| `layout/` | per block, Magic device and LEF scripts and the KLayout placement; the Magic procedures that every block uses in `layout/common/`, and our own layout checks in `layout/checks/` |
+| `views/` | each block's LEF view (`make lef`), and lna_core's datasheet, plots, Touchstone files, values and Verilog-A model written by `make datasheet` |
+| `signoff/` | each block's sign-off configuration, the crossings configuration, the locked limits and the one pending list |
 | `doc/` | design notes and the review table |
 | `tests/` | pytest, and deliberate test bugs for the sign-off faults in `tests/faults/` |

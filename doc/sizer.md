@@ -268,3 +268,74 @@ dBm, so M2's drain swing sets the IIP3, where Eq. 47 looks at stage 1.
   the paper's trend holds at Q = 1e6 (NF from 0.80 to 0.50 dB and IIP3 from -4.6 to -14.5 dBm over
   Vod1 = 0.12 to 0.32 V, as `pytest -s tests/test_design.py` printed on this record). The Vod2 trend does not hold either way with the first-guess load of the
   sweep.
+
+## The mixer
+
+`dhatura-sizer size mixer_core` sizes the passive mixer by equations of our own, since the method
+covers the LNA only, and writes `design/mixer_core.sizing.toml`. `make size` runs it after the LNA.
+
+### Device data
+
+One ngspice run per corner loads the corner's sections of cornerMOSlv.lib and cornerRES.lib once
+and holds one finger of 2 um by 0.13 um in the finger form of the extracted netlist. It sweeps Vgs from -0.30 V to 1.60 V by 10 mV and records the triode current
+at Vds = 10 mV and the operating point (gds, the intrinsic and overlap capacitances, the junctions)
+at Vds = 0, and it probes rppd for its end and length terms. A switch of N fingers has N
+times the finger's conductance and capacitances. The runs are cached in build/characterise/mixer
+under a key of their deck. Ron at a gate voltage is 10 mV over the triode current there, which
+`tests/test_mixer_ron.py` holds within 10% of an ngspice `.op` of the record's switch as the
+schematic writes it, at the LO's peak gate voltage and Vds = 0 at four corners (within 1% on the
+committed record). `make check-mixer-ron` runs that test alone, and the fault mixer_ron_inverted,
+which reverses the triode table in the tool, fails it.
+
+### Equations
+
+- Gate drive. Each gate sees the LO source through its 50 ohm and Clo, loaded by the gate's
+  capacitance at the fundamental (the gate capacitance averaged over the swing with weight
+  2 sin^2) in parallel with Rg. The gate's amplitude is solved by a fixed-point iteration, and the
+  LO load printed by the tool is the capacitance of Clo in series with that gate.
+- Conversion gain. Each IF node is a track-and-hold. The nodes RF, X, IFP and IFN form a linear
+  network whose conductance matrix varies with the LO (each switch's channel conductance at the
+  instant's gate voltage) and whose capacitances are constant (Crf, the switches' capacitances on
+  each side averaged over the LO cycle, the junctions and the 0.5 pF loads). For an RF tone, the
+  response is a periodic function of the LO times the tone. The tool solves it exactly over one LO
+  period by the state-transition matrix of 720 steps, each with its conductances held, and reads
+  the IF tone as its Fourier coefficient of order -1. This keeps the memory of the IF capacitors and
+  the overlap of both switches near the LO crossings.
+- LO leakage. The charge that each gate pumps through its capacitance into X and into its IF node
+  drives the same network at DC, and the LO fundamental of the RF node's current gives the power
+  in the source's resistor. Two equal switches pump equal and opposite charges into X, so a
+  balanced record leaks nothing in the equations and is printed at a floor of -200 dBm. The fault
+  lo_switch_half_width is predicted within 0.7 dB of the extracted figure (doc/mixer_core.md).
+- Supply current and gate bias. The divider's current and VB from rppd at each corner.
+
+The approximations are that the gates are AC ground for the RF signal, the capacitances at the
+nodes are their averages over the LO cycle, and each gate's voltage is a sine. None of the wiring
+is held, and on the committed record the extracted gain lies 0.55 to 0.57 dB under the prediction
+at every corner. IIP3 and the noise figure have no equation yet, and the tool says so with its
+predictions.
+
+### Design order
+
+1. Gate bias. VB over VDD from 0.400 to 0.600 by 0.025, at 20 fingers a switch. The tool takes the
+   highest ratio whose least gain over the four corners stays 1 dB over the limit, because a higher
+   bias raised IIP3 in the plan's first run of the mixer (0.45 V against 0.6 V). It chose 0.500.
+2. Switch width. 8 to 40 fingers of 2 um. The widest switch that keeps the same margin is taken,
+   because a lower Ron helps NF and IIP3, while the overlap of wider switches costs gain at
+   ff_hot. It chose 20 fingers, with Ron 17.3 ohm at tt and an LO load of 49 fF.
+3. Coupling capacitors and bias resistors. Crf the fewest 25.5 um MIM units that cost at most
+   0.25 dB against an infinite capacitor (4 units, 0.21 dB). The loss falls only as 1 / C, so the
+   margin is bought with area. Clo the smallest square that gives the gate 95% of its amplitude
+   behind an infinite capacitor (27.5 um). Rg at least 10 times the gate's reactance at 5.3 GHz at
+   the corner where rppd is lowest (12 um, 5.58 kohm). Cbias with at most 1% of Rg as its
+   reactance (20 um).
+4. Divider. Rtop and Rbot for the chosen ratio at tt, long enough that the worst corner draws at
+   most half the idd limit (13.7 um each, 0.099 mA at ff_cold).
+
+The tool prints each step with its candidates, the predictions at four corners with their margins,
+and the predicted lo_leak of the fault lo_switch_half_width with its catch margin (8.2 to 8.9 dB).
+`tests/test_mixer_design.py` holds the equations against hand figures (a memoryless switch pair
+without IF capacitors at 4 / pi of its divider, the sampling gain above it, the leakage of one gate
+capacitance into the source, a balanced pair that leaks nothing, the gate amplitude of a linear
+gate), the choices with unequal candidates in both orders and a candidate just past each margin, a
+missing row of the limits file, a garbled table, an unknown corner and the made-up kit nokit, and
+the committed record against a fresh run of the tool.
