@@ -22,8 +22,10 @@ all: netlist layout lef
 
 # SIZING
 size: install
-	$(PYTHON) -m dhatura_sizer.cli size lna_core --record $(RECORD)
-	$(PYTHON) -m dhatura_sizer.cli size mixer_core
+	@# Paths are given, because the tool's defaults follow the package, which may be installed from another tree.
+	$(PYTHON) -m dhatura_sizer.cli size lna_core --spec signoff/lna.limits.toml --record $(RECORD) --folder build/characterise
+	$(PYTHON) -m dhatura_sizer.cli size mixer_core --spec signoff/mixer.limits.toml --record design/mixer_core.sizing.toml \
+	  --folder build/characterise/mixer
 	$(MAKE) --no-print-directory sizes
 
 sizes: $(SIZES_TCL) $(PARAMS) $(MIXER_SIZES_TCL)
