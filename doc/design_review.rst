@@ -718,9 +718,19 @@ one now that mixer_core's first cut is built, or which pending row and part will
        4 settling periods on a fixed 2 ps step, within 0.005 dB of 40 periods at 1 ps.
      - ``.ci/run`` on a clean clone of 9e38ce4 under ``taskset -c 0,1`` with an empty HOME:
        55.8 minutes in all. Install and builds 0.5 (budget 5), pytest 17.3 (10), lna 28.4 (15),
-       mixer 10.5 (10). The whole is within 60 minutes, so the LNA's two-tone stays on its 20 MHz
+       mixer 10.5 (10). On 05af863, 57.9 minutes (0.4, 19.2, 28.2 and 10.1), with other runs on
+       the other six cores. The whole is within 60 minutes, so the LNA's two-tone stays on its 20 MHz
        grid in this part. pytest and the LNA are over their parts, both mostly in the LNA's
-       two-tone runs.
+       two-tone runs. The planned move to tones 40 MHz apart fails its own hold at the fast
+       corners: ``signoff sim signoff/lna.toml ip3`` on the extraction of a92505b, in a copy whose
+       grid alone was changed, gave IIP3 at 10, 20 and 40 MHz of -10.98, -11.01 and -11.03 dBm at
+       tt, -9.43, -9.41 and -9.36 dBm at ss_hot, -11.37, -11.53 and -11.79 dBm at ff_cold and
+       -11.06, -11.21 and -11.46 dBm at ff_hot. 40 MHz lies 0.43 dB under the 10 MHz grid at
+       ff_cold (the bound is 0.2 dB), and 20 MHz 0.16 dB. The 20 MHz runs equal the sign-off's
+       figures. The loss is on the upper IM3 side at both fast corners, where S21 rises toward
+       5.5 GHz, and the check runs agreed within 0.02 dB, so the shorter window is not its cause.
+       A run per corner took about 1650 s at 10 MHz, 820 s at 20 MHz and 410 s at 40 MHz, two at
+       once on six cores. The LNA's saving must come from elsewhere.
    * - U5
      - A constant-gm reference would cut the LNA's current spread only from 1.63 to about 1.49 and
        needs a pMOS mirror.
