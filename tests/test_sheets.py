@@ -6,7 +6,7 @@ import pytest
 from project import ROOT, copy_project
 
 
-# The draw scripts run as xschem/draw_BLOCK.py does from make's side, on a copy, with no bytecode left.
+# Each draw script runs from the project root of a copy, as its own header tells, and leaves no bytecode.
 @pytest.mark.parametrize("block", ["lna_core", "mixer_core"])
 def test_committed_sheets_are_the_ones_the_script_draws(block, tmp_path):
     project = copy_project(tmp_path / "project", names=("xschem",))
