@@ -6,7 +6,7 @@ import pytest
 from project import ROOT, copy_project
 
 
-# Each draw script runs from the project root of a copy, as its own header tells, and leaves no bytecode.
+# Each draw script runs from the root of a copy of the project and must leave no bytecode.
 @pytest.mark.parametrize("block", ["lna_core", "mixer_core"])
 def test_committed_sheets_are_the_ones_the_script_draws(block, tmp_path):
     project = copy_project(tmp_path / "project", names=("xschem",))
