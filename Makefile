@@ -101,9 +101,14 @@ check-model: model
 	PYTHONPATH=src $(PYTHON) -m dhatura_sizer.behavioural --check $(MODEL_OSDI)
 
 # DATASHEET
-# Tables, plots, Touchstone files and the model's parameters from the run in build/signoff/lna.
+# Each block's sheet and plots from its own run in build/signoff, and the LNA's Touchstone files and
+# model parameters. Every block is written, and a missing run or figure of any one fails the target.
+DATASHEET_RUNS := lna mixer
+
 datasheet:
-	$(PYTHON) -m dhatura_sizer.datasheet build/signoff/lna
+	status=0; for run in $(DATASHEET_RUNS); do \
+	  $(PYTHON) -m dhatura_sizer.datasheet build/signoff/$$run || status=1; \
+	done; exit $$status
 
 # TESTS AND SIGN-OFF
 # The comparison of the equations with ngspice alone; the nf_omega_inverted fault runs it.

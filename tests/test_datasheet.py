@@ -228,3 +228,65 @@ def test_extraction_not_named_fails(tmp_path, cell):
     (tmp_path / "lna.toml").write_text(f"[[cell]]\n{cell}\n")
     with pytest.raises(datasheet.DatasheetError, match="parasitics"):
         datasheet.extraction(tmp_path / "lna.toml")
+
+
+# PENDING ROWS AND OPEN RUNS
+
+PENDING = """# open items
+mixer:spec:iip3*     no two-tone bench
+lna_sky130:*         another kit
+sizer:trends         a listed miss
+"""
+
+
+def test_pending_rows_match_their_configuration(tmp_path):
+    (tmp_path / "pending").write_text(PENDING)
+    rows = [dict(name=name) for name in ("iip3", "iip3_stretch", "conv_gain")]
+    assert datasheet.pending_rows(tmp_path / "pending", "mixer", rows) == {
+        "iip3": "no two-tone bench", "iip3_stretch": "no two-tone bench"}
+    assert datasheet.pending_rows(tmp_path / "pending", "lna", rows) == {}
+
+
+def test_pending_row_without_a_reason_fails(tmp_path):
+    (tmp_path / "pending").write_text(PENDING + "mixer:spec:nf_dsb*\n")
+    with pytest.raises(datasheet.DatasheetError, match="pending:5: a pending row without its reason"):
+        datasheet.pending_rows(tmp_path / "pending", "mixer", [dict(name="nf_dsb")])
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.pending_rows(tmp_path / "pending", "mixer", [])
+
+
+def test_lna_row_is_never_not_measured():
+    corners = [dict(name=name) for name in CORNERS]
+    with pytest.raises(handover.HandoverError, match="no gain at tt"):
+        datasheet.corner_table([dict(LOWER, about="gain")], {}, corners, stretch=False, pending={})
+
+
+@pytest.mark.parametrize("report, message", [
+    (dict(not_run=["spec"], checks={}), "did not run spec"),
+    (dict(not_run=[], checks={}), "lists no checks"),
+    (dict(not_run=[], checks={"lvs": dict(items=[dict(name="lna_core", status="fail")])}),
+     "lvs:lna_core is fail without a pending row"),
+])
+def test_open_run_is_refused_unless_pending(tmp_path, report, message):
+    folder = write_run(tmp_path)
+    (folder / "report.json").write_text(json.dumps(dict(report, version="test", verdict="OPEN", inputs={})))
+    with pytest.raises(handover.HandoverError, match=message):
+        datasheet.write(folder, tmp_path / "views")
+
+
+def test_run_copied_out_of_its_tree_is_named_from_the_tree(tmp_path):
+    folder = write_run(tmp_path / "project")
+    copy = tmp_path / "copy/lna"
+    copy.parent.mkdir()
+    folder.rename(copy)
+    name = handover.run_name(copy, tree=tmp_path / "project")
+    assert name.startswith("'signoff run signoff/lna.toml' (signoff test, SIGNOFF PASS) on commit ")
+
+
+def test_unknown_run_name_fails(tmp_path, capsys):
+    (tmp_path / "trswitch").mkdir()
+    assert datasheet.main([str(tmp_path / "trswitch"), "--views", str(tmp_path / "views")]) == 1
+    assert "no datasheet is written from a run named 'trswitch'" in capsys.readouterr().err

@@ -1,6 +1,7 @@
-"""Datasheet of lna_core and its hand-over views, written from a passed signoff run."""
+"""Datasheets and hand-over views of every block, each written from its own signoff run."""
 
 import argparse
+import fnmatch
 import statistics
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ PLOTS = "datasheet"
 VALUES = "lna_core.values.csv"
 CELL = "lna_core"
 COMMAND = "python3 -m dhatura_sizer.datasheet build/signoff/lna"
+RUNS = ("lna", "mixer")  # build/signoff/NAME, one per configuration
 
 DIGITS = {"dB": 2, "dBm": 2, "mA": 2, "us": 3}
 PLOT_SPAN_HZ = (1e9, 12e9)
@@ -50,20 +52,21 @@ def _toml(path):
         raise DatasheetError(str(error)) from None
 
 
-def extraction(config=CONFIG):
+def extraction(config=CONFIG, cell_name=CELL):
     """Words for the extraction that the configuration signs off on."""
-    cells = [cell for cell in _toml(config).get("cell", []) if cell.get("name") == CELL]
+    cells = [cell for cell in _toml(config).get("cell", []) if cell.get("name") == cell_name]
     parasitics = cells[0].get("parasitics") if cells else None
     words = {"rc": "with wire resistance", "c": "with capacitance only"}
     if parasitics not in words:
-        raise DatasheetError(f"{config}: no parasitics of {CELL} that the sheet can name ({parasitics!r})")
+        raise DatasheetError(f"{config}: no parasitics of {cell_name} that the sheet can name ({parasitics!r})")
     return words[parasitics]
 
 
 def specification(config=CONFIG):
     """Corners and spec rows of the configuration and the file it includes, in their order."""
     top = _toml(config)
-    included = _toml(ROOT / top["include"]) if "include" in top else {}
+    # signoff/NAME.toml names its include from the project's root
+    included = _toml(Path(config).resolve().parents[1] / top["include"]) if "include" in top else {}
     corners = [corner for table in (included, top) for corner in table.get("corner", [])]
     rows = [row for table in (included, top) for row in table.get("spec", [])]
     if not corners or not rows:
@@ -93,6 +96,8 @@ def worst(row, found):
 
 
 def _digits(row, value=None):
+    if "digits" in row:
+        return row["digits"]
     if row.get("statistic") == "sigma/mean":
         return 4
     if row.get("unit") in DIGITS:
@@ -122,12 +127,48 @@ def _table(header, rows):
     return "\n".join(lines)
 
 
-def corner_table(rows, values, corners, stretch):
+def pending_rows(path, config_name, rows):
+    """{row: reason} for the spec rows of config_name that the pending list holds open."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    entries = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise DatasheetError(f"{path}:{number}: a pending row without its reason")
+        entries.append((words[0], words[1].strip()))
+    found = {}
+    for row in rows:
+        key = f"{config_name}:spec:{row['name']}"
+        reasons = [reason for pattern, reason in entries if fnmatch.fnmatchcase(key, pattern)]
+        if reasons:
+            found[row["name"]] = reasons[0]
+    return found
+
+
+def not_measured(rows, values, pending):
+    """Rows without a single value that the pending list holds open, as {reason: [rows]}."""
+    found = {}
+    for row in rows:
+        if row["name"] not in values and row["name"] in pending:
+            found.setdefault(pending[row["name"]], []).append(row["name"])
+    return found
+
+
+def corner_table(rows, values, corners, stretch, pending=None):
     names = [corner["name"] for corner in corners]
     header = ["Row", "Figure", "Limit", *names, "Worst", "Margin"]
     lines = []
     for row in rows:
         if row.get("samples") or bool(row.get("stretch")) != stretch:
+            continue
+        if row["name"] not in values and row["name"] in (pending or {}):
+            lines.append([row["name"], row.get("about", ""), limit_text(row), *("-" for _ in names),
+                          "not measured", "-"])
             continue
         found = {name: handover.figure(values, row["name"], name) for name in names}
         where, value, least = worst(row, found)
@@ -241,24 +282,25 @@ def power_points(iip3, points):
     return side, found[side]
 
 
-def power_plot(iip3, points, run, folder):
+def power_plot(iip3, points, run, folder, name="power.png", output="output",
+               xlabel="Input power per tone (dBm, available)", ylabel="Output power per tone (dBm)"):
     pyplot = _pyplot()
     side, iip3 = power_points(iip3, points)
     low = points["low"]
     gain = low["output"] - low["level"]
     span = np.array([low["level"] - 10, iip3 + 5])
     figure, axes = _figure(pyplot, run)
-    axes.plot(span, span + gain, color="C0", linewidth=1, label="output, slope 1")
+    axes.plot(span, span + gain, color="C0", linewidth=1, label=f"{output}, slope 1")
     axes.plot(span, 3 * span - 2 * iip3 + gain, color="C3", linewidth=1, label=f"IM3 ({side}), slope 3")
     for level in ("low", "high"):
         point = points[level]
         axes.plot(point["level"], point["output"], "o", color="C0")
         axes.plot(point["level"], point[f"im3_{side}"], "s", color="C3")
     axes.axvline(iip3, color="0.5", linewidth=0.8, linestyle=":", label=f"IIP3 {iip3:.2f} dBm")
-    axes.set_xlabel("Input power per tone (dBm, available)")
-    axes.set_ylabel("Output power per tone (dBm)")
-    _save(pyplot, figure, axes, folder / "power.png")
-    return "power.png"
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    _save(pyplot, figure, axes, folder / name)
+    return name
 
 
 # SHEET
@@ -274,7 +316,7 @@ def _lef_size(path=LEF):
     raise DatasheetError(f"{path}: no SIZE line")
 
 
-def _pins(path=LEF):
+def _pins(path=LEF, expected=PINS):
     found, name = {}, None
     try:
         lines = Path(path).read_text().splitlines()
@@ -289,8 +331,8 @@ def _pins(path=LEF):
             found[name][words[0].lower()] = words[1].lower()
         elif words[:1] == ["END"] and words[1:] == [name]:
             name = None
-    if set(found) != set(PINS):
-        raise DatasheetError(f"{path}: pins {sorted(found)}, expected {sorted(PINS)}")
+    if set(found) != set(expected):
+        raise DatasheetError(f"{path}: pins {sorted(found)}, expected {sorted(expected)}")
     return found
 
 
@@ -431,10 +473,10 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
 
 # COMMAND
 
-def write(folder, views=VIEWS, config=CONFIG, record_path=sizing.RECORD_PATH):
+def write(folder, views=VIEWS, config=CONFIG, record_path=sizing.RECORD_PATH, tree=None):
     """Every hand-over file from the run in folder; returns the paths written."""
     folder = Path(folder)
-    run = handover.run_name(folder)
+    run = handover.run_name(folder, tree=tree)
     corners, rows = specification(config)
     extracted = extraction(config)
     names = [corner["name"] for corner in corners]
@@ -486,11 +528,23 @@ def _agree(values, row, where, value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhatura_sizer.datasheet")
-    parser.add_argument("folder", type=Path, help="the signoff run, build/signoff/lna")
+    parser.add_argument("folder", type=Path, help=f"the signoff run, build/signoff/NAME with NAME one of {', '.join(RUNS)}")
     parser.add_argument("--views", type=Path, default=VIEWS, help="where the hand-over files go (default views/)")
+    parser.add_argument("--tree", type=Path, help="the project the run was made in, for a run folder copied out "
+                                                  "of it (default the one above build/signoff/NAME)")
     args = parser.parse_args(argv)
+    name = args.folder.name
     try:
-        written = write(args.folder, args.views)
+        if name not in RUNS:
+            raise DatasheetError(f"{args.folder}: no datasheet is written from a run named {name!r}; "
+                                 f"known: {', '.join(RUNS)}")
+        if not args.folder.is_dir():
+            raise DatasheetError(f"no run folder {args.folder}; 'signoff run signoff/{name}.toml' writes it")
+        if name == "lna":
+            written = write(args.folder, args.views, tree=args.tree)
+        else:
+            from .mixer import datasheet as mixer_sheet
+            written = mixer_sheet.write(args.folder, args.views, tree=args.tree)
     except (DatasheetError, handover.HandoverError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -191,10 +191,12 @@ def _git(root, *arguments):
     return result.stdout.strip()
 
 
-def run_name(folder, config="signoff/lna.toml"):
+def run_name(folder, config="signoff/lna.toml", tree=None):
     """One line that names a finished signoff run: its command, version, verdict and commit.
 
-    The run must have passed, and every input it hashed must still be the file in its tree.
+    The run must have passed, or be open only on items that the pending list holds open, and every
+    input it hashed must still be the file in its tree. tree is the project the run was made in,
+    by default the one that holds build/signoff/NAME.
     """
     folder = Path(folder)
     path = folder / "report.json"
@@ -208,11 +210,13 @@ def run_name(folder, config="signoff/lna.toml"):
         verdict, version, inputs = report["verdict"], report["version"], report["inputs"]
     except (KeyError, TypeError):
         raise HandoverError(f"{path}: no verdict, version or inputs") from None
-    if verdict != "PASS":
+    if verdict == "OPEN":
+        _open_on_pending(report, path)
+    elif verdict != "PASS":
         raise HandoverError(f"{path}: the run's verdict is {verdict}, not PASS")
 
     # build/signoff/NAME
-    root = folder.resolve().parents[2]
+    root = Path(tree).resolve() if tree else folder.resolve().parents[2]
     for name, digest in sorted(inputs.items()):
         file = root / name
         if not file.is_file():
@@ -224,3 +228,17 @@ def run_name(folder, config="signoff/lna.toml"):
     changed = _git(root, "status", "--porcelain", "--untracked-files=no")
     tree = f"commit {commit} ({date})" + (" with uncommitted changes" if changed else "")
     return f"'signoff run {config}' (signoff {version}, SIGNOFF {verdict}) on {tree}"
+
+
+def _open_on_pending(report, path):
+    """An open run stands for its figures only when every check ran and each item not passed is pending."""
+    if report.get("not_run"):
+        raise HandoverError(f"{path}: the run is OPEN and did not run {', '.join(map(str, report['not_run']))}")
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or not checks:
+        raise HandoverError(f"{path}: the run is OPEN and lists no checks")
+    for check, result in checks.items():
+        for item in result.get("items", []):
+            if item.get("status") != "pass" and not item.get("pending"):
+                raise HandoverError(f"{path}: the run is OPEN, and {check}:{item.get('name')} is "
+                                    f"{item.get('status')} without a pending row")
