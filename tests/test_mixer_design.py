@@ -120,18 +120,19 @@ def test_margin_takes_the_sense_of_the_row():
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_misses_name_the_corner_just_past_the_limit(order):
-    limits = dict(conv_gain=2.0, lo_leak=-40.0, idd=0.2)
-    values = {"tt": dict(conv_gain_db=2.01, lo_leak_dbm=-200.0, idd_ma=0.1),
-              "ff_hot": dict(conv_gain_db=1.99, lo_leak_dbm=-39.99, idd_ma=0.2001)}
+    limits = dict(conv_gain=2.0, lo_leak=-40.0, idd=0.2, nf_dsb=6.0, iip3=5.0)
+    values = {"tt": dict(conv_gain_db=2.01, lo_leak_dbm=-200.0, idd_ma=0.1, nf_dsb_db=5.99, iip3_dbm=5.01),
+              "ff_hot": dict(conv_gain_db=1.99, lo_leak_dbm=-39.99, idd_ma=0.2001, nf_dsb_db=6.01, iip3_dbm=4.99)}
     states = {name: values[name] for name in order}
     found = cli.misses(states, limits)
-    assert len(found) == 3
+    assert len(found) == 5
     assert all("ff_hot" in line for line in found)
 
 
 def test_spec_limits_read_the_binding_rows():
     limits = cli.spec_limits(LIMITS)
     assert limits["conv_gain"] == 2.0 and limits["lo_leak"] == -40.0 and limits["idd"] == 0.2
+    assert limits["nf_dsb"] == 6.0 and limits["iip3"] == 5.0
 
 
 def test_spec_limits_without_a_row_fail(tmp_path):
@@ -209,6 +210,7 @@ def test_committed_record_is_the_one_the_tool_writes(tmp_path, capsys):
     assert path.read_text() == (ROOT / "design/mixer_core.sizing.toml").read_text()
     printed = capsys.readouterr().out
     assert "lo_switch_half_width" in printed and "catch margin" in printed and "LO load" in printed
+    assert "NF DSB (dB)" in printed and "IIP3 (dBm)" in printed
     record.load(path)
 
 

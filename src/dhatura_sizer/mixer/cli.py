@@ -12,8 +12,7 @@ ROOT = Path(__file__).resolve().parents[3]
 LIMITS = ROOT / "signoff/mixer.limits.toml"
 RECORD = ROOT / "design/mixer_core.sizing.toml"
 ROWS = (("conv_gain", "conv_gain_db", "min", "dB"), ("lo_leak", "lo_leak_dbm", "max", "dBm"),
-        ("idd", "idd_ma", "max", "mA"))
-UNJUDGED = "iip3 and nf_dsb have no equation here yet; the benches alone will judge them"
+        ("idd", "idd_ma", "max", "mA"), ("nf_dsb", "nf_dsb_db", "max", "dB"), ("iip3", "iip3_dbm", "min", "dBm"))
 
 
 def spec_limits(path):
@@ -36,11 +35,13 @@ def margin(value, limit, sense):
     return value - limit if sense == "min" else limit - value
 
 
-def predictions(inputs, sizes, switches):
+def predictions(inputs, sizes, switches, temperatures):
     states = {}
     for name, device in switches.items():
         state, model = design.predict(inputs, sizes, device)
         state["lo_leak_dbm"] = model.lo_leak_dbm()
+        state["nf_dsb_db"] = model.noise_figure_db(temperatures[name])
+        state["iip3_dbm"] = model.iip3_dbm()
         states[name] = state
     return states
 
@@ -62,11 +63,16 @@ def report_predictions(states, limits, title):
               f"{state['lo_load_ff']:12.1f}  {state['conv_gain_db']:9.2f}  "
               f"{margin(state['conv_gain_db'], limits['conv_gain'], 'min'):6.2f}  {state['idd_ma']:8.4f}  "
               f"{margin(state['idd_ma'], limits['idd'], 'max'):6.3f}  {state['lo_leak_dbm']:13.1f}")
+    print("  corner    NF DSB (dB)  margin  IIP3 (dBm)  margin")
+    for corner, state in states.items():
+        print(f"  {corner:8s}  {state['nf_dsb_db']:11.2f}  {margin(state['nf_dsb_db'], limits['nf_dsb'], 'max'):6.2f}  "
+              f"{state['iip3_dbm']:10.2f}  {margin(state['iip3_dbm'], limits['iip3'], 'min'):6.2f}")
 
 
 def run_size(arguments):
     limits = spec_limits(arguments.spec)
-    corners = list(ngspice.corners(arguments.spec))
+    table = ngspice.corners(arguments.spec)
+    corners = list(table)
     switches = switch.characterise_corners(corners, arguments.folder, arguments.spec, arguments.workers)
     inputs = design.Inputs()
     conditions = inputs.conditions
@@ -80,12 +86,11 @@ def run_size(arguments):
     print(f"  Crf {sizes.crf_units} x {inputs.unit_side_um:g} um, Clo1 and Clo2 {sizes.clo_side_um:g} um, "
           f"Cbias {sizes.cbias_side_um:g} um squares")
     print(f"  Rg1 and Rg2 {inputs.resistor_width_um:g} x {sizes.rg_um:g} um, Rtop {sizes.top_um:g} um, Rbot {sizes.bottom_um:g} um")
-    states = predictions(inputs, sizes, switches)
+    states = predictions(inputs, sizes, switches, {name: table[name]["temp"] for name in corners})
     report_predictions(states, limits, "\npredicted by the track-and-hold equations:")
     found = misses(states, limits)
     for line in found:
         print(f"predicted miss: {line}")
-    print(UNJUDGED)
 
     # FAULT
     fault = design.half_width(sizes)

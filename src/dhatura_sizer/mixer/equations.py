@@ -24,11 +24,16 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.linalg import expm
+from scipy.interpolate import make_interp_spline
 
 STEPS = 720                 # per LO period; 1440 moved the gain by less than 0.01 dB
 TWO_PI = 2 * math.pi
 LEAK_FLOOR_DBM = -200.0     # a balanced circuit leaks nothing; its leak is printed as this floor
+HARMONICS = 40              # LO harmonics each side in the noise sum
+TONES_HZ = (5.40e9, 5.42e9)
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+ZERO_CELSIUS = 273.15
 
 
 class EquationError(Exception):
@@ -131,32 +136,65 @@ class TrackAndHold:
         g1, g2 = self.conductances[0][step], self.conductances[1][step]
         return np.array([[gs, 0, 0, 0], [0, g1 + g2, -g1, -g2], [0, -g1, g1 + gl, 0], [0, -g2, 0, g2 + gl]])
 
+    def _modes(self):
+        """Per step, the eigenvalues and vectors of C^-1/2 G C^-1/2, which is symmetric, so that each
+        step's transition is exact and cheap for every frequency at once."""
+        if hasattr(self, "_eigen"):
+            return self._eigen
+        values, vectors = np.linalg.eigh(self.capacitance)
+        scale = vectors @ np.diag(values ** -0.5) @ vectors.T
+        conductances = np.array([self.conductance(step) for step in range(self.steps)])
+        rates, modes = np.linalg.eigh(scale @ conductances @ scale)
+        rates = np.maximum(rates, 0.0)
+        dt = self.period / self.steps
+        decays = np.einsum("sij,sj,skj->sik", modes, np.exp(-rates * dt), modes)
+        whole = np.eye(4)
+        for decay in decays:
+            whole = decay @ whole
+        self._eigen = (scale, rates, modes, decays, whole)
+        return self._eigen
+
+    def responses(self, omegas, drives):
+        """Periodic H of H' = (C^-1 (-G) - j omega) H + C^-1 drive for each omega and each drive, sampled
+        at the start of each step. drives holds one vector per step, shape (sources, steps, 4); the
+        result has shape (omegas, sources, steps, 4)."""
+        scale, rates, modes, decays, whole = self._modes()
+        omegas = np.atleast_1d(np.asarray(omegas, dtype=float))
+        drives = np.asarray(drives, dtype=complex)
+        dt = self.period / self.steps
+
+        # PARTICULAR PART OF EACH STEP
+        exponent = (rates[None, :, :] + 1j * omegas[:, None, None]) * dt
+        small = np.abs(exponent) < 1e-8
+        safe = np.where(small, 1.0, exponent)
+        share = np.where(small, 1 - exponent / 2, -np.expm1(-safe) / safe) * dt
+        projected = np.einsum("ij,msj->msi", scale, drives)
+        projected = np.einsum("sji,msj->msi", modes, projected)
+        particular = np.einsum("sij,omsj->omsi", modes, share[:, None, :, :] * projected[None])
+
+        # ONE PERIOD FROM REST, THEN FROM THE PERIODIC START
+        turn = np.exp(-1j * omegas * dt)[:, None, None]
+        state = np.zeros((len(omegas), drives.shape[0], 4), dtype=complex)
+        for step in range(self.steps):
+            state = turn * np.einsum("ij,omj->omi", decays[step], state) + particular[:, :, step]
+        loop = np.eye(4)[None] - np.exp(-1j * omegas * self.period)[:, None, None] * whole[None]
+        state = np.linalg.solve(loop[:, None], state[..., None])[..., 0]
+        samples = np.empty((len(omegas), drives.shape[0], self.steps, 4), dtype=complex)
+        for step in range(self.steps):
+            samples[:, :, step] = state
+            state = turn * np.einsum("ij,omj->omi", decays[step], state) + particular[:, :, step]
+        return np.einsum("ij,omsj->omsi", scale, samples)
+
     def periodic(self, omega, drive):
         """Periodic H over one LO period of H' = (C^-1 (-G) - j omega) H + C^-1 drive(step), sampled at
         the start of each step."""
-        size = 4
-        dt = self.period / self.steps
-        transitions = []
-        for step in range(self.steps):
-            matrix = np.zeros((size + 1, size + 1), dtype=complex)
-            matrix[:size, :size] = -self.inverse @ self.conductance(step) - 1j * omega * np.eye(size)
-            matrix[:size, size] = self.inverse @ drive(step)
-            transitions.append(expm(matrix * dt))
-        whole = np.eye(size + 1, dtype=complex)
-        for transition in transitions:
-            whole = transition @ whole
-        start = np.linalg.solve(np.eye(size) - whole[:size, :size], whole[:size, size])
-        state = np.append(start, 1.0)
-        samples = []
-        for transition in transitions:
-            samples.append(state[:size].copy())
-            state = transition @ state
-        return np.array(samples)
+        drives = np.array([drive(step) for step in range(self.steps)], dtype=complex)
+        return self.responses([omega], drives[None])[0, 0]
 
     def coefficient(self, samples, order):
         """Fourier coefficient of the given order of a periodic sampled waveform."""
         times = np.arange(self.steps) / self.steps
-        return np.mean(samples * np.exp(-1j * TWO_PI * order * times)[:, None], axis=0)
+        return np.mean(samples * np.exp(-1j * TWO_PI * order * times)[:, None], axis=-2)
 
     def conversion_gain_db(self):
         """Differential IF amplitude over half the source's open-circuit amplitude."""
@@ -188,6 +226,118 @@ class TrackAndHold:
         if power <= 0:
             return LEAK_FLOOR_DBM
         return max(LEAK_FLOOR_DBM, 10 * math.log10(power / 1e-3))
+
+
+    def _differential(self, samples, order):
+        tone = self.coefficient(samples, order)
+        return tone[..., 2] - tone[..., 3]
+
+    def noise_figure_db(self, temperature_c, harmonics=HARMONICS):
+        """Double-sideband NF referred to T0 and to the source, by harmonic transfer to the IF.
+
+        Every source of noise is driven at w_IF + k w_LO for k from -harmonics to harmonics and its
+        IF coefficient of order -k summed in power: the source's resistor at T0, and each switch's
+        channel as a current from X into its IF node of density 4 k T g(t) at the corner's
+        temperature, which is the drive scaled by the root of the conductance. The IF load is
+        noiseless. The signal is the source's part at k = +1 and -1."""
+        terms = self.noise_terms(temperature_c, harmonics)
+        return 10 * math.log10(sum(terms.values()))
+
+    def noise_terms(self, temperature_c, harmonics=HARMONICS):
+        """Output noise at the IF of each source over the source's own k = +1 and -1 part."""
+        conditions = self.conditions
+        orders = np.arange(-harmonics, harmonics + 1)
+        omegas = TWO_PI * (conditions.if_hz + orders * conditions.lo_hz)
+        drives = np.zeros((3, self.steps, 4))
+        drives[0, :, 0] = 1 / conditions.source_ohm
+        for index, conductance in enumerate(self.conductances):
+            root = np.sqrt(np.maximum(conductance, 0.0))
+            drives[1 + index, :, 1] = -root
+            drives[1 + index, :, 2 + index] = root
+        samples = self.responses(omegas, drives)
+        power = np.array([np.abs(self._differential(samples[row], -order)) ** 2
+                          for row, order in enumerate(orders)])
+        source = BOLTZMANN * T0 * conditions.source_ohm * power[:, 0]
+        channel = BOLTZMANN * (temperature_c + ZERO_CELSIUS) * power[:, 1:]
+        signal = source[harmonics - 1] + source[harmonics + 1]
+        return {"source": float(np.sum(source)) / signal, "M1": float(np.sum(channel[:, 0])) / signal,
+                "M2": float(np.sum(channel[:, 1])) / signal}
+
+    def iip3_dbm(self, tones=TONES_HZ):
+        """IIP3 of the worse IM3 side, referred to the available power of the source (see intercepts)."""
+        return min(self.intercepts(tones).values())
+
+    def intercepts(self, tones=TONES_HZ):
+        """IIP3 of each IM3 side by a Volterra solution on the periodic network.
+
+        A symmetric channel carries i(p -> q) = F(vg - vq) - F(vg - vp) with F' = g at Vds = 0, so
+        about the LO state its second- and third-order currents are (g'/2)(vq^2 - vp^2) and
+        (g''/6)(vp^3 - vq^3), with the slopes taken at each instant's gate voltage. The first-order
+        responses to the two tones give the second-order ones at 2 w1 and w1 - w2, and with them
+        the third-order current at 2 w1 - w2, whose IF coefficient is the IM3. The fundamental is
+        the mean in dB of the two IF tones, as in the two-tone post script."""
+        conditions = self.conditions
+        order = -1 if min(tones) > conditions.lo_hz else 1
+        slopes = [conductance_slopes(self.switch, fingers, gate)
+                  for fingers, gate in zip(self.network.fingers, self.gates)]
+        quadratic = [first / 2 for first, _ in slopes]
+        cubic = [second / 6 for _, second in slopes]
+        directions = np.zeros((2, 4))
+        directions[:, 1] = -1
+        directions[0, 2] = directions[1, 3] = 1
+
+        def middle(samples):
+            return (samples + np.roll(samples, -1, axis=-2)) / 2
+
+        def solve(omega, drive):
+            return middle(self.responses([omega], drive[None])[0, 0])
+
+        def currents(second, third):
+            drive = np.zeros((self.steps, 4), dtype=complex)
+            for index in range(2):
+                drive += directions[index] * (second[index] + third[index])[:, None]
+            return drive
+
+        source = np.zeros((self.steps, 4))
+        source[:, 0] = 1 / conditions.source_ohm
+        omega = [TWO_PI * tone for tone in tones]
+        first = [solve(value, source) for value in omega]
+        fundamental = [abs(self._differential(self.periodic(value, lambda step: source[step]), order))
+                       for value in omega]
+        level = math.sqrt(fundamental[0] * fundamental[1])
+
+        found = {}
+        for side, (near, far) in (("lower", (0, 1)), ("upper", (1, 0))):
+            one, other = first[near], np.conj(first[far])
+            double = []
+            for a, b, weight, frequency in ((one, one, 1, 2 * omega[near]), (one, other, 2, omega[near] - omega[far])):
+                second = [weight * quadratic[index] * (a[:, 2 + index] * b[:, 2 + index] - a[:, 1] * b[:, 1])
+                          for index in range(2)]
+                double.append(solve(frequency, currents(second, [0, 0])))
+            twice, difference = double
+            second = [2 * quadratic[index] * (twice[:, 2 + index] * other[:, 2 + index]
+                                              + difference[:, 2 + index] * one[:, 2 + index]
+                                              - twice[:, 1] * other[:, 1] - difference[:, 1] * one[:, 1])
+                      for index in range(2)]
+            third = [3 * cubic[index] * (one[:, 1] ** 2 * other[:, 1] - one[:, 2 + index] ** 2 * other[:, 2 + index])
+                     for index in range(2)]
+            product = 2 * omega[near] - omega[far]
+            samples = self.responses([product], currents(second, third)[None])[0, 0]
+            im3 = abs(self._differential(samples, order))
+            if im3 <= 0:
+                raise EquationError(f"{self.switch.corner}: no {side} IM3 at the IF")
+            # unit phasors per tone, so the open-circuit amplitude at the intercept is 2 sqrt(level / im3)
+            amplitude = 2 * math.sqrt(level / im3)
+            found[side] = 10 * math.log10(amplitude ** 2 / (8 * conditions.source_ohm) / 1e-3)
+        return found
+
+
+def conductance_slopes(switch, fingers, vgs):
+    """g' and g'' of the whole switch at Vds = 0 over the gate voltage, from a quintic spline through
+    the table of one finger."""
+    spline = make_interp_spline(switch.vgs, switch.columns["gds"], k=5)
+    vgs = switch._inside(vgs)
+    return fingers * spline(vgs, 1), fingers * spline(vgs, 2)
 
 
 def _charge(capacitance, voltages, points=64):
