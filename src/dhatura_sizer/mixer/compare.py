@@ -57,8 +57,14 @@ def simulate(name, folder, record=RECORD, limits=LIMITS, parts=tuple(PARTS)):
     inputs, sizes = idealised.read(record)
     folder = Path(folder) / name
     netlist = idealised.write(folder / "mixer_core.spice", inputs, sizes, device)
-    simulated = {PARTS[part]: RUNNERS[part](folder / part.replace(" ", "_"), corner, netlist) for part in parts}
-    return dict(simulated=simulated, predicted=predicted(inputs, sizes, device, corner["temp"]))
+    simulated, errors = {}, {}
+    for part in parts:
+        # A run that fails is kept as the reason of its missing figure, so the other corners still run.
+        try:
+            simulated[PARTS[part]] = RUNNERS[part](folder / part.replace(" ", "_"), corner, netlist)
+        except (ngspice.SimulationError, two_tone.MeasurementError, ComparisonError) as error:
+            errors[PARTS[part]] = str(error)
+    return dict(simulated=simulated, errors=errors, predicted=predicted(inputs, sizes, device, corner["temp"]))
 
 
 def misses(case, keys=tuple(BOUNDS)):
@@ -68,7 +74,8 @@ def misses(case, keys=tuple(BOUNDS)):
     for key in keys:
         bound, label = BOUNDS[key]
         if key not in case["simulated"]:
-            found.append(f"{label}: no figure from ngspice")
+            reason = case.get("errors", {}).get(key, "not run")
+            found.append(f"{label}: no figure from ngspice ({reason})")
             continue
         error = case["predicted"][key] - case["simulated"][key]
         if not math.isfinite(error) or abs(error) > bound:

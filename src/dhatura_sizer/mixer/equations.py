@@ -9,15 +9,33 @@ vs = Re{e^(j w t)} the response is v = Re{e^(j w t) H(t)} with H periodic in the
 
     H' = (C^-1 (-G(t)) - j w) H + C^-1 b,
 
-which is solved exactly over one LO period by its state-transition matrix, with G held constant
-in each of STEPS steps. The IF tone at w - w_LO is then H's Fourier coefficient of order -1, so
-the conversion gain keeps the memory of the IF capacitors and the overlap of the two switches
-around the LO crossings, which a memoryless 2/pi does not. The LO leak is the periodic response
-to the charge that the gates' capacitances pump into X and into the IF nodes.
+which is solved exactly over one LO period with G held constant in each of STEPS steps. The IF
+tone at w - w_LO is then H's Fourier coefficient of order -1, so the conversion gain keeps the
+memory of the IF capacitors and the overlap of the two switches around the LO crossings, which a
+memoryless 2/pi does not. The LO leak is the periodic response to the charge that the gates'
+capacitances pump into X and into the IF nodes.
+
+The noise figure sums, for the source's resistor and each switch's channel, the power of the IF
+coefficients of drives at w_IF + k w_LO for |k| up to HARMONICS. On the record's network the sum at
+20 and at 80 harmonics agree within 0.001 dB. Without IF capacitors the terms fall only as 1/k^2,
+and 40 harmonics then read 0.04 dB under (pi^2/8)(1 + R/Rs).
+
+The IIP3 is a Volterra solution on the same network. The channel is taken as
+i(p -> q) = F(vg - vq) - F(vg - vp) with F' = gds at Vds = 0 from the kit's table.
 
 Approximations: the gates are taken as AC ground for the RF signal, the capacitances at the
 nodes as their averages over the LO cycle, and each gate's voltage as a sine of the amplitude
-that the LO source gives through its coupling capacitor.
+that the LO source gives through its coupling capacitor. For the IIP3 the channel has no body
+effect (the kit's switch raises its threshold by about 0.14 V per volt on source and drain,
+which would lower the IIP3 by about 1.1 dB), the gate and overlap capacitances are linear (their
+second- and third-order charges moved the IIP3 by 0.06 to 0.11 dB), and the expansion is about
+0 V on X and the IF nodes rather than the LO's own ripple there (about 20 mV on X and 50 mV peak
+to peak on the IF nodes, which moved the IIP3 by 0.04 dB).
+
+The IIP3 is the small-signal limit. ngspice's worse-side IIP3 of the idealised netlist at tt falls
+with the level, from 9.8 dBm at -42 dBm per tone to 5.2 dBm at -16.8 dBm (an IM3 slope near 3.4
+over that range), and runs at reltol 1e-8 with half the step moved it by 0.02 dB. The equations
+agree with ngspice near the levels of the ip3 bench, not below them.
 """
 
 import math

@@ -298,9 +298,28 @@ which reverses the triode table in the tool, fails it.
   instant's gate voltage) and whose capacitances are constant (Crf, the switches' capacitances on
   each side averaged over the LO cycle, the junctions and the 0.5 pF loads). For an RF tone, the
   response is a periodic function of the LO times the tone. The tool solves it exactly over one LO
-  period by the state-transition matrix of 720 steps, each with its conductances held, and reads
-  the IF tone as its Fourier coefficient of order -1. This keeps the memory of the IF capacitors and
-  the overlap of both switches near the LO crossings.
+  period in 720 steps, each with its conductances held, and reads the IF tone as its Fourier
+  coefficient of order -1. This keeps the memory of the IF capacitors and the overlap of both
+  switches near the LO crossings. Each step is solved through the eigenvectors of C^-1/2 G C^-1/2,
+  which is symmetric, so that one decomposition a step serves every frequency and every source.
+- Noise figure (DSB, referred to 290 K and the source). Each noise source drives the network at
+  f_IF + k f_LO for k from -40 to 40, and the power of its IF coefficient of order -k is summed. The
+  sources are the RF source's resistor at 290 K and each switch's channel, a current from X into its
+  IF node of density 4 k T g(t) at the corner's temperature (the drive scaled by the root of the
+  conductance of each instant). The IF load is noiseless. NF is the total over the source's own
+  part at k = +1 and -1. On the record's network 20 and 80 harmonics agree within 0.001 dB. With
+  hard switches of resistance R and no IF capacitor or Crf the sum converges only as 1/k^2, and
+  40 harmonics read 0.04 dB under the closed form (pi^2/8)(1 + R/Rs), which
+  `tests/test_mixer_equations.py` holds within 0.1 dB at R = 10 and 50 ohm.
+- IIP3. A symmetric channel carries i(p -> q) = F(vg - vq) - F(vg - vp), where F' is gds at
+  Vds = 0 from the table, through a quintic spline. About the LO state its second- and third-order
+  currents are (g'/2)(vq^2 - vp^2) and (g''/6)(vp^3 - vq^3), with coefficients that vary with the
+  gate. The first-order responses to tones at 5.40 and 5.42 GHz give the second-order responses at
+  2 f1 and f1 - f2, and these with the cubic term give the current at 2 f1 - f2. Its IF coefficient
+  is the IM3 at 80 MHz (and at 140 MHz for the other side). IIP3 is referred to the available
+  power of the 50 ohm source, with the fundamental taken as the mean in dB of the 100 and 120 MHz
+  tones, as in the two-tone post script, and the worse side is printed. A stepped transient of the
+  same currents in the test reads the same IIP3 within 0.1 dB.
 - LO leakage. The charge that each gate pumps through its capacitance into X and into its IF node
   drives the same network at DC, and the LO fundamental of the RF node's current gives the power
   in the source's resistor. Two equal switches pump equal and opposite charges into X, so a
@@ -311,8 +330,20 @@ which reverses the triode table in the tool, fails it.
 The approximations are that the gates are AC ground for the RF signal, the capacitances at the
 nodes are their averages over the LO cycle, and each gate's voltage is a sine. None of the wiring
 is held, and on the committed record the extracted gain lies 0.55 to 0.57 dB under the prediction
-at every corner. IIP3 and the noise figure have no equation yet, and the tool says so with its
-predictions.
+at every corner. The IIP3 takes the channel without body effect and every capacitance as linear.
+The kit's switch raises its threshold by about 0.14 V per volt on its source and drain, which in
+this expansion would lower the IIP3 by about 1.1 dB. The expansion is about 0 V on X and the IF
+nodes, while the LO pumps about 15 mV of DC and 20 mV of ripple onto X and 50 mV peak to peak onto
+each IF node. Taking the slopes at that LO state moved the IIP3 by 0.04 dB, and adding the
+second- and third-order charges of the gate capacitances moved it by 0.06 to 0.11 dB.
+
+The IIP3 is a small-signal limit, and ngspice's is not level-independent. On the idealised netlist
+at tt its worse side fell from 9.8 dBm at -42 dBm per tone to 8.2, 6.4 and 5.2 dBm at -30, -24 and
+-16.8 dBm, an IM3 slope near 3.4 throughout, while a transient of the equations' own network with
+the whole channel current held 5.7 to 5.9 dBm over the same levels. Runs at reltol 1e-8 and half
+the step moved ngspice's figure by 0.02 dB, so the slope is the kit model's and not the solver's.
+The equations agree with ngspice near the levels of the ip3 bench (-18.5 to -13.5 dBm at tt), and
+under-predict the IIP3 of smaller tones.
 
 ### Design order
 
@@ -333,6 +364,16 @@ predictions.
 
 The tool prints each step with its candidates, the predictions at four corners with their margins,
 and the predicted lo_leak of the fault lo_switch_half_width with its catch margin (8.2 to 8.9 dB).
+NF and IIP3 are predicted and judged against their binding rows, and a predicted miss is named in
+the record, but they do not enter the choices above. On the committed record:
+
+| corner | NF DSB (dB) | margin (dB) | IIP3 (dBm) | margin (dB) |
+|---|---|---|---|---|
+| tt | 3.56 | 2.44 | 5.66 | 0.66 |
+| ss_hot | 3.79 | 2.21 | 5.77 | 0.77 |
+| ff_cold | 3.42 | 2.58 | 6.26 | 1.26 |
+| ff_hot | 5.44 | 0.56 | 8.31 | 3.31 |
+
 `tests/test_mixer_design.py` holds the equations against hand figures (a memoryless switch pair
 without IF capacitors at 4 / pi of its divider, the sampling gain above it, the leakage of one gate
 capacitance into the source, a balanced pair that leaks nothing, the gate amplitude of a linear
