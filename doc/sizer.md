@@ -340,7 +340,7 @@ second- and third-order charges of the gate capacitances moved it by 0.06 to 0.1
 The IIP3 is a small-signal limit, and ngspice's is not level-independent. On the idealised netlist
 at tt its worse side fell from 9.8 dBm at -42 dBm per tone to 8.2, 6.4 and 5.2 dBm at -30, -24 and
 -16.8 dBm, an IM3 slope near 3.4 throughout, while a transient of the equations' own network with
-the whole channel current held 5.7 to 5.9 dBm over the same levels. Runs at reltol 1e-8 and half
+the whole channel current held 5.6 to 5.8 dBm over the same levels. Runs at reltol 1e-8 and half
 the step moved ngspice's figure by 0.02 dB, so the slope is the kit model's and not the solver's.
 The equations agree with ngspice near the levels of the ip3 bench (-18.5 to -13.5 dBm at tt), and
 under-predict the IIP3 of smaller tones.
