@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import ngspice, two_tone
 from . import design, idealised, spectrum, switch
+from . import noise as bench_noise
 
 ROOT = Path(__file__).resolve().parents[3]
 RECORD = ROOT / "design/mixer_core.sizing.toml"
@@ -28,20 +29,20 @@ def predicted(inputs, sizes, device, temperature_c):
                 iip3_dbm=model.iip3_dbm(), bias_v=state["bias_v"])
 
 
-def conversion(folder, corner, netlist):
+def conversion(folder, corner, netlist, device, sizes):
     ngspice.run(ngspice.bench(BENCHES / "conversion.sp", corner, netlist), folder)
     return spectrum.analyse(folder)["conv_gain_db"]
 
 
-def intercept(folder, corner, netlist):
+def intercept(folder, corner, netlist, device, sizes):
     values = ngspice.run(ngspice.bench(BENCHES / "ip3.sp", corner, netlist), folder,
                          ("two_tone_emf_high", "two_tone_emf_low"))
     found = two_tone.analyse(folder, values["two_tone_emf_high"], values["two_tone_emf_low"], grid=two_tone.MIXER)
     return found["iip3_dbm"]
 
 
-def noise(folder, corner, netlist):
-    raise ComparisonError("ngspice's NF of the mixer has no measurement here yet")
+def noise(folder, corner, netlist, device, sizes):
+    return bench_noise.mixer_figures(netlist, corner, device, sizes.fingers, folder)["nf_dsb_db"]
 
 
 RUNNERS = {"conversion": conversion, "noise": noise, "two tones": intercept}
@@ -61,8 +62,8 @@ def simulate(name, folder, record=RECORD, limits=LIMITS, parts=tuple(PARTS)):
     for part in parts:
         # A run that fails is kept as the reason of its missing figure, so the other corners still run.
         try:
-            simulated[PARTS[part]] = RUNNERS[part](folder / part.replace(" ", "_"), corner, netlist)
-        except (ngspice.SimulationError, two_tone.MeasurementError, ComparisonError) as error:
+            simulated[PARTS[part]] = RUNNERS[part](folder / part.replace(" ", "_"), corner, netlist, device, sizes)
+        except (ngspice.SimulationError, two_tone.MeasurementError, switch.SwitchError, ComparisonError) as error:
             errors[PARTS[part]] = str(error)
     return dict(simulated=simulated, errors=errors, predicted=predicted(inputs, sizes, device, corner["temp"]))
 
