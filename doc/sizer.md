@@ -380,3 +380,21 @@ capacitance into the source, a balanced pair that leaks nothing, the gate amplit
 gate), the choices with unequal candidates in both orders and a candidate just past each margin, a
 missing row of the limits file, a garbled table, an unknown corner and the made-up kit nokit, and
 the committed record against a fresh run of the tool.
+
+### Comparison with ngspice
+
+`src/dhatura_sizer/mixer/idealised.py` writes a mixer_core of the record for each corner with the
+kit's sg13_lv_nmos switches one instance a finger (2 um, as the extraction holds them), ideal
+capacitors for Crf, Clo1 and Clo2 and ideal resistors for Rg1 and Rg2 at the values the equations
+take at that corner, and VB from an ideal source at the tool's VB. It has the block's ports, so
+the benches run on it unchanged. `tests/test_mixer_compare.py` holds the equations against them at
+four corners: conversion gain from the conversion bench and its post script, NF from the noise
+bench's harmonic transfer, and IIP3 from the mixer grid of the two-tone bench. The bounds are 1 dB
+on gain, 1 dB on NF and 3 dB on IIP3, and a figure that ngspice does not give is a miss.
+
+| corner | gain, tool (dB) | gain, ngspice (dB) | NF, tool (dB) | NF, ngspice (dB) |
+|---|---|---|---|---|
+| tt | 5.16 | 5.00 | 3.56 | 3.75 |
+| ss_hot | 5.62 | 5.50 | 3.79 | 3.93 |
+| ff_cold | 4.35 | 4.15 | 3.42 | 3.68 |
+| ff_hot | 3.17 | 2.98 | 5.44 | 5.69 |
