@@ -56,8 +56,9 @@ TONE_MIN_V = 1e-12
 
 # TRANSIENT
 # Tones reach 26.7 GHz. At tt on the extracted netlist a 1 ps step read the NF 0.0002 dB from the
-# 2 ps step, and reltol 1e-6 0.0001 dB from 1e-5. After 40 ns of settling the bins below 35 MHz
-# still held a residue of the tones' start, so the window waits 80 ns.
+# 2 ps step, and reltol 1e-6 0.0001 dB from 1e-5. The window waits twice the conversion bench's
+# settling. The largest unused bins are then the lowest (5 to 15 MHz), still 39 dB or more under
+# the weakest tone at the four corners.
 STEP_S = 2e-12
 SETTLE_S = 80e-9
 RELTOL = 1e-5
