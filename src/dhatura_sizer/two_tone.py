@@ -3,6 +3,7 @@ import math
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,55 @@ TONES_AGREE_DB = 3.0
 LEVEL_TOLERANCES = {"reltol": 1e-6, "abstol": 1e-14, "vntol": 1e-8, "trtol": 1e6}
 CHECK_TOLERANCES = {"reltol": 1e-5, "abstol": 1e-13, "vntol": 1e-7, "trtol": 1e6}
 
+# MIXER
+
+MIXER_LO_HZ = 5.3e9
+MIXER_READ_BINS = (5, 6)  # 100 and 120 MHz
+MIXER_SIDES = {"lower": 4, "upper": 7}  # 80 and 140 MHz
+
+# At tt on the extracted netlist, the worse-side IIP3 read 5.485 dBm at a 4 ps step and 5.468 at 2 ps.
+# At a quarter of the gate bias it read 5.659, 5.637 and 5.631 dBm at 4, 2 and 1 ps, reltol 1e-6
+# moved the 2 ps figure by less than 0.001 dB, and the check run at 1e-4 moved it by 0.009 dB.
+MIXER_STEPS = 12500  # per grid period, 4 ps
+MIXER_LEVEL_TOLERANCES = {"reltol": 1e-5, "abstol": 1e-14, "vntol": 1e-8, "trtol": 1e6}
+MIXER_CHECK_TOLERANCES = {"reltol": 1e-4, "abstol": 1e-13, "vntol": 1e-7, "trtol": 1e6}
+
+# The high level puts a two-tone envelope of 0.35 times the gate bias v(xdut.vb) on the switches'
+# common node X, through the .ac gain from the RF source to X at the operating point. The IM3 slope
+# holds near 3 over a narrow range only: at 0.25 ff_hot read 3.32, and at 0.4 ff_cold read 2.68.
+MIXER_BIAS_SHARE = 0.35
+
+
+@dataclass(frozen=True)
+class Grid:
+    name: str
+    grid_hz: float
+    tone_bins: tuple  # at the source
+    read_bins: tuple  # fundamentals at the output
+    sides: dict  # IM3 bins at the output
+    steps: int  # per grid period
+    settle_periods: int
+    level_tolerances: dict
+    check_tolerances: dict
+
+    @property
+    def period_s(self):
+        return 1 / self.grid_hz
+
+    @property
+    def step_s(self):
+        return self.period_s / self.steps
+
+    @property
+    def tones_hz(self):
+        return tuple(number * self.grid_hz for number in self.tone_bins)
+
+
+LNA = Grid("lna", GRID_HZ, TONE_BINS, TONE_BINS, SIDES, STEPS, 1, LEVEL_TOLERANCES, CHECK_TOLERANCES)
+MIXER = Grid("mixer", GRID_HZ, TONE_BINS, MIXER_READ_BINS, MIXER_SIDES, MIXER_STEPS, 1,
+             MIXER_LEVEL_TOLERANCES, MIXER_CHECK_TOLERANCES)
+GRIDS = {grid.name: grid for grid in (LNA, MIXER)}
+
 RUNS = {"high": "two_tone_high.txt", "low": "two_tone_low.txt", "check": "two_tone_check.txt"}
 OUTPUT_COLUMN = "two_tone_out"
 FLOOR_COLUMN = "two_tone_floor"
@@ -83,24 +133,72 @@ def source_card(node_in, ground="0"):
     ]
 
 
+def mixer_source_card(node_in="rf"):
+    """The two tones from the mixer's 50 ohm RF source, and a floor path that mixes them with a 5.3 GHz sine."""
+    ohm = _number(SOURCE_OHM)
+    first, second = (_number(frequency) for frequency in MIXER.tones_hz)
+    return [
+        f"vtone1 rfemf tmid dc 0 ac 1 sin(0 1m {first})",
+        f"vtone2 tmid 0 dc 0 sin(0 1m {second})",
+        f"rrf rfemf {node_in} {ohm}",
+        f"vfloor1 femf fmid dc 0 sin(0 1m {first})",
+        f"vfloor2 fmid 0 dc 0 sin(0 1m {second})",
+        f"rfloorsource femf fin {ohm}",
+        f"rfloorterm fin 0 {ohm}",
+        f"vfloorlo flo 0 dc 0 sin(0 1 {_number(MIXER_LO_HZ)})",
+        "bfloor fout 0 v = (10 * v(fin) + 0 * v(fin) * v(fin) * v(fin)) * v(flo)",
+        f"rfloorload fout 0 {ohm}",
+    ]
+
+
 def _voltage(node, ground):
     return f"v({node})" if ground == "0" else f"(v({node}) - v({ground}))"
 
 
-def _window(name, level, node_out, first_period, ground):
-    start = first_period / GRID_HZ
-    stop = (first_period + 1) / GRID_HZ
+def _window(name, level, output, floor, first_period, grid):
+    start = first_period / grid.grid_hz
+    stop = (first_period + 1) / grid.grid_hz
+    first, second = (_number(frequency) for frequency in grid.tones_hz)
     lines = []
-    for source, frequency in (("vtone1", F1_HZ), ("vtone2", F2_HZ), ("vfloor1", F1_HZ), ("vfloor2", F2_HZ)):
-        lines.append(f"alter @{source}[sin] = [ 0 ${level} {_number(frequency)} ]")
+    for source, frequency in (("vtone1", first), ("vtone2", second), ("vfloor1", first), ("vfloor2", second)):
+        lines.append(f"alter @{source}[sin] = [ 0 ${level} {frequency} ]")
     lines += [
-        f"tran {_number(STEP_S)} {_number(stop)} {_number(start)} {_number(STEP_S)}",
-        f"let {OUTPUT_COLUMN} = {_voltage(node_out, ground)}",
-        f"let {FLOOR_COLUMN} = {_voltage('fout', ground)}",
+        f"tran {_number(grid.step_s)} {_number(stop)} {_number(start)} {_number(grid.step_s)}",
+        f"let {OUTPUT_COLUMN} = {output}",
+        f"let {FLOOR_COLUMN} = {floor}",
         f"linearize {OUTPUT_COLUMN} {FLOOR_COLUMN}",
         f"wrdata {RUNS[name]} {OUTPUT_COLUMN} {FLOOR_COLUMN}",
     ]
     return lines
+
+
+def _runs(grid, output, floor, settle_periods):
+    if not isinstance(settle_periods, int) or settle_periods < 1:
+        raise ValueError(f"settle_periods must be a whole number of at least 1, not {settle_periods!r}")
+    levels, check = (" ".join(f"{name}={_number(value)}" for name, value in tolerances.items())
+                     for tolerances in (grid.level_tolerances, grid.check_tolerances))
+    lines = [f"option {levels}"]
+    lines += _window("high", "two_tone_emf_high", output, floor, settle_periods, grid)
+    lines += _window("low", "two_tone_emf_low", output, floor, settle_periods, grid)
+    lines.append(f"option {check}")
+    lines += _window("check", "two_tone_emf_low", output, floor, settle_periods + 1, grid)
+    return lines
+
+
+def _echo_levels(high):
+    # A vector made by let is lost with its plot at the next analysis, so the levels are kept as variables.
+    return [
+        f"let two_tone_emf_high = {high}",
+        f"let two_tone_emf_low = two_tone_emf_high * {_number(10 ** (-LEVEL_STEP_DB / 20))}",
+        'set two_tone_emf_high = "$&two_tone_emf_high"',
+        'set two_tone_emf_low = "$&two_tone_emf_low"',
+        "echo two_tone_emf_high = $two_tone_emf_high",
+        "echo two_tone_emf_low = $two_tone_emf_low",
+    ]
+
+
+# wrdata prints nine digits unless told otherwise, too coarse for the spacing check.
+WRDATA = ["set wr_vecnames", "set wr_singlescale", "set numdgt=15"]
 
 
 def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, ground="0"):
@@ -111,67 +209,72 @@ def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, groun
     """
     if headroom is None:
         headroom = f"{_voltage(watched, ground)} - {KNEE_V}"
-    if not isinstance(settle_periods, int) or settle_periods < 1:
-        raise ValueError(f"settle_periods must be a whole number of at least 1, not {settle_periods!r}")
-    lower = 10 ** (-LEVEL_STEP_DB / 20)
-    levels, check = (" ".join(f"{name}={_number(value)}" for name, value in tolerances.items())
-                     for tolerances in (LEVEL_TOLERANCES, CHECK_TOLERANCES))
-
-    # wrdata prints nine digits unless told otherwise, too coarse for the spacing check.
-    lines = ["set wr_vecnames", "set wr_singlescale", "set numdgt=15"]
+    lines = list(WRDATA)
 
     # LEVEL
-    # A vector made by let is lost with its plot at the next analysis, so the levels are kept as variables.
     lines += [
         "op",
         f"let two_tone_headroom = {headroom}",
         'set two_tone_headroom = "$&two_tone_headroom"',
         f"ac lin 1 {_number(F1_HZ)} {_number(F1_HZ)}",
-        f"let two_tone_emf_high = {ENVELOPE_SHARE} * $two_tone_headroom / 4 / (2 * mag({_voltage(watched, ground)}))",
-        f"let two_tone_emf_low = two_tone_emf_high * {_number(lower)}",
-        'set two_tone_emf_high = "$&two_tone_emf_high"',
-        'set two_tone_emf_low = "$&two_tone_emf_low"',
-        "echo two_tone_emf_high = $two_tone_emf_high",
-        "echo two_tone_emf_low = $two_tone_emf_low",
+        *_echo_levels(f"{ENVELOPE_SHARE} * $two_tone_headroom / 4 / (2 * mag({_voltage(watched, ground)}))"),
     ]
 
     # RUNS
-    lines.append(f"option {levels}")
-    lines += _window("high", "two_tone_emf_high", node_out, settle_periods, ground)
-    lines += _window("low", "two_tone_emf_low", node_out, settle_periods, ground)
-    lines.append(f"option {check}")
-    lines += _window("check", "two_tone_emf_low", node_out, settle_periods + 1, ground)
+    lines += _runs(LNA, _voltage(node_out, ground), _voltage("fout", ground), settle_periods)
+    return lines
+
+
+def mixer_control_lines(share=MIXER_BIAS_SHARE, settle_periods=None):
+    """Control lines of the mixer grid, the level set from the gain to the switches' common node X."""
+    lines = list(WRDATA)
+
+    # LEVEL
+    # The LO sources sit at 0 V at the operating point, so the .ac gain to X is taken with both
+    # switches conducting.
+    lines += [
+        "op",
+        "let two_tone_bias = v(xdut.vb)",
+        'set two_tone_bias = "$&two_tone_bias"',
+        f"ac lin 1 {_number(MIXER.tones_hz[0])} {_number(MIXER.tones_hz[0])}",
+        *_echo_levels(f"{share} * $two_tone_bias / (2 * mag(v(xdut.x)))"),
+    ]
+
+    # RUNS
+    lines += _runs(MIXER, "(v(ifp) - v(ifn))", "v(fout)", settle_periods or MIXER.settle_periods)
     return lines
 
 
 # ANALYSIS
 
-def _read(path):
+def _read(path, grid):
     try:
-        columns = ngspice.table(path, ("time", OUTPUT_COLUMN, FLOOR_COLUMN), rows=STEPS + 1)
+        columns = ngspice.table(path, ("time", OUTPUT_COLUMN, FLOOR_COLUMN), rows=grid.steps + 1)
     except ngspice.SimulationError as error:
         raise MeasurementError(str(error)) from None
+    except IndexError:
+        raise MeasurementError(f"{path}: no samples under the header") from None
     if len(columns) != 3:
         raise MeasurementError(f"{path}: {len(columns)} columns, expected time, {OUTPUT_COLUMN} and {FLOOR_COLUMN}")
     output = columns[OUTPUT_COLUMN]
     time = columns["time"]
 
-    worst = np.max(np.abs(np.diff(time) - STEP_S))
-    if worst > 1e-6 * STEP_S:
-        raise MeasurementError(f"{path}: time spacing is off by {worst / STEP_S:.3g} of a step")
-    periods = round(time[0] / PERIOD_S)
-    if periods < 1 or abs(time[0] - periods * PERIOD_S) > STEP_S / 1000:
+    worst = np.max(np.abs(np.diff(time) - grid.step_s))
+    if worst > 1e-6 * grid.step_s:
+        raise MeasurementError(f"{path}: time spacing is off by {worst / grid.step_s:.3g} of a step")
+    periods = round(time[0] / grid.period_s)
+    if periods < 1 or abs(time[0] - periods * grid.period_s) > grid.step_s / 1000:
         raise MeasurementError(f"{path}: window starts at {time[0]!r} s, not on a whole grid period after the start")
 
     # The last row repeats the first point of the next period.
     return output[:-1], columns[FLOOR_COLUMN][:-1]
 
 
-def _amplitudes(samples):
+def _amplitudes(samples, grid):
     samples = samples - samples.mean()
-    bins = (*TONE_BINS, *SIDES.values())
-    kernel = np.exp(-2j * np.pi * np.outer(bins, np.arange(STEPS)) / STEPS)
-    return dict(zip(bins, 2 * np.abs(kernel @ samples) / STEPS))
+    bins = (*grid.read_bins, *grid.sides.values())
+    kernel = np.exp(-2j * np.pi * np.outer(bins, np.arange(grid.steps)) / grid.steps)
+    return dict(zip(bins, 2 * np.abs(kernel @ samples) / grid.steps))
 
 
 def _dbm(watts):
@@ -182,8 +285,8 @@ def _tone_dbm(amplitude):
     return _dbm(amplitude ** 2 / (2 * SOURCE_OHM))
 
 
-def _fundamental(amplitudes, where):
-    first, second = (amplitudes[index] for index in TONE_BINS)
+def _fundamental(amplitudes, where, grid):
+    first, second = (amplitudes[index] for index in grid.read_bins)
     if min(first, second) < TONE_MIN_V:
         raise MeasurementError(f"{where}: a fundamental is missing ({min(first, second):.3g} V)")
     spread = 20 * math.log10(first / second)
@@ -192,23 +295,25 @@ def _fundamental(amplitudes, where):
     return (_tone_dbm(first) + _tone_dbm(second)) / 2
 
 
-def _measure(path, emf):
-    output, floor = (_amplitudes(samples) for samples in _read(path))
+def _measure(path, emf, grid):
+    # Output tones are taken into 50 ohm, so that gain_db of the mixer grid is its conversion gain:
+    # the IF amplitude over half the EMF.
+    output, floor = (_amplitudes(samples, grid) for samples in _read(path, grid))
     level = _dbm(emf ** 2 / (8 * SOURCE_OHM))
-    fundamental = _fundamental(output, f"{path} output")
-    floor_fundamental = _fundamental(floor, f"{path} floor path")
-    im3 = {side: _tone_dbm(output[index]) for side, index in SIDES.items()}
+    fundamental = _fundamental(output, f"{path} output", grid)
+    floor_fundamental = _fundamental(floor, f"{path} floor path", grid)
+    im3 = {side: _tone_dbm(output[index]) for side, index in grid.sides.items()}
     return dict(
         level=level,
         fundamental=fundamental,
         im3=im3,
-        iip3={side: level + (fundamental - im3[side]) / 2 for side in SIDES},
+        iip3={side: level + (fundamental - im3[side]) / 2 for side in grid.sides},
         margin={side: (im3[side] - fundamental) - (_tone_dbm(floor[index]) - floor_fundamental)
-                for side, index in SIDES.items()},
+                for side, index in grid.sides.items()},
     )
 
 
-def analyse(folder, emf_high, emf_low):
+def analyse(folder, emf_high, emf_low, grid=LNA):
     """IIP3 of the three runs in folder, given the EMF amplitude per tone of the two levels."""
     folder = Path(folder)
     for name, value in (("emf_high", emf_high), ("emf_low", emf_low)):
@@ -217,29 +322,31 @@ def analyse(folder, emf_high, emf_low):
     if emf_high <= emf_low:
         raise MeasurementError(f"emf_high = {emf_high} is not above emf_low = {emf_low}")
 
-    runs = {name: _measure(folder / file, emf_low if name != "high" else emf_high) for name, file in RUNS.items()}
+    runs = {name: _measure(folder / file, emf_low if name != "high" else emf_high, grid)
+            for name, file in RUNS.items()}
     for name, run in runs.items():
         values = [run["level"], run["fundamental"], *run["im3"].values(), *run["iip3"].values(), *run["margin"].values()]
         if not all(math.isfinite(value) for value in values):
             raise MeasurementError(f"{name} run: a value is not finite")
     high, low, check = runs["high"], runs["low"], runs["check"]
+    sides = list(grid.sides)
 
     # SLOPE
     slope = {}
-    for side in SIDES:
+    for side in sides:
         slope[side] = (high["im3"][side] - low["im3"][side]) / (high["level"] - low["level"])
         if abs(slope[side] - SLOPE) > SLOPE_TOLERANCE:
             raise MeasurementError(f"{side} IM3 slope is {slope[side]:.3f}, outside {SLOPE:g} +/- {SLOPE_TOLERANCE:g}")
 
     # FLOOR
     for name, run in runs.items():
-        for side in SIDES:
+        for side in sides:
             if run["margin"][side] < FLOOR_MARGIN_DB:
                 raise MeasurementError(f"{name} run: {side} IM3 is {run['margin'][side]:.1f} dB over the numerical "
                                        f"floor, less than {FLOOR_MARGIN_DB:g} dB")
 
     # AGREEMENT
-    for side in SIDES:
+    for side in sides:
         apart = high["iip3"][side] - low["iip3"][side]
         if abs(apart) > LEVELS_AGREE_DB:
             raise MeasurementError(f"{side} IIP3 of the two levels differs by {apart:.2f} dB, "
@@ -256,7 +363,7 @@ def analyse(folder, emf_high, emf_low):
         run = runs[name]
         points[f"level_{name}_dbm"] = run["level"]
         points[f"output_{name}_dbm"] = run["fundamental"]
-        for side in SIDES:
+        for side in sides:
             points[f"im3_{side}_{name}_dbm"] = run["im3"][side]
 
     return dict(
@@ -347,6 +454,47 @@ def model_bench_text():
     ]) + "\n"
 
 
+MIXER_ELEMENTS = f"""vsupply vdd 0 {{vdd}}
+
+* LO SOURCES
+vlop lopemf 0 dc 0 sin(0 0.6 {_number(MIXER_LO_HZ)})
+rlop lopemf lop 50
+vlon lonemf 0 dc 0 sin(0 -0.6 {_number(MIXER_LO_HZ)})
+rlon lonemf lon 50
+
+* IF LOAD
+rifp ifp 0 500
+cifp ifp 0 0.5p
+rifn ifn 0 500
+cifn ifn 0 0.5p
+
+xdut rf lop lon ifp ifn vdd 0 mixer_core"""
+
+
+def mixer_bench_text():
+    """benches/mixer_core/ip3.sp: the conditions of the conversion bench with the two tones in place of its RF tone."""
+    return "\n".join([
+        "mixer_core two-tone IIP3, tones at 5.40 and 5.42 GHz from the 50 ohm RF source",
+        "* Generated by 'python3 -m dhatura_sizer.two_tone --grid mixer --write-bench benches/mixer_core/ip3.sp'; "
+        "do not edit.",
+        "* The post script 'python3 -m dhatura_sizer.two_tone --grid mixer' reads the three runs and prints iip3_dbm.",
+        "* LO 5.3 GHz from two 50 ohm sources of 0.6 V open-circuit amplitude each, LOP and LON in antiphase.",
+        "* Each of IFP and IFN is loaded by 500 ohm with 0.5 pF to VSS. The IF is read as v(ifp) - v(ifn).",
+        "* Each window is one 50 ns period after one period of settling, the check run's one period later.",
+        "",
+        MIXER_ELEMENTS,
+        "",
+        "* TWO TONES",
+        *mixer_source_card(),
+        "",
+        ".control",
+        "set num_threads=1",
+        *mixer_control_lines(),
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
 # COMMAND LINE
 
 def levels(folder):
@@ -372,18 +520,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dhatura_sizer.two_tone")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR") or ".",
                         help="run folder with run.log and the two_tone_*.txt files (default $SIGNOFF_DIR, else .)")
-    parser.add_argument("--write-bench", metavar="PATH", help="write the ip3 bench deck here and stop")
+    parser.add_argument("--grid", choices=sorted(GRIDS), default=LNA.name,
+                        help="tones and bins of the block (default lna)")
+    parser.add_argument("--write-bench", metavar="PATH", help="write the ip3 bench deck of the grid here and stop")
     parser.add_argument("--write-model-bench", metavar="PATH",
-                        help="write the ip3 bench of the behavioural model here and stop")
+                        help="write the ip3 bench of the LNA's behavioural model here and stop")
     args = parser.parse_args(argv)
+    grid = GRIDS[args.grid]
     if args.write_bench:
-        Path(args.write_bench).write_text(bench_text())
+        Path(args.write_bench).write_text(bench_text() if grid is LNA else mixer_bench_text())
         return 0
     if args.write_model_bench:
+        if grid is not LNA:
+            parser.error(f"the {grid.name} grid has no behavioural model bench")
         Path(args.write_model_bench).write_text(model_bench_text())
         return 0
     try:
-        result = analyse(args.folder, *levels(args.folder))
+        result = analyse(args.folder, *levels(args.folder), grid=grid)
     except MeasurementError as error:
         print(f"two_tone: {error}", file=sys.stderr)
         return 1
