@@ -9,26 +9,33 @@ CORNERS = ["tt", "ss_hot", "ff_cold", "ff_hot"]
 WORKERS = int(os.environ.get("COMPARE_WORKERS", "2"))
 
 
-def run(tmp_path_factory, part):
-    found = compare.run(CORNERS, tmp_path_factory.mktemp("mixer_compare"), workers=WORKERS, parts=(part,))
+# The parts share one folder, so that the switch tables are made once; each part has its own run folders.
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("mixer_compare")
+
+
+def run(folder, part):
+    found = compare.run(CORNERS, folder, workers=WORKERS, parts=(part,))
     print()
     print(compare.table(found))
     return found
 
 
 @pytest.fixture(scope="module")
-def conversion(tmp_path_factory):
-    return run(tmp_path_factory, "conversion")
+def conversion(folder):
+    return run(folder, "conversion")
 
 
 @pytest.fixture(scope="module")
-def noise(tmp_path_factory):
-    return run(tmp_path_factory, "noise")
+def noise(folder):
+    return run(folder, "noise")
 
 
 @pytest.fixture(scope="module")
-def two_tones(tmp_path_factory):
-    return run(tmp_path_factory, "two tones")
+def two_tones(folder):
+    return run(folder, "two tones")
 
 
 def report(name, case, key):

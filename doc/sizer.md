@@ -392,9 +392,16 @@ four corners: conversion gain from the conversion bench and its post script, NF 
 bench's harmonic transfer, and IIP3 from the mixer grid of the two-tone bench. The bounds are 1 dB
 on gain, 1 dB on NF and 3 dB on IIP3, and a figure that ngspice does not give is a miss.
 
-| corner | gain, tool (dB) | gain, ngspice (dB) | NF, tool (dB) | NF, ngspice (dB) |
-|---|---|---|---|---|
-| tt | 5.16 | 5.00 | 3.56 | 3.75 |
-| ss_hot | 5.62 | 5.50 | 3.79 | 3.93 |
-| ff_cold | 4.35 | 4.15 | 3.42 | 3.68 |
-| ff_hot | 3.17 | 2.98 | 5.44 | 5.69 |
+| corner | gain, tool (dB) | gain, ngspice (dB) | NF, tool (dB) | NF, ngspice (dB) | IIP3, tool (dBm) | IIP3, ngspice (dBm) |
+|---|---|---|---|---|---|---|
+| tt | 5.16 | 5.00 | 3.56 | 3.75 | 5.66 | 5.14 |
+| ss_hot | 5.62 | 5.50 | 3.79 | 3.93 | 5.77 | 5.14 |
+| ff_cold | 4.35 | 4.15 | 3.42 | 3.68 | 6.26 | 5.87 |
+| ff_hot | 3.17 | 2.98 | 5.44 | 5.69 | 8.31 | 7.70 |
+
+The IIP3 agrees at the two-tone bench's levels only, as described under the equations. At tt the
+equations lie 4.2 dB under ngspice's figure at -42 dBm per tone, past the 3 dB bound, so a bench at
+a much lower level would make this comparison fail.
+
+The whole comparison took 5 min 8 s on two cores (`taskset -c 0,1`, two workers of one thread),
+of which the conversion runs took 0.5 min, the noise runs 2.7 min and the two-tone runs 2.0 min.
