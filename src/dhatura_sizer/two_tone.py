@@ -15,7 +15,12 @@ from . import ngspice
 GRID_HZ = 20e6
 TONE_BINS = (270, 271)  # f1 = 5.40 GHz, f2 = 5.42 GHz
 SIDES = {"lower": 269, "upper": 272}  # 2 f1 - f2, 2 f2 - f1
-POINTS = 128  # per period of the upper tone
+# The ip3 bench on the extracted netlist read within 0.05 dB of 128 points at every corner (tt -11.014
+# against -11.013, ss_hot -9.389 against -9.410, ff_cold -11.568 against -11.526, ff_hot -11.243 against
+# -11.210 dBm) in about half the time. The comparison with the equations keeps 128 points: its
+# ff_cold case at Q = 1e6 moved by 0.085 dB at 64 points, past its bound.
+POINTS = 64  # per period of the upper tone
+COMPARISON_POINTS = 128
 STEPS = math.ceil(POINTS * TONE_BINS[1])  # per grid period
 PERIOD_S = 1 / GRID_HZ
 STEP_S = PERIOD_S / STEPS
@@ -93,6 +98,8 @@ class Grid:
 
 
 LNA = Grid("lna", GRID_HZ, TONE_BINS, TONE_BINS, SIDES, STEPS, 1, LEVEL_TOLERANCES, CHECK_TOLERANCES)
+LNA_COMPARISON = Grid("lna_comparison", GRID_HZ, TONE_BINS, TONE_BINS, SIDES,
+                      math.ceil(COMPARISON_POINTS * TONE_BINS[1]), 1, LEVEL_TOLERANCES, CHECK_TOLERANCES)
 MIXER = Grid("mixer", GRID_HZ, TONE_BINS, MIXER_READ_BINS, MIXER_SIDES, MIXER_STEPS, 1,
              MIXER_LEVEL_TOLERANCES, MIXER_CHECK_TOLERANCES)
 GRIDS = {grid.name: grid for grid in (LNA, MIXER)}
@@ -201,7 +208,7 @@ def _echo_levels(high):
 WRDATA = ["set wr_vecnames", "set wr_singlescale", "set numdgt=15"]
 
 
-def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, ground="0"):
+def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, ground="0", grid=LNA):
     """Control lines (without .control and .endc) for the high, low and check runs.
 
     The headroom expression is evaluated at the operating point and defaults to
@@ -221,7 +228,7 @@ def control_lines(node_out, watched="d2", headroom=None, settle_periods=1, groun
     ]
 
     # RUNS
-    lines += _runs(LNA, _voltage(node_out, ground), _voltage("fout", ground), settle_periods)
+    lines += _runs(grid, _voltage(node_out, ground), _voltage("fout", ground), settle_periods)
     return lines
 
 

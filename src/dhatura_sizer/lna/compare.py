@@ -122,9 +122,10 @@ def simulate(name, quality, folder, record=sizing.RECORD_PATH, limits=ngspice.LI
                          nf_terms=noise_terms(noise))
     if "two tones" in parts:
         ip3 = ngspice.run(deck("two tones", [*two_tone.source_card("in"), "rload out 0 50"],
-                               two_tone.control_lines("out")),
+                               two_tone.control_lines("out", grid=two_tone.LNA_COMPARISON)),
                           folder / "ip3", ("two_tone_emf_high", "two_tone_emf_low"))
-        tones = two_tone.analyse(folder / "ip3", ip3["two_tone_emf_high"], ip3["two_tone_emf_low"])
+        tones = two_tone.analyse(folder / "ip3", ip3["two_tone_emf_high"], ip3["two_tone_emf_low"],
+                                 grid=two_tone.LNA_COMPARISON)
         simulated.update(iip3_dbm=tones["iip3_dbm"], two_tone=tones)
     return dict(simulated=simulated, predicted=predicted(inputs, sizes, device, gates), gates=gates)
 
