@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from dhatura_sizer import ngspice, record
-from dhatura_sizer.mixer import design, noise, switch
+from dhatura_sizer.mixer import design, idealised, noise, switch
 from dhatura_sizer.two_tone import MeasurementError
 from project import ROOT
 
@@ -166,7 +166,8 @@ def test_trnoise_of_ideal_switches_with_memory(typical_switch, tmp_path):
     state, _ = design.predict(inputs, sizes, typical_switch)
     crf = design.network(inputs, sizes, typical_switch).crf
     bias, amplitude = state["bias_v"], state["gate_amplitude_v"]
-    channels = [noise.channel_table(typical_switch, fingers, name, "x", output, gate) for fingers, name, output, gate
+    sweep = noise.FingerSweep(tuple(typical_switch.vgs), tuple(typical_switch.columns["gds"]))
+    channels = [noise.channel_table(sweep, fingers, name, "x", output, gate) for fingers, name, output, gate
                 in zip(sizes.fingers, ("m1", "m2"), ("ifp", "ifn"), ("v(g1)", "v(g2)"))]
     circuit = ideal_circuit(channels, [(bias, amplitude), (bias, -amplitude)], crf=crf, load_f=0.5e-12)
     temperature = corner["temp"]
@@ -185,23 +186,27 @@ def test_trnoise_of_ideal_switches_with_memory(typical_switch, tmp_path):
 
 # TONE PLAN
 
-def test_plan_puts_every_pair_about_the_if():
+def test_plan_puts_every_tone_in_its_own_bin_nearest_the_if():
     tones = noise.plan()
     bins = [tone.if_bin for tone in tones]
-    assert len(bins) == len(set(bins)) == 30
-    assert min(bins) == noise.IF_BIN - 15 and max(bins) == noise.IF_BIN + 15
-    pairs = {}
+    assert sorted(bins) == list(range(1, noise.TONE_BINS + 1))
+    # the bins go out nearest 100 MHz first, in the order of the pairs
+    distance = [abs(number - noise.IF_BIN) for number in bins]
+    assert distance == sorted(distance)
+    assert [tone.if_bin for tone in tones[:2]] == [noise.IF_BIN, noise.IF_BIN - 1]
+    found = {(tone.source, tone.order, tone.side) for tone in tones}
+    for source in ("m1", "m2"):
+        assert (source, 0, 0) in found
+        assert all((source, order, side) in found for order in range(1, 6) for side in (-1, 1))
+    assert all(("rf", order, side) in found for order in (1, 2, 3, 5) for side in (-1, 1))
     for tone in tones:
-        pairs.setdefault((tone.source if tone.order else "channels", tone.order), []).append(tone.if_bin)
-    for key, found in pairs.items():
-        assert sum(found) == 2 * noise.IF_BIN, key
-    assert sorted(pairs[("rf", 1)]) == [noise.IF_BIN - 1, noise.IF_BIN + 1]
+        assert tone.bin == (tone.if_bin if tone.order == 0 else tone.order * noise.LO_BIN + tone.side * tone.if_bin)
 
 
 def test_plan_refuses_a_tone_off_the_grid():
     tones = noise.plan()
     tones[0] = noise.Tone("rf", 1, -1, tones[0].bin + 0.5, tones[0].if_bin)
-    with pytest.raises(MeasurementError, match="off the 5 MHz grid"):
+    with pytest.raises(MeasurementError, match="off the 10 MHz grid"):
         noise.check_plan(tones)
 
 
@@ -221,9 +226,9 @@ def test_plan_refuses_a_tone_that_reaches_a_used_bin_through_another_harmonic():
 
 
 def test_plan_refuses_more_pairs_than_the_band_holds():
-    pairs = noise.PAIRS + tuple(("rf", 7) for _ in range(noise.IF_BIN - len(noise.PAIRS)))
+    assert len(noise.plan(noise.PAIRS)) == noise.TONE_BINS
     with pytest.raises(MeasurementError, match="do not fit"):
-        noise.plan(pairs)
+        noise.plan(noise.PAIRS + (("rf", 7),))
 
 
 # SPECTRA BY HAND
@@ -275,7 +280,7 @@ def test_floor_just_past_the_margin_of_a_tone(monkeypatch):
     weakest = 1e-4
     for margin, fails in ((FLOOR := noise.FLOOR_MARGIN_DB) - 0.1, True), (FLOOR + 0.1, False):
         floor = weakest / 10 ** (margin / 20)
-        output = spectrum(floor={3: floor})
+        output = spectrum(floor={40: floor})
         if fails:
             with pytest.raises(MeasurementError, match=f"less than {FLOOR:g} dB"):
                 noise.figures(output, tones, T0_CELSIUS)
@@ -286,7 +291,7 @@ def test_floor_just_past_the_margin_of_a_tone(monkeypatch):
 def test_floor_takes_the_greatest_unused_bin_in_either_order():
     small, large = 1e-8, 2e-8
     for first, second in ((small, large), (large, small)):
-        result = noise.figures(spectrum(floor={2: first, 40: second}), noise.plan(), T0_CELSIUS)
+        result = noise.figures(spectrum(floor={31: first, 60: second}), noise.plan(), T0_CELSIUS)
         assert result["floor_margin_db"] == pytest.approx(20 * math.log10(1e-4 / large))
 
 
@@ -294,7 +299,7 @@ def test_floor_margin_is_the_weakest_tone_in_either_order():
     tones = noise.plan()
     one, other = tones[4], tones[5]  # m2's first-order pair
     for first, second in ((5e-5, 8e-5), (8e-5, 5e-5)):
-        result = noise.figures(spectrum({one.if_bin: first, other.if_bin: second}, {3: 1e-7}), tones, T0_CELSIUS)
+        result = noise.figures(spectrum({one.if_bin: first, other.if_bin: second}, {45: 1e-7}), tones, T0_CELSIUS)
         assert result["floor_margin_db"] == pytest.approx(20 * math.log10(5e-5 / 1e-7))
 
 
@@ -305,13 +310,13 @@ def test_floor_error_just_past_its_limit():
         low, high = 0.0, 1e-5
         for _ in range(60):
             middle = (low + high) / 2
-            output = spectrum(floor={3: middle})
+            output = spectrum(floor={40: middle})
             try:
                 found = noise.figures(output, tones, T0_CELSIUS)["floor_error_db"]
             except MeasurementError:
                 found = math.inf
             low, high = (middle, high) if found < error else (low, middle)
-        output = spectrum(floor={3: high if fails else low})
+        output = spectrum(floor={40: high if fails else low})
         if fails:
             with pytest.raises(MeasurementError, match="could move the NF"):
                 noise.figures(output, tones, T0_CELSIUS)
@@ -320,7 +325,7 @@ def test_floor_error_just_past_its_limit():
 
 
 def test_an_even_order_at_the_floor_is_counted_not_refused():
-    output = spectrum(floor={3: 1e-8})
+    output = spectrum(floor={40: 1e-8})
     result = noise.figures(output, noise.plan(), T0_CELSIUS)
     assert result["share_even_pct"] > 0
 
@@ -367,7 +372,7 @@ def test_window_spacing_just_past_its_tolerance(tmp_path):
 
 def test_window_length_just_past_its_tolerance(tmp_path):
     assert len(noise.read(write_window(tmp_path / "inside.txt", span=noise.WINDOW_S + 0.9e-3 * noise.STEP_S))) > 0
-    with pytest.raises(MeasurementError, match="is not the 200 ns grid period"):
+    with pytest.raises(MeasurementError, match="is not the 100 ns grid period"):
         noise.read(write_window(tmp_path / "outside.txt", span=noise.WINDOW_S + 1.1e-3 * noise.STEP_S))
 
 
@@ -407,18 +412,18 @@ def test_gate_range_just_past_either_end_of_the_table():
         noise.check_gates({key: value for key, value in inside.items() if "m2" not in key}, channels)
 
 
-def test_negative_gds_in_the_table_is_refused(typical_switch):
-    broken = switch.Switch(**{**typical_switch.__dict__,
-                              "columns": {**typical_switch.columns, "gds": -np.abs(typical_switch.columns["gds"])}})
+def test_negative_gds_in_the_sweep_is_refused():
+    stub = sweep_stub()
+    broken = noise.FingerSweep(stub.vgs, tuple(-value for value in stub.gds))
     with pytest.raises(MeasurementError, match="negative gds"):
-        noise.mixer_channels(broken, (20, 20))
+        noise.mixer_channels(broken, fingers_stub())
 
 
 # DECK
 
 def test_deck_drives_every_source_and_probes_the_gates():
     tones = noise.plan()
-    channels = noise.mixer_channels(switch_table_stub(), (20, 20))
+    channels = noise.mixer_channels(sweep_stub(), fingers_stub())
     text = noise.deck("title", [".temp 27"], noise.mixer_circuit(), channels, tones)
     assert text.splitlines()[0] == "title"
     assert "bm1 tone_m1 0 v = " in text and "gm1_0 xdut.x ifp tone_m1 0 1" in text
@@ -426,46 +431,91 @@ def test_deck_drives_every_source_and_probes_the_gates():
     assert "let vgs_m1 = v(xdut.g1)-v(xdut.x)" in text
     for tone in tones:
         assert text.count(f"{2 * math.pi * noise.tone_hz(tone):.12g}*time") == 1, tone.name
-    assert "tran 2e-12 2.8e-07 8e-08 2e-12" in text
+    assert f"tran 2e-12 {noise.SETTLE_S + 1e-7:.12g} {noise.SETTLE_S:.12g} 2e-12" in text
 
 
 def test_deck_shares_the_tone_among_the_fingers(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mixer_core RF LOP LON IFP IFN VDD VSS\n"
                        "X0 x__a1 g1__b1 IFP__c1 VSS sg13_lv_nmos w=2u l=0.13u\n"
-                       "X1 IFP g1__b2 x sg13_lv_nmos w=2u l=0.13u ng=3\n"
-                       "X2 x__a2 g2 IFN__c2 VSS sg13_lv_nmos w=2u l=0.13u\n.ends\n")
-    channels = noise.mixer_channels(switch_table_stub(), (4, 1), netlist=netlist)
-    text = noise.deck("title", [], noise.mixer_circuit(), channels, noise.plan())
+                       "X1 IFP g1__b2 x sg13_lv_nmos w=6u l=0.13u ng=3\n"
+                       "X2 x__a2 g2 IFN__c2 VSS sg13_lv_nmos w=2.0e-6 l=130n\n.ends\n")
+    fingers = noise.switch_fingers(netlist)
+    assert fingers.counts == {"m1": 4, "m2": 1}
+    text = noise.deck("title", [], noise.mixer_circuit(), noise.mixer_channels(sweep_stub(), fingers), noise.plan())
     assert "gm1_0 xdut.x__a1 xdut.ifp__c1 tone_m1 0 0.25" in text
     assert "gm1_1 xdut.x ifp tone_m1 0 0.75" in text
     assert "gm2_0 xdut.x__a2 xdut.ifn__c2 tone_m2 0 1" in text
 
 
 def test_fingers_of_the_committed_netlist():
-    pins = noise.finger_pins(ROOT / "netlist/mixer_core.spice")
-    assert pins == {"m1": (("xdut.x", "ifp", 1.0),), "m2": (("xdut.x", "ifn", 1.0),)}
+    fingers = noise.switch_fingers(ROOT / "netlist/mixer_core.spice")
+    assert fingers.pins == {"m1": (("xdut.x", "ifp", 1.0),), "m2": (("xdut.x", "ifn", 1.0),)}
+    sizes = design.sizes_from_record(record.load(RECORD))
+    assert (fingers.counts["m1"], fingers.counts["m2"]) == tuple(sizes.fingers)
+    assert fingers.width_m == pytest.approx(2e-6) and fingers.length_m == pytest.approx(0.13e-6)
+
+
+def test_fingers_of_the_idealised_netlist(tmp_path, typical_switch):
+    inputs, sizes = idealised.read(RECORD)
+    netlist = idealised.write(tmp_path / "mixer_core.spice", inputs, sizes, typical_switch)
+    fingers = noise.switch_fingers(netlist)
+    assert (fingers.counts["m1"], fingers.counts["m2"]) == tuple(sizes.fingers)
+    assert fingers.width_m == pytest.approx(inputs.finger_width_um * 1e-6)
+
+
+FINGER = "sg13_lv_nmos w=2u l=0.13u"
 
 
 @pytest.mark.parametrize("body, message", [
-    ("X0 x g1 IFN VSS sg13_lv_nmos w=2u l=0.13u\nX1 x g2 IFN VSS sg13_lv_nmos w=2u l=0.13u\n", "not a finger of M1 or M2"),
-    ("X0 x g3 IFP VSS sg13_lv_nmos w=2u l=0.13u\nX1 x g2 IFN VSS sg13_lv_nmos w=2u l=0.13u\n", "not a finger of M1 or M2"),
-    ("X1 x g2 IFN VSS sg13_lv_nmos w=2u l=0.13u\n", "no finger of M1"),
+    (f"X0 x g1 IFN VSS {FINGER}\nX1 x g2 IFN VSS {FINGER}\n", "not a finger of M1 or M2"),
+    (f"X0 x g3 IFP VSS {FINGER}\nX1 x g2 IFN VSS {FINGER}\n", "not a finger of M1 or M2"),
+    (f"X1 x g2 IFN VSS {FINGER}\n", "no finger of M1"),
+    ("R0 x IFP 100\nR1 x IFN 100\n", "no finger of M1"),
+    (f"X0 x g1 IFP VSS {FINGER}\nX1 x g2 IFN VSS sg13_lv_nmos w=2u l=0.15u\n", "fingers differ in size"),
+    (f"X0 x g1 IFP VSS {FINGER}\nX1 x g2 IFN VSS sg13_lv_nmos w=4u l=0.13u\n", "fingers differ in size"),
+    (f"X0 x g1 IFP VSS {FINGER}\nX1 x g2 IFN VSS sg13_lv_nmos w=4u l=0.13u ng=3\n", "fingers differ in size"),
+    (f"X0 x g1 IFP VSS {FINGER}\nX1 x g2 IFN VSS sg13_lv_nmos l=0.13u\n", "has no w="),
+    (f"X0 x g1 IFP VSS {FINGER}\nX1 x g2 IFN VSS sg13_lv_nmos w=2q l=0.13u\n", "unparsed number"),
 ])
 def test_fingers_of_a_garbled_netlist(tmp_path, body, message):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(f".subckt mixer_core RF LOP LON IFP IFN VDD VSS\n{body}.ends\n")
     with pytest.raises(MeasurementError, match=message):
-        noise.finger_pins(netlist)
+        noise.switch_fingers(netlist)
 
 
 def test_fingers_of_a_netlist_without_the_block(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt other A B\n.ends\n")
     with pytest.raises(MeasurementError, match="no subcircuit mixer_core"):
-        noise.finger_pins(netlist)
+        noise.switch_fingers(netlist)
     with pytest.raises(MeasurementError, match="cannot read"):
-        noise.finger_pins(tmp_path / "missing.spice")
+        noise.switch_fingers(tmp_path / "missing.spice")
+
+
+def test_finger_count_of_the_caller_must_be_the_netlist_own(tmp_path):
+    corner = ngspice.corners(LIMITS)["tt"]
+    with pytest.raises(MeasurementError, match="have 20 and 20 fingers, not 20 and 19"):
+        noise.mixer_figures(ROOT / "netlist/mixer_core.spice", corner, None, (20, 19), tmp_path)
+
+
+# FINGER SWEEP
+# The sweep of the committed netlist's finger with the run's models gives the switch's gds; the
+# tool's own table of the same finger is held against it only here.
+
+def test_sweep_of_the_finger_at_the_corner(tmp_path, typical_switch):
+    corner = ngspice.corners(LIMITS)["tt"]
+    fingers = noise.switch_fingers(ROOT / "netlist/mixer_core.spice")
+    sweep = noise.sweep_finger(fingers, ngspice.header(corner).splitlines(), tmp_path)
+    assert sweep.vgs == pytest.approx(tuple(typical_switch.vgs), abs=1e-9)
+    assert np.asarray(sweep.gds) == pytest.approx(typical_switch.columns["gds"], rel=1e-4, abs=1e-12)
+
+
+def test_a_sweep_that_fails_is_refused(tmp_path):
+    fingers = noise.switch_fingers(ROOT / "netlist/mixer_core.spice")
+    with pytest.raises(MeasurementError, match="dc sweep of the switch finger failed"):
+        noise.sweep_finger(fingers, ["* no models"], tmp_path)
 
 
 # INNER NETS
@@ -488,9 +538,9 @@ def test_injection_reaches_the_inner_nets(tmp_path):
 
 
 def test_deck_refuses_a_tone_without_its_source():
-    tones = noise.plan() + [noise.Tone("m3", 1, 1, 1060 + 60, 60)]
+    tones = noise.plan() + [noise.Tone("m3", 1, 1, noise.LO_BIN + 40, 40)]
     with pytest.raises(MeasurementError, match="no source m3"):
-        noise.deck("title", [], noise.mixer_circuit(), noise.mixer_channels(switch_table_stub(), (20, 20)), tones)
+        noise.deck("title", [], noise.mixer_circuit(), noise.mixer_channels(sweep_stub(), fingers_stub()), tones)
 
 
 def test_deck_refuses_a_step_that_does_not_divide_the_window():
@@ -498,11 +548,15 @@ def test_deck_refuses_a_step_that_does_not_divide_the_window():
         noise.deck("title", [], noise.mixer_circuit(), [], [], step=3e-12)
 
 
-def switch_table_stub():
+def sweep_stub():
     vgs = np.arange(-0.3, 1.6001, 0.01)
     gds = np.clip(vgs - 0.4, 0, None) * 5e-3 + 1e-12
-    return switch.Switch(corner="tt", vdd=1.2, cap="typ", finger_width_um=2.0, triode_vds=0.01, vgs=vgs,
-                         current=gds * 0.01, columns={"gds": gds}, rppd={})
+    return noise.FingerSweep(tuple(vgs.tolist()), tuple(gds.tolist()))
+
+
+def fingers_stub():
+    return noise.Fingers(2e-6, 0.13e-6, {"m1": 20, "m2": 20},
+                         {"m1": (("xdut.x", "ifp", 1.0),), "m2": (("xdut.x", "ifn", 1.0),)})
 
 
 # FAILED RUNS
@@ -513,11 +567,18 @@ def test_a_transient_that_ngspice_refuses(tmp_path):
         noise.measure(circuit, [".temp 27"], [], 27.0, tmp_path, tones=[])
 
 
-def command_environment(tmp_path, **changes):
+BLOCK = ".subckt mixer_core RF LOP LON IFP IFN VDD VSS\n{}.ends\n"
+SWITCHES_OF_TWO_SIZES = BLOCK.format("X0 x__1 g1__1 IFP VSS sg13_lv_nmos w=2u l=0.13u\n"
+                                     "X1 x__2 g2__1 IFN VSS sg13_lv_nmos w=1u l=0.13u\n")
+SWITCHES_OF_ONE_SIZE = BLOCK.format("X0 x__1 g1__1 IFP VSS sg13_lv_nmos w=2u l=0.13u\n"
+                                    "X1 x__2 g2__1 IFN VSS sg13_lv_nmos w=2u l=0.13u\n")
+
+
+def command_environment(tmp_path, cells="* cells\n", **changes):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
     header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    netlist.write_text(cells)
     environment = dict(SIGNOFF_CORNER="tt", SIGNOFF_PROCESS="tt", SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2",
                        SIGNOFF_RES="typ", SIGNOFF_CAP="typ", SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path / "run"))
@@ -526,14 +587,8 @@ def command_environment(tmp_path, **changes):
 
 
 def test_command_with_a_kit_that_does_not_exist(tmp_path, capsys):
-    assert noise.main(["--kit", "nokit", "--switch-folder", str(tmp_path / "switch")], command_environment(tmp_path)) == 1
+    assert noise.main(["--kit", "nokit"], command_environment(tmp_path)) == 1
     assert "unknown kit 'nokit'" in capsys.readouterr().err
-
-
-def test_command_with_a_corner_that_does_not_exist(tmp_path, capsys):
-    environment = command_environment(tmp_path, SIGNOFF_CORNER="nocorner", SIGNOFF_PROCESS="nocorner")
-    assert noise.main(["--switch-folder", str(tmp_path / "switch")], environment) == 1
-    assert "nocorner" in capsys.readouterr().err
 
 
 def test_command_with_a_garbled_temperature(tmp_path, capsys):
@@ -544,10 +599,28 @@ def test_command_with_a_garbled_temperature(tmp_path, capsys):
 def test_command_without_its_netlist(tmp_path, capsys):
     environment = command_environment(tmp_path)
     Path(environment["SIGNOFF_NETLIST"]).unlink()
-    assert noise.main(["--switch-folder", str(SWITCHES)], environment) == 1
+    assert noise.main([], environment) == 1
     assert "cells.spice is missing" in capsys.readouterr().err
 
 
 def test_command_without_its_run_folder(tmp_path, capsys):
     assert noise.main([], command_environment(tmp_path, SIGNOFF_DIR=None)) == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_command_on_a_netlist_without_switch_fingers(tmp_path, capsys):
+    cells = BLOCK.format("R0 x IFP 100\nR1 x IFN 100\n")
+    assert noise.main([], command_environment(tmp_path, cells)) == 1
+    assert "no finger of M1" in capsys.readouterr().err
+
+
+def test_command_on_fingers_of_two_sizes(tmp_path, capsys):
+    assert noise.main([], command_environment(tmp_path, SWITCHES_OF_TWO_SIZES)) == 1
+    assert "fingers differ in size (1 x 0.13 um in X1; 2 x 0.13 um in X0)" in capsys.readouterr().err
+
+
+def test_command_whose_finger_sweep_fails(tmp_path, capsys):
+    # the header holds no models, so ngspice does not know the finger's device
+    assert noise.main([], command_environment(tmp_path, SWITCHES_OF_ONE_SIZE)) == 1
+    assert "dc sweep of the switch finger failed" in capsys.readouterr().err
+    assert (tmp_path / "run/finger/run.sp").is_file()

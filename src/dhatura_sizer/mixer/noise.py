@@ -3,34 +3,35 @@
 import argparse
 import math
 import os
+import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import ngspice, record
+from .. import ngspice
 from ..two_tone import MeasurementError
-from . import switch as switches
-
-ROOT = Path(__file__).resolve().parents[3]
-RECORD = ROOT / "design/mixer_core.sizing.toml"
-SWITCH_FOLDER = ROOT / "build/characterise/mixer"
 
 # GRID
-# The required tones need ten IF pairs symmetric about 100 MHz, and a 100 ns window has only nine
-# between 0 and 200 MHz, so the grid is 5 MHz. Its thirteen pairs stay within 35 to 165 MHz.
+# Every tone has its own IF bin on a 10 MHz grid (a 100 ns window). The bins are handed out nearest
+# 100 MHz first, so the thirty tones fill 10 to 300 MHz and a first-order pair is not symmetric
+# about 100 MHz. On the extracted netlist this plan read the NF within 0.003 dB of a 5 MHz plan with
+# symmetric pairs and 80 ns of settling at the four corners. The floor is read above 300 MHz,
+# because every bin below holds a tone. In the 5 MHz runs the largest unused bin under 25 MHz was at
+# most twice the largest above 175 MHz.
 
-GRID_HZ = 5e6
+GRID_HZ = 10e6
 WINDOW_S = 1 / GRID_HZ
-LO_BIN = 1060               # 5.3 GHz
-IF_BIN = 20                 # 100 MHz
-FLOOR_BINS = 60             # unused bins up to 300 MHz give the floor
+LO_BIN = 530                # 5.3 GHz
+IF_BIN = 10                 # 100 MHz
+TONE_BINS = 30              # tones up to 300 MHz
+FLOOR_BINS = 60             # unused bins up to 600 MHz give the floor
 
 # SOURCES AND ORDERS
-# Each (source, order) pair of tones sits at IF_BIN -+ offset; the offsets are handed out in this
-# order, so the pairs that carry most of the noise sit nearest 100 MHz. Order 0 of a channel is one
-# tone; the two channels' order-0 tones share one offset. The even orders are measured as well: a
+# The lower and upper tones of each (source, order) take the next two free bins in this order, so
+# the pairs that carry most of the noise sit nearest 100 MHz. Order 0 of a channel is one tone, and
+# the two channels' order-0 tones take one pair of bins. The even orders are measured as well: a
 # switch that conducts for more than half of the LO period is not a 50% square wave, and in the
 # first runs on the extracted netlist the channels' second order carried 6 to 16% of the noise.
 # The source's even orders vanish by the pair's balance, so its second order is the check of that.
@@ -44,9 +45,9 @@ HIGHEST_EVEN = 4            # and even orders above this one
 # LEVELS
 # The tones' second-order products fall into every bin, so the largest unused bin bounds what they
 # add to a used one. FLOOR_ERROR_DB is the NF error that this bound allows, and every odd or
-# baseband tone must stand FLOOR_MARGIN_DB over it. At tt on the extracted netlist the weakest
-# tone stood 18.5 dB over the floor with RF tones of 1 mV and 39.6 dB with 0.1 mV, and 0.1 mV and
-# 50 uV read the same NF within 0.002 dB.
+# baseband tone must stand FLOOR_MARGIN_DB over it. On the 5 MHz grid at tt on the extracted
+# netlist the weakest tone stood 18.5 dB over the floor with RF tones of 1 mV and 39.6 dB with
+# 0.1 mV, and 0.1 mV and 50 uV read the same NF within 0.002 dB.
 SOURCE_OHM = 50.0
 EMF_V = 5e-5                # each RF tone, open circuit
 CHANNEL_SCALE = 1.5e-5      # A per square root of siemens; a 17 ohm switch carries 3.6 uA
@@ -55,14 +56,18 @@ FLOOR_ERROR_DB = 0.02
 TONE_MIN_V = 1e-12
 
 # TRANSIENT
-# Tones reach 26.7 GHz. At tt on the extracted netlist a 1 ps step read the NF 0.0002 dB from the
-# 2 ps step, and reltol 1e-6 0.0001 dB from 1e-5. The window waits twice the conversion bench's
-# settling. The largest unused bins are then the lowest (5 to 15 MHz), still 39 dB or more under
-# the weakest tone at the four corners.
+# Tones reach 26.8 GHz. On the 5 MHz grid at tt a 1 ps step read the NF 0.0002 dB from the 2 ps
+# step, and reltol 1e-6 0.0001 dB from 1e-5. With 40 ns of settling the weakest tone stood 49 dB
+# or more over the largest unused bin at the four corners, and 80 ns moved the NF by at most
+# 0.002 dB at tt and ff_hot.
 STEP_S = 2e-12
-SETTLE_S = 80e-9
+SETTLE_S = 40e-9
 RELTOL = 1e-5
 SAMPLES = "noise_window.txt"
+
+# FINGER SWEEP
+# The gate of a switch swings from about 0 V to 1.25 V around its bias; the sweep reaches past both ends.
+SWEEP_START_V, SWEEP_STOP_V, SWEEP_STEP_V = -0.30, 1.60, 0.01
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -102,16 +107,19 @@ class Channel:
 # TONE PLAN
 
 def plan(pairs=PAIRS):
+    free = iter(sorted(range(1, TONE_BINS + 1), key=lambda number: (abs(number - IF_BIN), number)))
     tones = []
-    for offset, (source, order) in enumerate(pairs, start=1):
-        if offset >= IF_BIN:
-            raise MeasurementError(f"{len(pairs)} pairs do not fit between 0 and {2 * IF_BIN * GRID_HZ / 1e6:g} MHz")
+    for source, order in pairs:
+        try:
+            lower, upper = next(free), next(free)
+        except StopIteration:
+            raise MeasurementError(f"{len(pairs)} pairs do not fit between 0 and "
+                                   f"{TONE_BINS * GRID_HZ / 1e6:g} MHz") from None
         if order == 0:
-            tones += [Tone(CHANNELS[0], 0, 0, IF_BIN - offset, IF_BIN - offset),
-                      Tone(CHANNELS[1], 0, 0, IF_BIN + offset, IF_BIN + offset)]
+            tones += [Tone(CHANNELS[0], 0, 0, lower, lower), Tone(CHANNELS[1], 0, 0, upper, upper)]
             continue
-        tones += [Tone(source, order, -1, order * LO_BIN - IF_BIN + offset, IF_BIN - offset),
-                  Tone(source, order, +1, order * LO_BIN + IF_BIN + offset, IF_BIN + offset)]
+        tones += [Tone(source, order, -1, order * LO_BIN - lower, lower),
+                  Tone(source, order, +1, order * LO_BIN + upper, upper)]
     check_plan(tones)
     return tones
 
@@ -148,28 +156,40 @@ def tone_hz(tone):
     return tone.bin * GRID_HZ
 
 
-# DECK
+# SWITCH FINGERS
 
-def channel_table(device, fingers, name, plus, minus, gate):
-    """A channel of the kit switch from the tool's table of one finger at Vds = 0."""
-    gds = fingers * np.asarray(device.columns["gds"])
-    if np.any(gds < -1e-9 * np.max(np.abs(gds))):
-        raise MeasurementError(f"{device.corner}: the switch table holds a negative gds")
-    return Channel(name, plus, minus, gate, tuple(device.vgs.tolist()), tuple(np.clip(gds, 0, None).tolist()))
-
-
-def mixer_channels(device, fingers, instance="xdut", netlist=None):
-    """M1 from X to IFP and M2 from X to IFN, gates and X probed by their flattened names. With a
-    netlist, each switch's tone is shared among its fingers' own pieces of X and of the IF net."""
-    x = f"{instance}.x"
-    pins = finger_pins(netlist, instance) if netlist else {}
-    return [replace(channel_table(device, fingers[0], "m1", x, "ifp", f"v({instance}.g1)-v({x})"), pins=pins.get("m1", ())),
-            replace(channel_table(device, fingers[1], "m2", x, "ifn", f"v({instance}.g2)-v({x})"), pins=pins.get("m2", ()))]
+@dataclass(frozen=True)
+class Fingers:
+    """The switch fingers of a netlist: one finger's size, the fingers of each switch and the
+    flattened X and IF pieces of every finger line with its share of the switch."""
+    width_m: float
+    length_m: float
+    counts: dict            # m1, m2
+    pins: dict              # m1, m2 -> ((x piece, IF piece, share), ...)
 
 
-def finger_pins(netlist, instance="xdut", cell="mixer_core"):
-    """The X and IF pieces of every finger of M1 (gate on G1) and M2 (gate on G2) in a netlist of the
-    block, by flattened name; an extracted net's pieces are NET__*."""
+@dataclass(frozen=True)
+class FingerSweep:
+    """gds of one finger at Vds = 0 against Vgs."""
+    vgs: tuple
+    gds: tuple
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?$", re.IGNORECASE)
+
+
+def spice_number(text, where):
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"{where}: unparsed number {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def switch_fingers(netlist, instance="xdut", cell="mixer_core"):
+    """Every sg13_lv_nmos line of the block must be a finger line of M1 (gate on G1, from X to IFP) or
+    M2 (gate on G2, from X to IFN); an extracted net's pieces are NET__*. A line of ng fingers of
+    total width w counts ng x m fingers of w / ng, and every finger must be of one size."""
     ports, lines, inside = None, [], False
     try:
         text = Path(netlist).read_text()
@@ -195,27 +215,93 @@ def finger_pins(netlist, instance="xdut", cell="mixer_core"):
         return node.lower() if node.lower() in ports else f"{instance}.{node.lower()}"
 
     found = {"m1": [], "m2": []}
+    sizes = {}
     for words in lines:
         drain, gate, source = words[1:4]
-        count = 1
-        for word in words[5:]:
-            if word.lower().startswith("ng="):
-                count *= int(float(word.split("=")[1]))
-            if word.lower().startswith("m="):
-                count *= int(float(word.split("=")[1]))
         name = {"g1": "m1", "g2": "m2"}.get(net(gate))
         output = {"m1": "ifp", "m2": "ifn"}.get(name)
         if name is None or {net(drain), net(source)} != {"x", output}:
             raise MeasurementError(f"{netlist}: {words[0]} is not a finger of M1 or M2 ({' '.join(words[1:4])})")
+        values = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
+        for key in ("w", "l"):
+            if key not in values:
+                raise MeasurementError(f"{netlist}: {words[0]} has no {key}=")
+        where = f"{netlist}: {words[0]}"
+        count = spice_number(values.get("ng", "1"), where) * spice_number(values.get("m", "1"), where)
+        if count < 1 or count != int(count):
+            raise MeasurementError(f"{where}: {count:g} fingers")
+        size = (spice_number(values["w"], where) / spice_number(values.get("ng", "1"), where),
+                spice_number(values["l"], where))
+        sizes.setdefault(tuple(round(value * 1e12) for value in size), []).append(words[0])
         x_side, if_side = (drain, source) if net(drain) == "x" else (source, drain)
-        found[name].append((flat(x_side), flat(if_side), count))
-    pins = {}
+        found[name].append((flat(x_side), flat(if_side), int(count)))
     for name, fingers in found.items():
         if not fingers:
             raise MeasurementError(f"{netlist}: no finger of {name.upper()}")
-        total = sum(count for *_, count in fingers)
-        pins[name] = tuple((plus, minus, count / total) for plus, minus, count in fingers)
-    return pins
+    if len(sizes) > 1:
+        listed = "; ".join(f"{width / 1e6:g} x {length / 1e6:g} um in {', '.join(names[:3])}"
+                           + (" ..." if len(names) > 3 else "") for (width, length), names in sorted(sizes.items()))
+        raise MeasurementError(f"{netlist}: the switch fingers differ in size ({listed})")
+    (width, length), = sizes
+    counts = {name: sum(count for *_, count in fingers) for name, fingers in found.items()}
+    pins = {name: tuple((plus, minus, count / counts[name]) for plus, minus, count in fingers)
+            for name, fingers in found.items()}
+    return Fingers(width * 1e-12, length * 1e-12, counts, pins)
+
+
+def sweep_deck(fingers, models):
+    device = "@n.x1.nsg13_lv_nmos"
+    return "\n".join([
+        "switch finger of the netlist, gds at Vds = 0", *models,
+        "vg g 0 dc 0",
+        "vd d 0 dc 0",
+        f"x1 d g 0 0 sg13_lv_nmos w={fingers.width_m * 1e6:.6g}u l={fingers.length_m * 1e6:.6g}u",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "set numdgt=15",
+        f"save {device}[gds] v(g)",
+        f"dc vg {SWEEP_START_V:g} {SWEEP_STOP_V:g} {SWEEP_STEP_V:g}",
+        "let vgs = v(g)",
+        f"let gds = {device}[gds]",
+        "wrdata finger.txt vgs gds",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def sweep_finger(fingers, models, folder, kit=ngspice.KIT):
+    """One dc sweep of one finger with the run's models and temperature (models, as lines)."""
+    rows = round((SWEEP_STOP_V - SWEEP_START_V) / SWEEP_STEP_V) + 1
+    try:
+        ngspice.run(sweep_deck(fingers, models), folder, kit=kit)
+        table = ngspice.table(Path(folder) / "finger.txt", ("vgs", "gds"), rows=rows)
+    except ngspice.SimulationError as error:
+        raise MeasurementError(f"the dc sweep of the switch finger failed: {error}") from None
+    vgs, gds = table["vgs"], table["gds"]
+    if np.any(np.diff(vgs) <= 0) or abs(vgs[0] - SWEEP_START_V) > 1e-6 or abs(vgs[-1] - SWEEP_STOP_V) > 1e-6:
+        raise MeasurementError(f"{folder}: the finger's sweep does not run from {SWEEP_START_V:g} to {SWEEP_STOP_V:g} V")
+    if not gds[-1] > 0:
+        raise MeasurementError(f"{folder}: the finger does not conduct at Vgs = {SWEEP_STOP_V:g} V")
+    return FingerSweep(tuple(vgs.tolist()), tuple(gds.tolist()))
+
+
+# DECK
+
+def channel_table(sweep, fingers, name, plus, minus, gate, pins=()):
+    """A switch of this many fingers, each of the sweep's gds."""
+    gds = fingers * np.asarray(sweep.gds)
+    if np.any(gds < -1e-9 * np.max(np.abs(gds))):
+        raise MeasurementError("the finger's sweep holds a negative gds")
+    return Channel(name, plus, minus, gate, tuple(sweep.vgs), tuple(np.clip(gds, 0, None).tolist()), pins)
+
+
+def mixer_channels(sweep, fingers, instance="xdut"):
+    """M1 from X to IFP and M2 from X to IFN, gates and X probed by their flattened names, and each
+    switch's tone shared among its fingers' own pieces of X and of the IF net."""
+    x = f"{instance}.x"
+    return [channel_table(sweep, fingers.counts["m1"], "m1", x, "ifp", f"v({instance}.g1)-v({x})", fingers.pins["m1"]),
+            channel_table(sweep, fingers.counts["m2"], "m2", x, "ifn", f"v({instance}.g2)-v({x})", fingers.pins["m2"])]
 
 
 def mixer_circuit(cell="mixer_core"):
@@ -457,25 +543,28 @@ def measure(circuit, header, channels, temperature_c, folder, tones=None, step=S
     return figures(output, tones, temperature_c)
 
 
+def netlist_figures(netlist, models, temperature_c, folder, kit=ngspice.KIT, **options):
+    """The mixer bench on a netlist of mixer_core, its channels from a sweep of the netlist's own
+    switch finger with the same models (a list of lines holding the corner and temperature)."""
+    fingers = switch_fingers(netlist)
+    sweep = sweep_finger(fingers, models, Path(folder) / "finger", kit)
+    header = [*models, f'.include "{Path(netlist).resolve()}"']
+    return measure(mixer_circuit(), header, mixer_channels(sweep, fingers), temperature_c, folder, kit=kit, **options)
+
+
 def mixer_figures(netlist, corner, device, fingers, folder, **options):
-    """The mixer bench on a netlist of mixer_core (a path to include) at one corner (a dict as
-    ngspice.corners gives it), with the switch table of that corner."""
-    header = ngspice.header(corner).splitlines() + [f'.include "{Path(netlist).resolve()}"']
-    return measure(mixer_circuit(), header, mixer_channels(device, fingers, netlist=netlist), corner["temp"], folder,
-                   kit=corner.get("kit", ngspice.KIT), **options)
+    """The mixer bench on a netlist of mixer_core at one corner (a dict as ngspice.corners gives it).
+    device, the caller's switch table, is not used, so that the bench does not share the tool's
+    table; fingers must be the netlist's own count of M1 and M2."""
+    found = switch_fingers(netlist).counts
+    if tuple(fingers) != (found["m1"], found["m2"]):
+        raise MeasurementError(f"{netlist}: M1 and M2 have {found['m1']} and {found['m2']} fingers, "
+                               f"not {fingers[0]} and {fingers[1]}")
+    return netlist_figures(netlist, ngspice.header(corner).splitlines(), corner["temp"], folder,
+                           kit=corner.get("kit", ngspice.KIT), **options)
 
 
 # SIGN-OFF COMMAND
-
-def record_fingers(path=RECORD):
-    loaded = record.load(path)
-    fingers = tuple(loaded["mos"][name]["fingers"] for name in ("M1", "M2"))
-    widths = {loaded["mos"][name]["finger_width_um"] for name in ("M1", "M2")}
-    if widths != {switches.FINGER_WIDTH_UM}:
-        raise MeasurementError(f"{path}: the switch table is of {switches.FINGER_WIDTH_UM:g} um fingers, "
-                               f"the record's are {', '.join(f'{width:g}' for width in sorted(widths))} um")
-    return fingers
-
 
 def environment_corner(environment, kit):
     try:
@@ -493,8 +582,6 @@ def main(argv=None, environment=None):
     environment = dict(os.environ if environment is None else environment)
     parser = argparse.ArgumentParser(prog="python3 -m dhatura_sizer.mixer.noise")
     parser.add_argument("--kit", default=ngspice.KIT)
-    parser.add_argument("--record", default=str(RECORD))
-    parser.add_argument("--switch-folder", default=str(SWITCH_FOLDER), help="cache of the switch tables")
     parser.add_argument("--step", type=float, default=STEP_S)
     parser.add_argument("--settle", type=float, default=SETTLE_S)
     args = parser.parse_args(argv)
@@ -503,19 +590,15 @@ def main(argv=None, environment=None):
             if not environment.get(name):
                 raise MeasurementError(f"{name} is not set")
         folder = Path(environment["SIGNOFF_DIR"])
-        name, corner = environment_corner(environment, args.kit)
+        _, corner = environment_corner(environment, args.kit)
         ngspice.models_dir(args.kit)
-        fingers = record_fingers(args.record)
-        device = switches.Switch.from_result(switches.corner_run(name, corner, args.switch_folder))
-        included = [Path(environment[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-        for path in included:
+        header, netlist = (Path(environment[name]).resolve() for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        for path in (header, netlist):
             if not path.is_file():
                 raise MeasurementError(f"{path} is missing")
-        header = [f'.include "{path}"' for path in included]
-        channels = mixer_channels(device, fingers, netlist=included[1])
-        result = measure(mixer_circuit(), header, channels, corner["temp"], folder,
-                         step=args.step, settle=args.settle, kit=args.kit)
-    except (MeasurementError, ngspice.SimulationError, switches.SwitchError, record.RecordError) as error:
+        result = netlist_figures(netlist, [f'.include "{header}"'], corner["temp"], folder, kit=args.kit,
+                                 step=args.step, settle=args.settle)
+    except (MeasurementError, ngspice.SimulationError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     for key, value in result.items():
