@@ -252,3 +252,65 @@ def test_garbled_table_fails():
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError, match="no corner"):
         switch.characterise_corners(["nocorner"], tmp_path, LIMITS)
+
+
+# BALANCE OF NF AND IIP3
+
+class FakeModel:
+    def __init__(self, nf_db, iip3_dbm):
+        self.nf_db, self.iip3 = nf_db, iip3_dbm
+
+    def noise_figure_db(self, temperature_c, harmonics):
+        return self.nf_db
+
+    def iip3_dbm(self):
+        return self.iip3
+
+
+BALANCE_LIMITS = {"conv_gain": 2.0, "nf_dsb": 6.0, "iip3": 5.0}
+
+
+def fake_predict(figures):
+    """predict() of the design order, reading gain, NF and IIP3 by the switch's corner name."""
+    def predict(inputs, sizes, switch, divider=True):
+        gain, nf_db, iip3_dbm = figures[switch]
+        return {"conv_gain_db": gain}, FakeModel(nf_db, iip3_dbm)
+    return predict
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_least_margin_picks_the_least_row_and_corner_in_either_order(order, monkeypatch):
+    figures = {"slow": (5.0, 4.0, 5.9), "fast": (4.0, 5.4, 7.0)}
+    monkeypatch.setattr(design, "predict", fake_predict(figures))
+    switches = {name: name for name in order}
+    found = design.least_margin(design.Inputs(), design.Sizes(), switches, BALANCE_LIMITS, {"slow": 85, "fast": 27})
+    assert found[1:] == ("nf_dsb", "fast") and found[0] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("offset, kept", [(-0.01, False), (0.01, True)])
+def test_least_margin_needs_the_gain_margin_just_past_it(offset, kept, monkeypatch):
+    inputs = design.Inputs()
+    gain = BALANCE_LIMITS["conv_gain"] + inputs.gain_margin_db + offset
+    monkeypatch.setattr(design, "predict", fake_predict({"tt": (gain, 4.0, 6.0)}))
+    found = design.least_margin(inputs, design.Sizes(), {"tt": "tt"}, BALANCE_LIMITS, {"tt": 27})
+    assert (found is not None) == kept
+
+
+@pytest.mark.parametrize("counts", [(12, 16, 20), (20, 16, 12)])
+def test_balance_takes_the_greatest_least_margin_in_either_order(counts, monkeypatch):
+    margins = {12: 0.4, 16: 0.9, 20: 0.7, 0.45: 0.5}
+
+    def least(inputs, sizes, switches, limits, temperatures):
+        key = sizes.fingers[0] if sizes.ratio == 0.5 else sizes.ratio
+        return (margins[key], "nf_dsb", "tt")
+
+    monkeypatch.setattr(design, "least_margin", least)
+    inputs = design.Inputs(finger_counts=counts, ratios=(0.5, 0.45))
+    sizes = design.balance(inputs, replace(design.Sizes(), ratio=0.5), {}, BALANCE_LIMITS, {}, lambda line: None)
+    assert sizes.fingers == (16, 16) and sizes.ratio == 0.5
+
+
+def test_balance_without_a_candidate_that_keeps_the_gain_fails(monkeypatch):
+    monkeypatch.setattr(design, "least_margin", lambda *arguments: None)
+    with pytest.raises(design.DesignError, match="gain margin"):
+        design.balance(design.Inputs(finger_counts=(12, 16)), design.Sizes(), {}, BALANCE_LIMITS, {}, lambda line: None)

@@ -79,7 +79,7 @@ def run_size(arguments):
     print(f"conditions: RF {conditions.rf_hz / 1e9:g} GHz from {conditions.source_ohm:g} ohm, LO {conditions.lo_hz / 1e9:g} GHz "
           f"from two {conditions.lo_source_ohm:g} ohm sources of {conditions.lo_amplitude_v:g} V, IF load "
           f"{conditions.load_ohm:g} ohm with {conditions.load_f * 1e12:g} pF on each side")
-    sizes = design.design(inputs, switches, limits)
+    sizes = design.design(inputs, switches, limits, {name: table[name]["temp"] for name in corners})
 
     print("\nsizing:")
     print(f"  M1, M2 {sizes.fingers[0]} x {inputs.finger_width_um:g} um, L {inputs.length_um:g} um")

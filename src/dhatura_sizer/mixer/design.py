@@ -27,6 +27,7 @@ class Inputs:
     gate_resistor: float = 10.0         # Rg over the gate's reactance at the LO, at least
     bias_decoupling: float = 0.01       # Cbias's reactance at the LO over Rg, at most
     idd_share: float = 0.5              # of the idd limit that the divider may draw at its worst corner
+    search_harmonics: int = 16          # LO harmonics each side in the noise sums of the balance search
     ratios: tuple = tuple(round(0.40 + 0.025 * step, 3) for step in range(9))
     finger_counts: tuple = tuple(range(8, 42, 2))
     first_fingers: int = 20             # of each switch while the bias is chosen
@@ -129,10 +130,52 @@ def choose_fingers(inputs, sizes, switches, limit, report):
     return replace(sizes, fingers=(chosen, chosen))
 
 
+def least_margin(inputs, sizes, switches, limits, temperatures):
+    """The least margin of nf_dsb and iip3 over the corners, in dB, with the row and corner that set it,
+    or None when the conversion gain misses its own margin somewhere."""
+    found = []
+    for name, switch in switches.items():
+        state, model = predict(inputs, sizes, switch, divider=False)
+        if state["conv_gain_db"] < limits["conv_gain"] + inputs.gain_margin_db:
+            return None
+        found.append((limits["nf_dsb"] - model.noise_figure_db(temperatures[name], inputs.search_harmonics), "nf_dsb", name))
+        found.append((model.iip3_dbm() - limits["iip3"], "iip3", name))
+    return min(found)
+
+
+def balance(inputs, sizes, switches, limits, temperatures, report):
+    """Switch width, then the bias ratio again, each the one whose least margin of nf_dsb and iip3 is
+    greatest with the gain keeping its margin. A wider switch loads the LO and narrows the gate's swing,
+    and a higher bias widens the overlap at the fast corners, so neither is best at its largest."""
+    steps = (("switch width", "fingers", [(count, count) for count in inputs.finger_counts]),
+             ("bias ratio", "ratio", list(inputs.ratios)))
+    for letter, (title, key, values) in zip("bc", steps):
+        report(f"2{letter}. {title}: least margin of nf_dsb and iip3 over the corners")
+        best = None
+        for value in values:
+            trial = replace(sizes, **{key: value})
+            found = least_margin(inputs, trial, switches, limits, temperatures)
+            label = f"{value[0]:3d} fingers" if key == "fingers" else f"ratio {value:.3f}"
+            if found is None:
+                report(f"   {label}  gain short of its margin")
+                continue
+            report(f"   {label}  {found[0]:6.2f} dB ({found[1]} at {found[2]})")
+            if best is None or found[0] > best[0]:
+                best = (found[0], trial)
+        if best is None:
+            raise DesignError(f"no {title} keeps the conversion gain margin")
+        sizes = best[1]
+        report(f"   chosen {sizes.fingers[0]} fingers, ratio {sizes.ratio:.3f}")
+    return sizes
+
+
 def choose_couplings(inputs, sizes, switches, report):
     report("3. coupling capacitors and bias resistors")
     reference = replace(sizes, crf_units=1000)
-    for units in range(1, 21):
+
+    # Crf is drawn as two mirrored halves, so its count is even. With three units the layout left
+    # the switch sides unequal and the balanced leak rose from -112 to -68 dBm at tt.
+    for units in range(2, 21, 2):
         trial = replace(sizes, crf_units=units)
         loss = max(predict(inputs, reference, switch, False)[0]["conv_gain_db"]
                    - predict(inputs, trial, switch, False)[0]["conv_gain_db"] for switch in switches.values())
@@ -206,10 +249,12 @@ def choose_divider(inputs, sizes, switches, idd_limit_ma, report):
     raise DesignError("no divider length meets the supply current share")
 
 
-def design(inputs, switches, limits, report=print):
-    """Sizes of the mixer by the design order; limits holds conv_gain and idd of the specification."""
+def design(inputs, switches, limits, temperatures, report=print):
+    """Sizes of the mixer by the design order; limits holds conv_gain, nf_dsb, iip3 and idd of the
+    specification, temperatures each corner's in C."""
     sizes = choose_ratio(inputs, switches, limits["conv_gain"], report)
     sizes = choose_fingers(inputs, sizes, switches, limits["conv_gain"], report)
+    sizes = balance(inputs, sizes, switches, limits, temperatures, report)
     sizes = choose_couplings(inputs, sizes, switches, report)
     return choose_divider(inputs, sizes, switches, limits["idd"], report)
 
