@@ -44,15 +44,21 @@ faults caught. It gave:
 | corner | NF (dB) | IIP3 (dBm) | IM3 slopes | settle (us) |
 |---|---|---|---|---|
 | tt | 2.32 | -11.01 | 3.01, 3.01 | 0.054 |
-| ss_hot | 2.77 | -9.41 | 3.00, 3.00 | 0.101 |
-| ff_cold | 1.84 | -11.53 | 3.01, 3.01 | 0.024 |
-| ff_hot | 2.64 | -11.21 | 3.01, 3.01 | 0.021 |
+| ss_hot | 2.77 | -9.39 | 3.00, 3.01 | 0.101 |
+| ff_cold | 1.84 | -11.56 | 3.01, 3.01 | 0.024 |
+| ff_hot | 2.64 | -11.24 | 3.01, 3.01 | 0.021 |
+
+IIP3 above is from the two-tone bench at 64 points a period of the upper tone, in
+`signoff run signoff/lna.toml` on 6c2ffbf (SIGNOFF PASS, spec 15 of 15, faults 8 of 8, every
+other figure of the tables equal to the earlier run's). The earlier run at 128 points read -11.01,
+-9.41, -11.53 and -11.21 dBm, so the coarser step moves no corner by more than 0.05 dB and reads
+lower at the fast corners.
 
 Over 20 mismatch samples at tt the supply current reached at most 5.85 mA with a relative spread
 of 2.7%, and S21 was at least 17.50 dB with a spread of 0.08 dB. With both ports beyond a shared
 20 pH ground return (bench sp_shared), S12 is at most -31.78 dB and K at least 2.57. The bias
 bench gives copy ratios of 23.6 (M1 to M3, drawn 21.5) and 25.4 (M2 to M4, drawn 28) at tt. The
-stretch rows are measured and missed: NF 2.77 dB at ss_hot against 2.0 dB, and IIP3 -11.53 dBm at
+stretch rows are measured and missed: NF 2.77 dB at ss_hot against 2.0 dB, and IIP3 -11.56 dBm at
 ff_cold against -6 dBm.
 
 The same run with `parasitics = "c"` (`signoff run signoff/lna.toml --only spec` on a copy of the
@@ -68,7 +74,7 @@ tree with that line taken out) gave the capacitance-only figures beside them:
 The wire resistance costs 0.6 to 0.7 dB of S21 and 0.15 to 0.2 dB of NF at every corner, and 1 to
 2% of the supply current, because the source wiring of M1 and M2 drops about 5 mV. It raises IIP3
 by about 0.75 dB with the gain it takes away, so the capacitance-only run misses IIP3 at ff_cold
-(-12.24 dBm against -12 dBm), where the sign-off on wire resistance meets it by 0.47 dB. S12, K, mu
+(-12.24 dBm against -12 dBm), where the sign-off on wire resistance met it by 0.47 dB at 128 points. S12, K, mu
 and the settling time barely move. On the first layout, whose VSS was a 2 um Metal4 rail with the
 pin in the corner, the same extraction gave S21 of 9.77 dB and NF of 3.91 dB at ss_hot. Shorting
 each net's extracted resistors in turn in the sp deck showed VSS between Cdec and the tank
@@ -100,7 +106,7 @@ margin that the tool aims at. A positive margin lies inside the limit.
 | S21 | at least 16 dB | ss_hot | 0.52 dB | 1.37 dB (ss_hot) | 1.5 dB |
 | S11 | at most -10 dB | ss_hot | 3.88 dB | 5.93 dB (tt) | 3 dB |
 | NF | at most 3 dB | ss_hot | 0.23 dB | 0.34 dB (ss_hot) | 0.5 dB |
-| IIP3 | at least -12 dBm | ff_cold | 0.47 dB | 1.36 dB (tt) | 2 dB |
+| IIP3 | at least -12 dBm | ff_cold | 0.44 dB | 1.36 dB (tt) | 2 dB |
 | supply current | at most 8 mA | ff_hot | 0.60 mA | 0.42 mA (ff_hot) | 0.5 mA |
 | S12 | at most -30 dB | ss_hot | 2.74 dB | no equation | none |
 | K | at least 1 | ff_hot | 1.80 | no equation | none |

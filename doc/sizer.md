@@ -220,7 +220,7 @@ whose source moves with the signal, but not the nonlinear drain junction capacit
 review M5). On the previous, untrimmed record the same comparison showed 0.1 to 1.1 dB, so the
 trims of step 6c, which move the tanks and the swing at D2, widened the gap at the fast corners.
 The 2 dB margin on IIP3 in the design order is meant to cover this. After extraction with wire
-resistance IIP3 at ff_cold measures -11.53 dBm against -10.58 dBm predicted (doc/lna_core.md).
+resistance IIP3 at ff_cold measures -11.56 dBm against -10.58 dBm predicted (doc/lna_core.md).
 
 Before the corrections, the same kind of run on the previous record gave S21 0.95 dB, NF 0.62 dB and
 IIP3 6.6 dB off at tt with Q = 11, and NF up to 1.1 dB off at Q = 1e6. The causes were found one by
