@@ -147,8 +147,17 @@ install:
 # Every configuration runs, and a failure of any one fails the target after the others.
 SIGNOFF_CONFIGS := signoff/lna.toml signoff/mixer.toml
 
+# The comparisons with ngspice run beside the other tests, which hold one core for most of their
+# time; each writes its own log, and either failing fails the target.
+COMPARISONS := tests/test_compare.py tests/test_mixer_compare.py
+
 test: install
-	$(PYTHON) -m pytest -q
+	mkdir -p build
+	status=0; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(COMPARISONS) > build/pytest-comparisons.log 2>&1 & comparisons=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(addprefix --ignore=,$(COMPARISONS)) || status=1; \
+	wait $$comparisons || status=1; \
+	echo "pytest of $(COMPARISONS):"; cat build/pytest-comparisons.log; exit $$status
 	$(MAKE) netlist layout lef
 	$(MAKE) --no-print-directory check-layout
 	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; \

@@ -820,3 +820,94 @@ KLayout and make probes outside the repository.
      - Bytecode is ignored by git. The committed sheets are generated, and a test now draws them
        again on a copy without bytecode and compares.
      - ``tests/test_sheets.py``.
+
+Review of the changes for the mixer's proof (Q1 to Q7)
+------------------------------------------------------
+
+A fresh review of the changes to the plan for the mixer's IIP3 and noise benches, the tool's NF
+and IIP3 and the CI saving, held while they were built. The reviewer had the requirements and the
+plan with its changes only, and worked the cases with small ngspice decks of ideal parts and the
+kit's switch at 40 um (20 fingers), not with the project's sized block. Its figures are its own and
+were not run again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - Q1
+     - The planned noise tones gave each channel k = 0 and the odd harmonics only. With a sine LO
+       and overlap the root of a switch's conductance has strong even harmonics: in the reviewer's
+       model the channel's k = +-2 part was 0.081 of the signal at tt against 0.112 for k = +-1,
+       and NF read 0.23 to 0.78 dB low.
+     - high
+     - Each channel is driven at every k from 0 to 5 and the RF source at k = 1, 2, 3 and 5, with a
+       tail beyond the highest k that falls as 1 / k^2. The bench prints each source's share, the
+       tail's and the even orders' (6.9 to 17.5% of the total on the first record).
+     - ``tests/test_mixer_noise.py``: the closed form of a memoryless switch (2.388 against
+       2.373 dB) and a trnoise transient of ideal switches with memory (3.491 +- 0.101 against
+       3.504 dB). The noise bench in ``signoff run signoff/mixer.toml``.
+   * - Q2
+     - The tones do not fit a 10 MHz grid as pairs symmetric about 100 MHz.
+     - low
+     - The pairs were dropped. Each tone has its own bin on the 10 MHz grid, nearest 100 MHz first,
+       from 10 to 300 MHz. On the extraction of the first record, NF lay within 0.003 dB of a
+       5 MHz grid with symmetric pairs at every corner.
+     - ``signoff sim signoff/mixer.toml noise`` at four corners with both tone plans.
+   * - Q3
+     - The tool's channel current F(vg - vd) - F(vg - vs), with F' the gds at Vds = 0, gave a
+       small-signal IIP3 of +5.5 dBm where the kit's switch gave +8.9 dBm at -40 dBm per tone, past
+       the 3 dB bound of the comparison.
+     - high
+     - No fix in the equations. The nonlinear gate charges moved the tool's IIP3 by 0.06 to
+       0.11 dB, and coefficients fitted to a DC probe of the kit switch (body effect, a stronger
+       cubic term) made the fast corners worse. The tool agrees with ngspice at the levels of the
+       ip3 bench (Q4), within 0.90 dB at four corners on the record, and lies 4.2 dB under
+       ngspice's IIP3 of -42 dBm tones at tt on the first record. The miss at small levels is a
+       known weakness of the equations (doc/sizer.md).
+     - ``tests/test_mixer_compare.py`` at the bench's levels.
+   * - Q4
+     - The IIP3 of the kit's switches falls as the level rises (8.9 dBm at -40 dBm per tone, 5.1 dBm
+       at -20 dBm), with an IM3 slope near 3.4 between, so the level decides the row, and an
+       envelope at X of a tenth of VB fails the slope check.
+     - high
+     - The high level puts a two-tone envelope of 0.35 VB on X, set from the run's own .ac gain
+       from the source to X. There the slope crosses 3 as the fundamental starts to compress, and
+       the IIP3 read is the lowest of the levels that pass the checks, so smaller tones see less
+       IM3 than it promises. A sweep of single levels at tt on the extraction of the first record
+       read 7.8, 7.8, 6.9 and 5.9 dBm at -35, -30, -25 and -20 dBm, with slopes of 3.0 to 3.8,
+       and below -35 dBm the IM3 met the numerical floor of a 4 ps step. The passing range of the
+       rule is narrow (0.32 and 0.4 of VB each failed a corner on the first record).
+     - The ip3 bench in ``signoff run signoff/mixer.toml``. The narrow range is named in
+       doc/mixer_core.md.
+   * - Q5
+     - The noise bench took its conductance table from the tool's own characterisation, so an error
+       there would be shared by the tool and the bench. The finger count was taken from the record.
+     - medium
+     - The bench reads the switch fingers from the extracted netlist (their size and count for each
+       gate), sweeps one finger with the run's own models and temperature, and fails when the
+       fingers are missing or differ in size.
+     - ``tests/test_mixer_noise.py`` (no fingers, two sizes, a failed sweep, the sweep against the
+       tool's table).
+   * - Q6
+     - Tones injected at the main piece of an extracted net put the wiring in series with the
+       channel's noise current, and the wiring's own noise is not injected.
+     - low
+     - Each switch's tone is shared among its fingers' own pieces. At tt on the first record,
+       injection at the label read 4.08 dB against 3.73 dB at the fingers. The thermal noise of the
+       extracted wiring stays out of the bench. A closed form for hard switches puts 3.9 ohm of
+       wiring from Crf to the fingers at about +0.24 dB on the first record at ff_hot.
+     - Named in doc/mixer_core.md and the design order's NF margin.
+   * - Q7
+     - The plan names no 20 MHz grid for the LNA's two-tone, and 64 points a period were held on
+       the extraction only, not on the netlist of the comparison.
+     - medium
+     - The 20 MHz grid was held against 10 MHz in U4 (0.16 dB). The comparison keeps 128 points,
+       because at 64 its ff_cold case at Q = 1e6 moved by 0.085 dB, from 1.945 to 2.03 dB off,
+       past its 2 dB bound.
+     - ``signoff sim signoff/lna.toml ip3`` at four corners at 64 and 128 points (within 0.05 dB);
+       ``tests/test_compare.py`` at 128 points.

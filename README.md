@@ -37,28 +37,29 @@ the figures of the block after extraction.
 
 `mixer_core` is a single-balanced, voltage-mode passive mixer: Crf couples RF into the common node
 of two sg13_lv_nmos switches, which LOP and LON drive through Clo1 and Clo2 and which lead to IFP
-and IFN. The gates are biased at VDD / 2 from an rppd divider through Rg1 and Rg2. The tool sizes
-it by its own track-and-hold equations into `design/mixer_core.sizing.toml`. doc/mixer_core.md
-gives its ports, conditions, sizes and figures after extraction, and doc/sizer.md its equations and
-design order. Its IIP3 and NF benches are not built yet, so those rows stand on `signoff/pending`.
+and IFN. The gates are biased from an rppd divider on VDD through Rg1 and Rg2. The tool sizes it
+by its own track-and-hold equations into `design/mixer_core.sizing.toml`. doc/mixer_core.md gives
+its ports, conditions, sizes and figures after extraction, and doc/sizer.md its equations, design
+order and comparison with ngspice.
 
 ## Set-up on a fresh machine
 
     make size    # sizes every block on its specification in signoff/*.limits.toml
-    make test    # pytest, every block's netlist, layout and LEF, make check-layout, signoff run on every configuration, then the pending list
+    make test    # pytest (the comparisons with ngspice beside the rest), every block's netlist, layout and LEF, make check-layout, signoff run on every configuration, then the pending list
 
 `dhatura-sizer size BLOCK` sizes one block and writes its record, and `make size` runs it on every
 block. For mixer_core it prints each step of its design order with the candidates, the predicted
-conversion gain, supply current, LO load and gate bias at the four corners with their margins, and
-the predicted lo_leak of the fault lo_switch_half_width with its catch margin. For lna_core it prints each step of the design order with every candidate's worst corner for
+conversion gain, supply current, LO load, gate bias, NF and IIP3 at the four corners with their
+margins, and the predicted lo_leak of the fault lo_switch_half_width with its catch margin. For lna_core it prints each step of the design order with every candidate's worst corner for
 each binding row, the sizing table, the predicted S21, S11, NF, IIP3 and supply current at the four
 corners with every NF term, each row against its limit and margin with the predicted misses, and
 the predicted figures of the spec faults. `make test` fails unless each committed record is the one
 that `make size` writes. `dhatura-sizer characterise` prints the characterisation of sg13_lv_nmos
 and the fit of the drain-current model at the four corners. `dhatura-sizer compare` holds the
 record's gain, NF and IIP3 against ngspice on its idealised netlist at the four corners, and
-`make check-sizer` runs that comparison as a test. `make check-mixer-ron` holds the mixer's
-on-resistance against an ngspice `.op` of the kit switch at four corners.
+`make check-sizer` runs that comparison as a test. `tests/test_mixer_compare.py` holds the mixer's
+gain, NF and IIP3 against ngspice on its idealised netlist at four corners, and
+`make check-mixer-ron` holds the mixer's on-resistance against an ngspice `.op` of the kit switch.
 
 `make check-layout` runs our own layout checks: the guard ring of lna_core's M1
 (`layout/checks/guard_ring.py`), and on every block's GDS the kit's latch-up rule LU.b
@@ -72,7 +73,10 @@ behavioural model views/lna_core.va with OpenVAF into build/views/lna_core.osdi 
 
 ## Hand-over views and the datasheet
 
-After a `signoff run signoff/lna.toml` that ends in SIGNOFF PASS, `make datasheet` writes from
+`make datasheet` writes each block's datasheet from its own sign-off run, and fails when a run
+folder or a figure is missing. After a `signoff run signoff/mixer.toml` it writes
+views/mixer_core_datasheet.md with the IF spectrum and the IF and IM3 power plots in
+views/datasheet/. After a `signoff run signoff/lna.toml` that ends in SIGNOFF PASS, it writes from
 build/signoff/lna the datasheet views/lna_core_datasheet.md with its plots in views/datasheet/, the
 Touchstone files views/lna_core_<corner>.s2p, a copy of the run's values (views/lna_core.values.csv)
 and the behavioural model views/lna_core.va, whose parameters are the figures at tt. Each file names
@@ -102,15 +106,15 @@ gives the commands and the figures.
 |---|---|
 | `src/dhatura_sizer/` | the sizing tool's shared parts: record, ngspice runner, characterisation and fit, two-tone and start-up measurements, and the datasheet and model writers |
 | `src/dhatura_sizer/lna/` | the LNA's equations, design order, idealised netlist, comparison with ngspice and sizing record |
-| `src/dhatura_sizer/mixer/` | the mixer's switch characterisation, track-and-hold equations, design order, record and the conversion post script |
+| `src/dhatura_sizer/mixer/` | the mixer's switch characterisation, track-and-hold equations, design order, record, idealised netlist and comparison, the conversion post script, the noise bench and the datasheet |
 | `design/` | one sizing record per block and the Tcl sizes generated from it |
 | `xschem/` | schematics and symbols of every block, and the scripts that draw them |
 | `netlist/` | the netlists exported from xschem by `make netlist` |
 | `models/` | spiral, pad and bond-wire models and the generated bench parameters |
 | `benches/lna_core/` | ngspice testbenches of lna_core (sp, sp_shared, bias, noise, ip3, startup) and those of its behavioural model (model_sp, model_noise, model_ip3); ip3.sp and model_ip3.sp are generated by `python3 -m dhatura_sizer.two_tone` with `--write-bench` and `--write-model-bench` |
-| `benches/mixer_core/` | ngspice testbenches of mixer_core (conversion, bias) |
+| `benches/mixer_core/` | ngspice testbenches of mixer_core (conversion, ip3, bias); ip3.sp is generated by `python3 -m dhatura_sizer.two_tone --grid mixer --write-bench`, and the noise bench is the command `python3 -m dhatura_sizer.mixer.noise`, which writes its deck in the run folder |
 | `layout/` | per block, Magic device and LEF scripts and the KLayout placement; the Magic procedures that every block uses in `layout/common/`, and our own layout checks in `layout/checks/` |
-| `views/` | each block's LEF view (`make lef`), and lna_core's datasheet, plots, Touchstone files, values and Verilog-A model written by `make datasheet` |
+| `views/` | each block's LEF view (`make lef`) and datasheet, and lna_core's Touchstone files, values and Verilog-A model, written by `make datasheet` |
 | `signoff/` | each block's sign-off configuration, the crossings configuration, the locked limits and the one pending list |
 | `doc/` | design notes and the review table |
 | `tests/` | pytest, and deliberate test bugs for the sign-off faults in `tests/faults/` |

@@ -321,15 +321,15 @@ which reverses the triode table in the tool, fails it.
   tones, as in the two-tone post script, and the worse side is printed. A stepped transient of the
   same currents in the test reads the same IIP3 within 0.1 dB.
 - LO leakage. The charge that each gate pumps through its capacitance into X and into its IF node
-  drives the same network at DC, and the LO fundamental of the RF node's current gives the power
-  in the source's resistor. Two equal switches pump equal and opposite charges into X, so a
+  drives the same network at DC, and the LO fundamental of the RF node's voltage, which lies
+  across the source's resistor, gives the power in it. Two equal switches pump equal and opposite charges into X, so a
   balanced record leaks nothing in the equations and is printed at a floor of -200 dBm. The fault
   lo_switch_half_width is predicted within 0.7 dB of the extracted figure (doc/mixer_core.md).
 - Supply current and gate bias. The divider's current and VB from rppd at each corner.
 
 The approximations are that the gates are AC ground for the RF signal, the capacitances at the
 nodes are their averages over the LO cycle, and each gate's voltage is a sine. None of the wiring
-is held, and on the committed record the extracted gain lies 0.55 to 0.57 dB under the prediction
+is held, and on the first record the extracted gain lay 0.55 to 0.57 dB under the prediction
 at every corner. The IIP3 takes the channel without body effect and every capacitance as linear.
 The kit's switch raises its threshold by about 0.14 V per volt on its source and drain, which in
 this expansion would lower the IIP3 by about 1.1 dB. The expansion is about 0 V on X and the IF
@@ -348,31 +348,39 @@ under-predict the IIP3 of smaller tones.
 ### Design order
 
 1. Gate bias. VB over VDD from 0.400 to 0.600 by 0.025, at 20 fingers a switch. The tool takes the
-   highest ratio whose least gain over the four corners stays 1 dB over the limit, because a higher
-   bias raised IIP3 in the plan's first run of the mixer (0.45 V against 0.6 V). It chose 0.500.
-2. Switch width. 8 to 40 fingers of 2 um. The widest switch that keeps the same margin is taken,
-   because a lower Ron helps NF and IIP3, while the overlap of wider switches costs gain at
-   ff_hot. It chose 20 fingers, with Ron 17.3 ohm at tt and an LO load of 49 fF.
-3. Coupling capacitors and bias resistors. Crf the fewest 25.5 um MIM units that cost at most
-   0.25 dB against an infinite capacitor (4 units, 0.21 dB). The loss falls only as 1 / C, so the
-   margin is bought with area. Clo the smallest square that gives the gate 95% of its amplitude
-   behind an infinite capacitor (27.5 um). Rg at least 10 times the gate's reactance at 5.3 GHz at
-   the corner where rppd is lowest (12 um, 5.58 kohm). Cbias with at most 1% of Rg as its
-   reactance (20 um).
+   highest ratio whose least gain over the four corners stays 1 dB over the limit. It chose 0.500.
+2. Switch width. 8 to 40 fingers of 2 um. The widest switch that keeps the same margin is taken
+   first (20 fingers).
+   - 2b. Then the width again, and 2c. the ratio again, each the candidate with the greatest least
+     margin of nf_dsb and iip3 over the four corners, among those whose gain keeps its margin.
+     A wider switch loads the LO and narrows the gate's swing, which costs both NF and IIP3, and a
+     higher bias widens the overlap at the fast corners, which costs NF at ff_hot and buys IIP3.
+     The noise sums of this search stop at 16 harmonics. It chose 14 fingers (least margin
+     0.66 dB, NF at ff_hot) and then the ratio 0.475 (0.93 dB, IIP3 at tt).
+3. Coupling capacitors and bias resistors. Crf the fewest 25.5 um MIM units, in an even count so
+   that the layout mirrors its halves, that cost at most 0.25 dB against an infinite capacitor
+   (4 units, 0.14 dB). With three units the layout left the two sides unequal and the extracted
+   leak at tt rose from -118 to -68 dBm. Clo the smallest square that gives the gate 95% of its
+   amplitude behind an infinite capacitor (23 um). Rg at least 10 times the gate's reactance at
+   5.3 GHz at the corner where rppd is lowest (17.5 um, 8.07 kohm). Cbias with at most 1% of Rg as
+   its reactance (17 um).
 4. Divider. Rtop and Rbot for the chosen ratio at tt, long enough that the worst corner draws at
-   most half the idd limit (13.7 um each, 0.099 mA at ff_cold).
+   most half the idd limit (14.39 um and 13 um, 0.099 mA at the worst corner).
 
 The tool prints each step with its candidates, the predictions at four corners with their margins,
-and the predicted lo_leak of the fault lo_switch_half_width with its catch margin (8.2 to 8.9 dB).
-NF and IIP3 are predicted and judged against their binding rows, and a predicted miss is named in
-the record, but they do not enter the choices above. On the committed record:
+and the predicted lo_leak of the fault lo_switch_half_width (M1 at 7 fingers) with its catch margin
+(5.5 to 5.9 dB). A predicted miss of any binding row is named in the record. On the committed record:
 
-| corner | NF DSB (dB) | margin (dB) | IIP3 (dBm) | margin (dB) |
-|---|---|---|---|---|
-| tt | 3.56 | 2.44 | 5.66 | 0.66 |
-| ss_hot | 3.79 | 2.21 | 5.77 | 0.77 |
-| ff_cold | 3.42 | 2.58 | 6.26 | 1.26 |
-| ff_hot | 5.44 | 0.56 | 8.31 | 3.31 |
+| corner | gain (dB) | NF DSB (dB) | margin (dB) | IIP3 (dBm) | margin (dB) |
+|---|---|---|---|---|---|
+| tt | 5.52 | 3.60 | 2.40 | 5.88 | 0.88 |
+| ss_hot | 5.68 | 4.11 | 1.89 | 6.02 | 1.02 |
+| ff_cold | 5.11 | 3.20 | 2.80 | 5.99 | 0.99 |
+| ff_hot | 4.18 | 5.07 | 0.93 | 7.49 | 2.49 |
+
+The first record (20 fingers, ratio 0.500) came from steps 1, 2, 3 and 4 alone. Its extraction
+measured NF 5.90 dB at ff_hot, 0.10 dB inside the limit with the wiring's own noise left out, and
+the tool's NF and IIP3 then showed that a narrower switch at a lower bias raised both margins.
 
 `tests/test_mixer_design.py` holds the equations against hand figures (a memoryless switch pair
 without IF capacitors at 4 / pi of its divider, the sampling gain above it, the leakage of one gate
@@ -394,14 +402,13 @@ on gain, 1 dB on NF and 3 dB on IIP3, and a figure that ngspice does not give is
 
 | corner | gain, tool (dB) | gain, ngspice (dB) | NF, tool (dB) | NF, ngspice (dB) | IIP3, tool (dBm) | IIP3, ngspice (dBm) |
 |---|---|---|---|---|---|---|
-| tt | 5.16 | 5.00 | 3.56 | 3.75 | 5.66 | 5.14 |
-| ss_hot | 5.62 | 5.50 | 3.79 | 3.93 | 5.77 | 5.14 |
-| ff_cold | 4.35 | 4.15 | 3.42 | 3.68 | 6.26 | 5.87 |
-| ff_hot | 3.17 | 2.98 | 5.44 | 5.69 | 8.31 | 7.70 |
+| tt | 5.52 | 5.45 | 3.60 | 3.71 | 5.88 | 5.24 |
+| ss_hot | 5.68 | 5.62 | 4.11 | 4.20 | 6.02 | 5.12 |
+| ff_cold | 5.11 | 5.02 | 3.20 | 3.35 | 5.99 | 5.48 |
+| ff_hot | 4.18 | 4.09 | 5.07 | 5.23 | 7.49 | 6.72 |
 
-The IIP3 agrees at the two-tone bench's levels only, as described under the equations. At tt the
-equations lie 4.2 dB under ngspice's figure at -42 dBm per tone, past the 3 dB bound, so a bench at
-a much lower level would make this comparison fail.
-
-The whole comparison took 5 min 8 s on two cores (`taskset -c 0,1`, two workers of one thread),
-of which the conversion runs took 0.5 min, the noise runs 2.7 min and the two-tone runs 2.0 min.
+The figures are from `python3 -m pytest -s tests/test_mixer_compare.py` on e401902, which passed
+(20 tests) in 3 min 12 s on two cores (`taskset -c 4,5`, two workers of one thread). The IIP3
+agrees at the two-tone bench's levels only, as described under the equations. At tt on the first
+record the equations lay 4.2 dB under ngspice's figure at -42 dBm per tone, past the 3 dB bound, so
+a bench at a much lower level would make this comparison fail.
