@@ -496,8 +496,9 @@ def test_fingers_of_a_netlist_without_the_block(tmp_path):
 
 def test_finger_count_of_the_caller_must_be_the_netlist_own(tmp_path):
     corner = ngspice.corners(LIMITS)["tt"]
-    with pytest.raises(MeasurementError, match="have 20 and 20 fingers, not 20 and 19"):
-        noise.mixer_figures(ROOT / "netlist/mixer_core.spice", corner, None, (20, 19), tmp_path)
+    count = record.load(RECORD)["mos"]["M1"]["fingers"]
+    with pytest.raises(MeasurementError, match=f"have {count} and {count} fingers, not {count} and {count - 1}"):
+        noise.mixer_figures(ROOT / "netlist/mixer_core.spice", corner, None, (count, count - 1), tmp_path)
 
 
 # FINGER SWEEP
@@ -531,10 +532,12 @@ def test_injection_reaches_the_inner_nets(tmp_path):
         "vsupply vdd 0 2.4", "vrf rf 0 0", "vlop lop 0 0", "vlon lon 0 0", "vifp ifp 0 0", "vifn ifn 0 0",
         "iinj 0 xdut.x dc 1m", "xdut rf lop lon ifp ifn vdd 0 mixer_core",
         ".control", "op", "let out_ma = 1e3 * (i(vifp) + i(vifn))", "let gate_v = v(xdut.g1)",
-        "print out_ma gate_v", ".endc", ".end", ""])
-    values = ngspice.run(text, tmp_path, expect=["out_ma", "gate_v"])
+        "let bias_v = v(xdut.vb)", "print out_ma gate_v bias_v", ".endc", ".end", ""])
+    values = ngspice.run(text, tmp_path, expect=["out_ma", "gate_v", "bias_v"])
     assert values["out_ma"] == pytest.approx(1.0, abs=1e-3)
-    assert values["gate_v"] == pytest.approx(1.2, abs=0.01)
+    # The gate sits at the divider's tap, which lies between a third and two thirds of the supply.
+    assert values["gate_v"] == pytest.approx(values["bias_v"], abs=1e-3)
+    assert 0.8 < values["bias_v"] < 1.6
 
 
 def test_deck_refuses_a_tone_without_its_source():
