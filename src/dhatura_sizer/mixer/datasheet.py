@@ -166,8 +166,8 @@ def sheet(run, extracted, corners, rows, values, pending, sizes, lef, pins, wind
     add(f"{CELL} is a single-balanced, voltage-mode passive mixer that moves a {block['rf_ghz']:g} GHz RF down to "
         f"a {block['if_mhz']:g} MHz IF with a {block['lo_ghz']:g} GHz LO. Crf couples the RF input onto the common "
         "node of two sg13_lv_nmos switches. M1 passes it to IFP while LOP drives its gate through Clo1, and M2 "
-        "to IFN while LON drives its gate through Clo2. Both gates are biased through Rg1 and Rg2 at half of VDD "
-        "from an rppd divider, which Cbias bypasses. The switches carry no DC current, so the divider's current is "
+        "to IFN while LON drives its gate through Clo2. Both gates are biased through Rg1 and Rg2 from an rppd "
+        "divider on VDD, which Cbias bypasses. The switches carry no DC current, so the divider's current is "
         "the supply current of the block. The IF load's capacitance holds each IF node between the conduction "
         "intervals of its switch, so the block acts as a sampling mixer and its gain is well above the 2/pi of a "
         "memoryless switching mixer.")
