@@ -670,7 +670,8 @@ Review of the plan for the mixer, the T/R switch and the SKY130 LNA (U1 to U6)
 -------------------------------------------------------------------------------
 
 The findings and fixes are those of the plan's own review. The last column says what covers each
-one now that mixer_core's first cut is built, or which pending row and part will.
+one now that mixer_core's benches and its comparison with ngspice are built, or which pending row
+and part will.
 
 .. list-table::
    :header-rows: 1
@@ -686,13 +687,19 @@ one now that mixer_core's first cut is built, or which pending row and part will
        the RF pin was +3.95 dB, not the 2 / pi of memoryless equations, and frozen-phase ``.noise``
        gave NF 1.70 dB where a trnoise transient gave 2.4 dB.
      - high
-     - The tool models each IF node as a track-and-hold, solved over one LO period by its
-       state-transition matrix (doc/sizer.md, The mixer). The noise bench by harmonic transfer and
-       its two holds belong to the mixer's next part.
-     - ``tests/test_mixer_design.py``: the memoryless case at 4 / pi of its divider within 0.1 dB,
-       the sampling gain more than 3 dB above it. ``signoff run signoff/mixer.toml``: conv_gain at
-       four corners, 0.55 to 0.57 dB under the tool's prediction. NF: pending
-       ``mixer:spec:nf_dsb*``.
+     - The tool models each IF node as a track-and-hold, solved over one LO period, and predicts
+       NF by harmonic transfer on that network (doc/sizer.md, The mixer). The noise bench injects
+       tones at k f_LO +- f_IF at the source's resistor and across each switch's channel, scaled
+       by the root of the channel's gds at the instant (Q1, Q2, Q5). Frozen-phase ``.noise`` is
+       not used.
+     - ``tests/test_mixer_noise.py``: the closed form (pi^2/8)(1 + R/Rs) of a memoryless switch
+       (2.388 against 2.373 dB, within 0.1 dB) and a trnoise transient of ideal switches with the
+       IF load and Crf (3.491 +- 0.101 against 3.504 dB, within 0.3 dB).
+       ``tests/test_mixer_equations.py``: the tool's NF against the closed form within 0.1 dB.
+       ``tests/test_mixer_compare.py``: gain within 0.09 dB and NF within 0.16 dB of ngspice on the
+       idealised netlist at four corners. ``signoff run signoff/mixer.toml`` on f724f47: nf_dsb
+       3.98, 4.51, 3.56 and 5.48 dB at tt, ss_hot, ff_cold and ff_hot, conv_gain 5.02, 5.18, 4.60
+       and 3.69 dB.
    * - U2
      - On a T/R switch that meets every row, neither planned fault was caught (il_rx 1.05 dB at
        ss_hot, iso_tx_rx 26.8 to 27.9 dB).
@@ -709,8 +716,9 @@ one now that mixer_core's first cut is built, or which pending row and part will
        the sign-off refuses a pending row under which nothing fails. The T/R switch's Ron and Coff
        come with that block.
      - ``tests/test_mixer_ron.py`` (``make check-mixer-ron``), within 1% at four corners on the
-       record. The fault ``mixer_ron_inverted`` in ``signoff run signoff/mixer.toml`` (caught,
-       "Ron off by"). Pending ``trswitch:*`` for coff_inverted.
+       14-finger record (0.61 to 0.98%). The fault ``mixer_ron_inverted`` in
+       ``signoff run signoff/mixer.toml`` on f724f47 (caught, "Ron off by +9526775.6% at tt").
+       Pending ``trswitch:*`` for coff_inverted.
    * - U4
      - CI cannot end within 60 minutes on 2 cores with every block.
      - high
@@ -742,8 +750,10 @@ one now that mixer_core's first cut is built, or which pending row and part will
      - medium
      - Gain over half the source's amplitude, at least +2 dB. IIP3 at least +5 dBm, +10 dBm as a
        stretch row.
-     - ``signoff run signoff/mixer.toml``: conv_gain 2.62 dB at ff_hot, the least of four corners,
-       and at least 4.52 dB over 20 mismatch samples. IIP3: pending ``mixer:spec:iip3*``.
+     - ``signoff run signoff/mixer.toml`` on f724f47, SIGNOFF PASS: conv_gain 3.69 dB at ff_hot,
+       the least of four corners, and at least 4.96 dB over 20 mismatch samples. iip3 5.60, 5.44,
+       5.74 and 6.71 dBm at tt, ss_hot, ff_cold and ff_hot, and iip3_stretch missed by 4.56 dB
+       (Q4 on the level).
 
 Review of the shared layout folder (L1 to L8)
 ---------------------------------------------
