@@ -4,7 +4,7 @@ lna_core is a two-stage LNA for 5.4 GHz receivers, supplied from 1.2 V. A common
 
 At tt the block gives 17.7 dB of gain with a noise figure of 2.32 dB and an IIP3 of -11.0 dBm, from 5.62 mA.
 
-Every figure on this sheet comes from 'signoff run signoff/lna.toml' (signoff 1.6c, SIGNOFF PASS) on commit f7c86f64b8c8 (2026-12-24), on the netlist that Magic extracted from the layout with wire resistance. The sheet, its plots, the Touchstone files and the behavioural model were written from that run by `python3 -m dhatura_sizer.datasheet build/signoff/lna` (`make datasheet`).
+Every figure on this sheet comes from 'signoff run signoff/lna.toml' (signoff 1.6c, SIGNOFF PASS) on commit e8d2f237a04d (2026-12-25), on the netlist that Magic extracted from the layout with wire resistance. The sheet, its plots, the Touchstone files and the behavioural model were written from that run by `python3 -m dhatura_sizer.datasheet build/signoff/lna` (`make datasheet`).
 
 ## Pins
 
@@ -44,7 +44,7 @@ Every row of the specification at the four corners, with the corner of least mar
 | s21 | Forward gain S21 at 5.4 GHz | ≥ 16 dB | 17.69 | 16.52 | 17.66 | 17.13 | ss_hot | 0.52 |
 | nf | Noise figure at 5.4 GHz, referred to 50 ohm | ≤ 3 dB | 2.32 | 2.77 | 1.84 | 2.64 | ss_hot | 0.23 |
 | s11 | Input match S11 at 5.4 GHz | ≤ -10 dB | -14.87 | -13.88 | -20.23 | -18.05 | ss_hot | 3.88 |
-| iip3 | Input IP3, two tones near 5.4 GHz | ≥ -12 dBm | -11.01 | -9.41 | -11.53 | -11.21 | ff_cold | 0.47 |
+| iip3 | Input IP3, two tones near 5.4 GHz | ≥ -12 dBm | -11.01 | -9.39 | -11.56 | -11.24 | ff_cold | 0.44 |
 | s12 | Reverse isolation S12 at 5.4 GHz | ≤ -30 dB | -33.55 | -32.74 | -35.50 | -34.38 | ss_hot | 2.74 |
 | idd | Supply current, bias included | ≤ 8 mA | 5.62 | 4.55 | 6.77 | 7.40 | ff_hot | 0.60 |
 | k_min | Least Rollett factor K from 0.5 GHz to 20 GHz | ≥ 1 | 2.93 | 2.99 | 2.92 | 2.80 | ff_hot | 1.802 |
@@ -59,7 +59,7 @@ Goals beyond the specification, printed by the sign-off and binding nothing:
 | Row | Figure | Limit | tt | ss_hot | ff_cold | ff_hot | Worst | Margin |
 |---|---|---|---|---|---|---|---|---|
 | nf_stretch | Noise figure at 5.4 GHz, stretch | ≤ 2 dB | 2.32 | 2.77 | 1.84 | 2.64 | ss_hot | missed by 0.77 |
-| iip3_stretch | Input IP3, stretch | ≥ -6 dBm | -11.01 | -9.41 | -11.53 | -11.21 | ff_cold | missed by 5.53 |
+| iip3_stretch | Input IP3, stretch | ≥ -6 dBm | -11.01 | -9.39 | -11.56 | -11.24 | ff_cold | missed by 5.56 |
 
 ## Mismatch
 
@@ -128,7 +128,7 @@ Each port is 50 ohm in series with a source driven by its outgoing wave, so the 
 | s22_deg | -37.0021 | degrees |
 | bandwidth | 8.19084e+08 | Hz, 3 dB width of S21 |
 | nf_db | 2.31722 | dB, from a 50 ohm source |
-| iip3_dbm | -11.0126 | dBm per tone, available from the source |
+| iip3_dbm | -11.0139 | dBm per tone, available from the source |
 | idd_ma | 5.61799 | mA at vdd_nominal |
 
-tests/test_behavioural.py runs the sp, noise and ip3 benches of the model (benches/model_*.sp) and holds its S21, S11, NF and IIP3 within 0.5 dB of the tt column above.
+tests/test_behavioural.py runs the sp, noise and ip3 benches of the model (benches/lna_core/model_*.sp) and holds its S21, S11, NF and IIP3 within 0.5 dB of the tt column above.
