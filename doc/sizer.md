@@ -407,7 +407,7 @@ on gain, 1 dB on NF and 3 dB on IIP3, and a figure that ngspice does not give is
 | ff_cold | 5.11 | 5.02 | 3.20 | 3.35 | 5.99 | 5.48 |
 | ff_hot | 4.18 | 4.09 | 5.07 | 5.23 | 7.49 | 6.72 |
 
-The figures are from `python3 -m pytest -s tests/test_mixer_compare.py` on e401902, which passed
+The figures are from `python3 -m pytest -s tests/test_mixer_compare.py` on 789a123, which passed
 (20 tests) in 3 min 12 s on two cores (`taskset -c 4,5`, two workers of one thread). The IIP3
 agrees at the two-tone bench's levels only, as described under the equations. At tt on the first
 record the equations lay 4.2 dB under ngspice's figure at -42 dBm per tone, past the 3 dB bound, so
