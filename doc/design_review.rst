@@ -739,6 +739,16 @@ and part will.
        5.5 GHz, and the check runs agreed within 0.02 dB, so the shorter window is not its cause.
        A run per corner took about 1650 s at 10 MHz, 820 s at 20 MHz and 410 s at 40 MHz, two at
        once on six cores. The LNA's saving must come from elsewhere.
+       With the mixer's ip3 and noise benches and its comparison, the LNA's ip3 bench moved to 64
+       points a period of the upper tone (Q7), and ``make test`` runs the two comparison test files
+       beside the other tests. A 4 ps step of the conversion bench failed its hold on the leak
+       (1.4 dB at tt, 0.38 dB on one mismatch sample) and was not taken. ``.ci/run`` on a clean
+       clone of 4127247 under ``taskset -c 0,1`` with an empty HOME took 50.8 minutes: install,
+       builds and check-layout 0.4 (budget 5), pytest 23.1 (10; the other tests ended after 13.4
+       minutes and the comparisons after 23.1, beside them), lna 15.3 (15; spec 877 s) and mixer
+       11.9 (10; spec 640 s, faults 76 s). That leaves 9.2 minutes for lna_sky130_core and
+       trswitch_core, whose parts are budgeted at 20, so pytest, which is 13 minutes over its part,
+       must give time back before those blocks are added.
    * - U5
      - A constant-gm reference would cut the LNA's current spread only from 1.63 to about 1.49 and
        needs a pMOS mirror.
