@@ -931,3 +931,22 @@ were not run again here.
        past its 2 dB bound.
      - ``signoff sim signoff/lna.toml ip3`` at four corners at 64 and 128 points (within 0.05 dB);
        ``tests/test_compare.py`` at 128 points.
+
+Findings after the sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test, run or pending row
+   * - A1
+     - Metal-wound spirals raise idd past 8 mA at ff_hot; the stated model keeps its 5.4 GHz
+       resistance at DC.
+     - medium
+     - The lna_core datasheet states each spiral's DC resistance and its effect on the bias.
+     - None; no bench varies it.

@@ -347,6 +347,9 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
     width, height = _lef_size()
     spiral, pad, lead = sizes["spiral"], sizes["pad"], sizes["lead"]
     names = [corner["name"] for corner in corners]
+    stated = design.Inputs(frequency=hertz, spiral_q=spiral["q"])
+    dc = {name: design.spiral_resistance(stated, spiral[name] * 1e-9)
+          for name in ("lg_nh", "ls_nh", "l1_nh", "l2_nh", "l3_nh")}
 
     add(f"# {CELL}: 5.4 GHz low-noise amplifier on IHP SG13G2")
     add("")
@@ -378,7 +381,11 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
     add(f"- Lg {spiral['lg_nh']:g} nH from the RFIN pad to RFIN, Ls {spiral['ls_nh']:g} nH from S1 and L2 "
         f"{spiral['l2_nh']:g} nH from S2 to VSS, L1 {spiral['l1_nh']:g} nH from VDD to D1 and L3 "
         f"{spiral['l3_nh']:g} nH from VDD to D2. Each spiral is the stated lumped model of models/spiral.lib with a "
-        f"Q of {spiral['q']:g} at {hertz / 1e9:g} GHz.")
+        f"Q of {spiral['q']:g} at {hertz / 1e9:g} GHz. The model's series resistance holds down to DC: "
+        f"{dc['lg_nh']:.1f} ohm in Lg, {dc['ls_nh']:.1f} ohm in Ls, {dc['l1_nh']:.1f} ohm in L1, "
+        f"{dc['l2_nh']:.1f} ohm in L2 and {dc['l3_nh']:.1f} ohm in L3. The bias depends on it, because the sources "
+        "of M1 and M2 return to VSS through Ls and L2. Spirals of lower DC resistance raise the supply current: "
+        "at ff_hot, spirals with the DC resistance of a metal winding take it above the specification's 8 mA.")
     add(f"- A bond pad at RFIN and at RFOUT, {pad['capacitance_ff']:g} fF in series with {pad['resistance_ohm']:g} "
         "ohm to VSS (models/pad.lib).")
     add(f"- The supply reaches VDD through a lead of {lead['vdd_nh']:g} nH and VSS returns through a lead of "

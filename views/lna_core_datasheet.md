@@ -23,7 +23,7 @@ Every figure on this sheet comes from 'signoff run signoff/lna.toml' (signoff 1.
 
 The figures hold with the block connected as the benches connect it:
 
-- Lg 4.4 nH from the RFIN pad to RFIN, Ls 0.61 nH from S1 and L2 4.99 nH from S2 to VSS, L1 4.99 nH from VDD to D1 and L3 6 nH from VDD to D2. Each spiral is the stated lumped model of models/spiral.lib with a Q of 11 at 5.4 GHz.
+- Lg 4.4 nH from the RFIN pad to RFIN, Ls 0.61 nH from S1 and L2 4.99 nH from S2 to VSS, L1 4.99 nH from VDD to D1 and L3 6 nH from VDD to D2. Each spiral is the stated lumped model of models/spiral.lib with a Q of 11 at 5.4 GHz. The model's series resistance holds down to DC: 12.7 ohm in Lg, 1.9 ohm in Ls, 14.1 ohm in L1, 14.1 ohm in L2 and 16.2 ohm in L3. The bias depends on it, because the sources of M1 and M2 return to VSS through Ls and L2. Spirals of lower DC resistance raise the supply current: at ff_hot, spirals with the DC resistance of a metal winding take it above the specification's 8 mA.
 - A bond pad at RFIN and at RFOUT, 50 fF in series with 30 ohm to VSS (models/pad.lib).
 - The supply reaches VDD through a lead of 1 nH and VSS returns through a lead of 1 nH, each with 0.1 ohm. Cdec (10.8 pF of MIM) is inside the cell between VDD and VSS.
 - 50 ohm source and load, returned to the die ground beside the pads. The rows named *_shared_return hold with both ports returned through a shared ground of 20 pH, the most the block allows.
