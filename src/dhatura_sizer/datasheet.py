@@ -350,6 +350,7 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
     stated = design.Inputs(frequency=hertz, spiral_q=spiral["q"])
     dc = {name: design.spiral_resistance(stated, spiral[name] * 1e-9)
           for name in ("lg_nh", "ls_nh", "l1_nh", "l2_nh", "l3_nh")}
+    supply = next(row for row in rows if row["name"] == "idd")
 
     add(f"# {CELL}: 5.4 GHz low-noise amplifier on IHP SG13G2")
     add("")
@@ -385,7 +386,8 @@ def sheet(run, rows, corners, values, sizes, parameters, power, plots, extracted
         f"{dc['lg_nh']:.1f} ohm in Lg, {dc['ls_nh']:.1f} ohm in Ls, {dc['l1_nh']:.1f} ohm in L1, "
         f"{dc['l2_nh']:.1f} ohm in L2 and {dc['l3_nh']:.1f} ohm in L3. The bias depends on it, because the sources "
         "of M1 and M2 return to VSS through Ls and L2. Spirals of lower DC resistance raise the supply current: "
-        "at ff_hot, spirals with the DC resistance of a metal winding take it above the specification's 8 mA.")
+        f"at ff_hot, spirals with the DC resistance of a metal winding take it above the specification's "
+        f"{supply['max']:g} {supply['unit']}.")
     add(f"- A bond pad at RFIN and at RFOUT, {pad['capacitance_ff']:g} fF in series with {pad['resistance_ohm']:g} "
         "ohm to VSS (models/pad.lib).")
     add(f"- The supply reaches VDD through a lead of {lead['vdd_nh']:g} nH and VSS returns through a lead of "
